@@ -1,0 +1,319 @@
+# Figures from simulated vectors
+
+namespace eval ::coilspan::measure {
+    namespace path ::coilspan
+
+    # Band points of S21 for the band average, in Hz
+    variable band_points {3.1e9 6.85e9 10.6e9}
+
+    # Relative match of a simulated frequency to a band point
+    variable band_tolerance 1e-9
+
+    # Boltzmann constant in J/K and noise reference temperature in K
+    variable boltzmann 1.380649e-23
+    variable reference_kelvin 290.0
+
+    # Fewest samples per period for a tone
+    variable samples_per_period 20
+
+    # Largest departure from a whole number of periods, as a fraction of one
+    variable period_slack 0.01
+}
+
+# Read a list of finite numbers
+#
+# Returns the values as doubles. Fails on a word that is not a list, on
+# fewer than least values and on any value that is not a finite number.
+proc ::coilspan::measure::numbers {caller name values {least 1}} {
+    if {[catch {llength $values} count]} {
+        fail [list MEASURE GARBLED $name] "$caller: $name is not a list: $count"
+    }
+    if {$count < $least} {
+        fail [list MEASURE EMPTY $name] \
+            "$caller: $name holds $count values, at least $least are needed"
+    }
+    set result {}
+    set index 0
+    foreach word $values {
+        set value [number $word]
+        if {$value eq ""} {
+            fail [list MEASURE VALUE $name $index] \
+                "$caller: $name element $index is not a finite number: \"$word\""
+        }
+        lappend result $value
+        incr index
+    }
+    return $result
+}
+
+# Read one finite number
+proc ::coilspan::measure::scalar {caller name word} {
+    set value [number $word]
+    if {$value eq ""} {
+        fail [list MEASURE VALUE $name] "$caller: $name is not a finite number: \"$word\""
+    }
+    return $value
+}
+
+# Check that two lists have the same length
+proc ::coilspan::measure::same_length {caller first second} {
+    if {[llength $first] != [llength $second]} {
+        fail [list MEASURE LENGTH] \
+            "$caller: lengths differ, [llength $first] against [llength $second]"
+    }
+}
+
+# Band-average S21
+#
+# Returns the mean of values, S21 in dB, at the band points.
+proc ::coilspan::measure::band_average {freqs values} {
+    variable band_points
+    variable band_tolerance
+    set caller measure::band_average
+
+    set freqs [numbers $caller freqs $freqs]
+    set values [numbers $caller values $values]
+    same_length $caller $freqs $values
+
+    # Find each band point once
+    set sum 0.0
+    foreach point $band_points {
+        set found {}
+        set index 0
+        foreach freq $freqs {
+            if {abs($freq - $point) <= $band_tolerance * $point} {
+                lappend found $index
+            }
+            incr index
+        }
+        if {[llength $found] == 0} {
+            fail [list MEASURE NOPOINT $point] \
+                "$caller: no simulated point at $point Hz (relative match $band_tolerance)"
+        }
+        if {[llength $found] > 1} {
+            fail [list MEASURE DUPLICATE $point] \
+                "$caller: [llength $found] simulated points at $point Hz, indices $found"
+        }
+        set sum [expr {$sum + [lindex $values [lindex $found 0]]}]
+    }
+    expr {$sum / [llength $band_points]}
+}
+
+# Ripple
+#
+# Returns half of the largest minus the smallest value.
+proc ::coilspan::measure::ripple {values} {
+    set values [numbers measure::ripple values $values]
+    set sorted [lsort -real $values]
+    expr {([lindex $sorted end] - [lindex $sorted 0]) / 2.0}
+}
+
+# Largest value and its index
+#
+# The first index wins among equal values.
+proc ::coilspan::measure::worst_max {values} {
+    set values [numbers measure::worst_max values $values]
+    set best 0
+    set index 0
+    foreach value $values {
+        if {$value > [lindex $values $best]} {
+            set best $index
+        }
+        incr index
+    }
+    dict create value [lindex $values $best] index $best
+}
+
+# Smallest value and its index
+#
+# The first index wins among equal values.
+proc ::coilspan::measure::worst_min {values} {
+    set values [numbers measure::worst_min values $values]
+    set best 0
+    set index 0
+    foreach value $values {
+        if {$value < [lindex $values $best]} {
+            set best $index
+        }
+        incr index
+    }
+    dict create value [lindex $values $best] index $best
+}
+
+# Noise figure from the input-referred noise density
+#
+# inoise_density is the inoise_spectrum of ngspice in V/sqrt(Hz), taken with
+# noiseless port sources, so the figure refers to a 290 K source.
+proc ::coilspan::measure::noise_figure_db {inoise_density {source_ohm 50}} {
+    variable boltzmann
+    variable reference_kelvin
+    set caller measure::noise_figure_db
+
+    set density [scalar $caller inoise_density $inoise_density]
+    set ohm [scalar $caller source_ohm $source_ohm]
+    if {$density < 0} {
+        fail [list MEASURE RANGE inoise_density] \
+            "$caller: inoise_density is negative: $density"
+    }
+    if {$ohm <= 0} {
+        fail [list MEASURE RANGE source_ohm] "$caller: source_ohm must be above 0, got $ohm"
+    }
+    set source [expr {4.0 * $boltzmann * $reference_kelvin * $ohm}]
+    expr {10.0 * log10(1.0 + $density * $density / $source)}
+}
+
+# Amplitude of one tone in a sampled waveform
+#
+# Projects the waveform on cosine and sine over [t_start, t_stop] with the
+# trapezoid rule on the given time steps, which may be uneven. The window
+# ends are interpolated linearly between samples.
+proc ::coilspan::measure::tone_amplitude {times values freq t_start t_stop} {
+    variable samples_per_period
+    variable period_slack
+    set caller measure::tone_amplitude
+
+    # Check the arguments
+    set times [numbers $caller times $times 2]
+    set values [numbers $caller values $values 2]
+    same_length $caller $times $values
+    set freq [scalar $caller freq $freq]
+    set t_start [scalar $caller t_start $t_start]
+    set t_stop [scalar $caller t_stop $t_stop]
+    if {$freq <= 0} {
+        fail [list MEASURE RANGE freq] "$caller: freq must be above 0, got $freq"
+    }
+    if {$t_stop <= $t_start} {
+        fail [list MEASURE WINDOW] "$caller: window \[$t_start, $t_stop\] is empty"
+    }
+    set previous [lindex $times 0]
+    set index 0
+    foreach time [lrange $times 1 end] {
+        incr index
+        if {$time <= $previous} {
+            fail [list MEASURE ORDER times $index] \
+                "$caller: times do not rise at element $index ($previous then $time)"
+        }
+        set previous $time
+    }
+
+    # Check the window against the samples
+    set span [expr {$t_stop - $t_start}]
+    set slack [expr {1e-9 * $span}]
+    if {$t_start < [lindex $times 0] - $slack || $t_stop > [lindex $times end] + $slack} {
+        fail [list MEASURE WINDOW] \
+            "$caller: window \[$t_start, $t_stop\] is not covered by samples from [lindex $times 0] to [lindex $times end]"
+    }
+
+    # Check for whole periods
+    set cycles [expr {$span * $freq}]
+    set whole [expr {round($cycles)}]
+    if {$whole < 1 || abs($cycles - $whole) > $period_slack} {
+        fail [list MEASURE PERIODS] \
+            "$caller: window holds [format %.4f $cycles] periods of $freq Hz, not a whole number"
+    }
+
+    # Collect the samples in the window
+    set window_times [list $t_start]
+    set window_values [list [interpolate $times $values $t_start]]
+    foreach time $times value $values {
+        if {$time > $t_start && $time < $t_stop} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    lappend window_times $t_stop
+    lappend window_values [interpolate $times $values $t_stop]
+    set inside [expr {[llength $window_times] - 2}]
+    if {$inside < $samples_per_period * $whole} {
+        fail [list MEASURE SAMPLING] \
+            "$caller: $inside samples over $whole periods, at least $samples_per_period per period are needed"
+    }
+
+    # Project on cosine and sine
+    set omega [expr {2.0 * acos(-1.0) * $freq}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set last_time {}
+    foreach time $window_times value $window_values {
+        set phase [expr {$omega * ($time - $t_start)}]
+        set cosine [expr {$value * cos($phase)}]
+        set sine [expr {$value * sin($phase)}]
+        if {$last_time ne ""} {
+            set step [expr {$time - $last_time}]
+            set in_phase [expr {$in_phase + 0.5 * $step * ($cosine + $last_cosine)}]
+            set quadrature [expr {$quadrature + 0.5 * $step * ($sine + $last_sine)}]
+        }
+        set last_time $time
+        set last_cosine $cosine
+        set last_sine $sine
+    }
+    expr {2.0 / $span * hypot($in_phase, $quadrature)}
+}
+
+# Value of a sampled waveform at one time, by linear interpolation
+proc ::coilspan::measure::interpolate {times values time} {
+    set count [llength $times]
+    if {$time <= [lindex $times 0]} {
+        return [lindex $values 0]
+    }
+    if {$time >= [lindex $times end]} {
+        return [lindex $values end]
+    }
+
+    # Bisect for the step that holds the time
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}
+}
+
+# Input 1 dB compression point
+#
+# The small-signal gain is the gain at the lowest input level. The answer
+# is interpolated linearly in input level where the gain first falls 1 dB
+# below it.
+proc ::coilspan::measure::compression_point {input_dbm output_dbm} {
+    set caller measure::compression_point
+
+    set inputs [numbers $caller input_dbm $input_dbm 3]
+    set outputs [numbers $caller output_dbm $output_dbm 3]
+    same_length $caller $inputs $outputs
+
+    # Check the order of the inputs
+    set previous [lindex $inputs 0]
+    set index 0
+    foreach input [lrange $inputs 1 end] {
+        incr index
+        if {$input <= $previous} {
+            fail [list MEASURE ORDER input_dbm $index] \
+                "$caller: input levels do not rise at element $index ($previous then $input)"
+        }
+        set previous $input
+    }
+
+    # Find the first gain 1 dB down
+    set target [expr {[lindex $outputs 0] - [lindex $inputs 0] - 1.0}]
+    set last_input {}
+    foreach input $inputs output $outputs {
+        set gain [expr {$output - $input}]
+        if {$last_input ne "" && $gain <= $target} {
+            set fraction [expr {($last_gain - $target) / ($last_gain - $gain)}]
+            return [expr {$last_input + $fraction * ($input - $last_input)}]
+        }
+        set last_input $input
+        set last_gain $gain
+    }
+    fail [list MEASURE NOCOMPRESSION] \
+        "$caller: gain stays within 1 dB of [format %.3f [expr {$target + 1.0}]] dB up to [lindex $inputs end] dBm"
+}
