@@ -8,6 +8,7 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
+option noinit
 
 * set code 15, every bit at the supply
 op

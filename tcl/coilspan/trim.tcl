@@ -6,6 +6,9 @@ namespace eval ::coilspan::trim {
     # Trim codes
     variable first_code 0
     variable last_code 15
+
+    # Typical mid-code band-average S21 in dB, from the lna bench at tt
+    variable target_db 16.13
 }
 
 # Pick the trim code nearest a target band-average S21
