@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES = gain lna stability power p1db bias
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all characterise check test signoff clean
+.PHONY: all characterise check test signoff plots clean
 
 all: characterise
 
@@ -29,6 +29,11 @@ signoff:
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Remake the datasheet plots from the lna bench at tt
+plots:
+	$(SIGNOFF) sim signoff/lna.toml lna --corner tt --samples 0
+	$(PYTHON) doc/plots.py build/signoff/lna.sim.lna/spec/lna/tt doc
 
 clean:
 	rm -rf build spec

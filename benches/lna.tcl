@@ -32,7 +32,10 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
 }
 set folder $::env(SIGNOFF_DIR)
 set corner $::env(SIGNOFF_CORNER)
-set sample [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : "none"}]
+set sample none
+if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    set sample $::env(SIGNOFF_SEED)
+}
 say "corner $corner, seed $sample, codes $sequence"
 
 # Write the deck

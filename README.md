@@ -73,7 +73,7 @@ The project's own rows, from the same run:
 | iref1 pin | at most 1.0 V | 0.88 V | ss_cold |
 | iref2 pin | at most 1.0 V | 0.95 V | ss_cold |
 
-The stated trim law is I1 = k1 Iref1 60 / (23 - code) with k1 of 0.980, 0.962 and 0.932 at codes 0, 8 and 15, and I2 = 0.993 x 10 Iref2. These factors were measured by the bias bench at tt on the schematic. Q1 runs below the nominal law because its emitter returns through Le1's loss and it runs warmer than its replica.
+The stated trim law and the typical curves are in the datasheet, `doc/datasheet.rst`.
 
 What is not built yet, and every row not yet met, stands in `signoff/pending`, which CI prints.
 
@@ -109,4 +109,4 @@ The lna bench sets each code with `alter` on the trim drivers and never resets, 
 | `tcl/coilspan/` | the ngspice runner and reader, band average, ripple, noise figure, tone amplitude, compression point and the trim pick |
 | `tests/` | tcltest suites, the scikit-rf cross-check, and their cases in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met on the way |
+| `doc/` | the datasheet with its plots and their generator, the design review table, and the design failures met on the way |
