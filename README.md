@@ -77,6 +77,8 @@ The stated trim law and the typical curves are in the datasheet, `doc/datasheet.
 
 What is not built yet, and every row not yet met, stands in `signoff/pending`, which CI prints.
 
+The lna, bias and stability benches were also run once outside CI, in a scratch copy of the project whose corner list held four crossings of the specification's ranges: ff at 85 C and 1.14 V with bcs passives and HBT, ff transistors with wcs passives at 27 C, ss transistors with bcs passives at 27 C, and ss at -40 C and 1.26 V. Every row of those benches held there on the schematic, without mismatch. The widest spread before trim was -1.00 dB (ss transistors, bcs passives), which the trim brought to 0.10 dB at code 12. The lowest K was 1.34. The p1db and power benches were not run at the crossings.
+
 ## Use
 
 You need the sign-off tool `signoff`, which the project does not provide, with ngspice, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
