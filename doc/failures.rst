@@ -91,4 +91,4 @@ Cause: 0.16 V across the output device is not enough for a short-channel
 PMOS to stay in saturation.
 
 Fix: the bench's reference mirrors run from a 1.3 V rail of their own with
-600 um by 2 um devices, which stay within 2 % up to the pins' 1.0 V.
+wide devices of 2 um length, which stay within 2 % up to the pins' 1.0 V.

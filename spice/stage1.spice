@@ -2,7 +2,7 @@
 
 .subckt stage1 in b1 e1 c1 f1 gnd
 
-* input coupling, 4 pF, 8 ohm at 3.1 GHz
+* input coupling, 4 pF, 13 ohm at 3.1 GHz
 XCin in b1 cap_cmim w=51.6u l=51.6u
 
 * Q1, 60 emitter units as six Nx=10 devices, 4.4 mA at code 8

@@ -19,6 +19,10 @@ XQf5 iref1 gf gnd gnd npn13G2 Nx=1
 XQf6 iref1 gf gnd gnd npn13G2 Nx=1
 XQf7 iref1 gf gnd gnd npn13G2 Nx=1
 
+* switched units
+* A bit at vcc turns its PMOS pass device off and its NMOS clamps the units' bases to ground, so no switch sits in an emitter.
+* The 4 um PMOS adds at most 1.1 kohm (ss, -40 C) beside base resistors of 15 to 120 kohm.
+
 * bit 0, 1 unit, Rb1 x 60
 XP0 s0 trim0 iref1 vcc sg13_lv_pmos w=4u l=0.13u
 XR0 s0 g0 gnd rppd w=0.5u l=233.27u
