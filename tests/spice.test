@@ -41,7 +41,7 @@ test spice-1.2 {a deck with an unknown model fails on its exit status} -body {
 
 test spice-1.3 {a deck that exits 0 with an error in its log fails} -body {
     lrange [errorcode {
-        coilspan::spice::run [file join $cases tcl_missing_vector.cir] \
+        coilspan::spice::run [file join $cases missing_vector.cir] \
             [file join $scratch missing_vector] 30
     }] 0 2
 } -result {COILSPAN SPICE LOGERROR}
@@ -55,7 +55,7 @@ test spice-1.4 {a missing deck fails} -body {
 test spice-1.5 {a long transient is killed at a 2 s limit} -body {
     set start [clock milliseconds]
     set code [errorcode {
-        coilspan::spice::run [file join $cases tcl_long_tran.cir] [file join $scratch long] 2
+        coilspan::spice::run [file join $cases long_tran.cir] [file join $scratch long] 2
     }]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     list $code [expr {$seconds >= 1.9 && $seconds < 8.0}]
@@ -112,55 +112,55 @@ test table-1.1 {wrdata of an RC low-pass matches 1/(1 + j w R C)} -body {
 # Reader on written cases
 
 test table-2.1 {asked columns come back in the asked order} -body {
-    set table [coilspan::spice::read_table [file join $cases tcl_table_real.txt] {v(in) time}]
+    set table [coilspan::spice::read_table [file join $cases table_real.txt] {v(in) time}]
     list [dict keys $table] [dict get $table v(in)]
 } -result {{v(in) time} {0.0 0.01 0.02}}
 
 test table-2.2 {a complex pair reads as real and imaginary parts} -body {
-    set table [coilspan::spice::read_table [file join $cases tcl_table_complex.txt]]
+    set table [coilspan::spice::read_table [file join $cases table_complex.txt]]
     list [dict keys $table] [dict get $table real(v(out))] [dict get $table imag(v(out))]
 } -result {{frequency real(v(out)) imag(v(out)) gain_db} {0.999960523 0.996067} {-0.00628293727 -0.062586}}
 
 test table-2.3 {a column the header does not name fails} -body {
-    errorcode {coilspan::spice::read_table [file join $cases tcl_table_real.txt] {v(out) v(nonode)}}
+    errorcode {coilspan::spice::read_table [file join $cases table_real.txt] {v(out) v(nonode)}}
 } -result {COILSPAN TABLE COLUMN v(nonode)}
 
 test table-2.4 {a complex vector asked by its plain name fails with a hint} -body {
-    set code [errorcode {coilspan::spice::read_table [file join $cases tcl_table_complex.txt] {v(out)}}]
-    catch {coilspan::spice::read_table [file join $cases tcl_table_complex.txt] {v(out)}} message
+    set code [errorcode {coilspan::spice::read_table [file join $cases table_complex.txt] {v(out)}}]
+    catch {coilspan::spice::read_table [file join $cases table_complex.txt] {v(out)}} message
     list $code [string match {*real(v(out)) and imag(v(out))*} $message]
 } -result {{COILSPAN TABLE COLUMN v(out)} 1}
 
 test table-2.5 {a garbled number fails naming line and column} -body {
-    errorcode {coilspan::spice::read_table [file join $cases tcl_table_garbled.txt]}
+    errorcode {coilspan::spice::read_table [file join $cases table_garbled.txt]}
 } -result {COILSPAN TABLE VALUE 3 real(v(out))}
 
 test table-2.6 {a short row fails} -body {
-    errorcode {coilspan::spice::read_table [file join $cases tcl_table_short_row.txt]}
+    errorcode {coilspan::spice::read_table [file join $cases table_short_row.txt]}
 } -result {COILSPAN TABLE ROW 3}
 
 test table-2.7 {nan fails} -body {
-    errorcode {coilspan::spice::read_table [file join $cases tcl_table_nan.txt]}
+    errorcode {coilspan::spice::read_table [file join $cases table_nan.txt]}
 } -result {COILSPAN TABLE VALUE 3 imag(v(out))}
 
 test table-2.8 {-inf fails} -body {
-    errorcode {coilspan::spice::read_table [file join $cases tcl_table_inf.txt]}
+    errorcode {coilspan::spice::read_table [file join $cases table_inf.txt]}
 } -result {COILSPAN TABLE VALUE 3 imag(v(out))}
 
 test table-2.9 {a header without rows fails} -body {
-    lrange [errorcode {coilspan::spice::read_table [file join $cases tcl_table_header_only.txt]}] 0 2
+    lrange [errorcode {coilspan::spice::read_table [file join $cases table_header_only.txt]}] 0 2
 } -result {COILSPAN TABLE EMPTY}
 
 test table-2.10 {an empty file fails} -body {
-    lrange [errorcode {coilspan::spice::read_table [file join $cases tcl_table_empty.txt]}] 0 2
+    lrange [errorcode {coilspan::spice::read_table [file join $cases table_empty.txt]}] 0 2
 } -result {COILSPAN TABLE EMPTY}
 
 test table-2.11 {a file without vector names fails} -body {
-    lrange [errorcode {coilspan::spice::read_table [file join $cases tcl_table_no_header.txt]}] 0 2
+    lrange [errorcode {coilspan::spice::read_table [file join $cases table_no_header.txt]}] 0 2
 } -result {COILSPAN TABLE HEADER}
 
 test table-2.12 {a missing file fails} -body {
-    lrange [errorcode {coilspan::spice::read_table [file join $cases tcl_table_none.txt]}] 0 2
+    lrange [errorcode {coilspan::spice::read_table [file join $cases table_none.txt]}] 0 2
 } -result {COILSPAN TABLE MISSING}
 
 # Clean up

@@ -374,7 +374,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("deck, message", [
     ("sp_one_port.sp", "exited with status 1"),
-    ("sp_missing_vector.sp", "no such vector"),
+    ("missing_vector.cir", "no such vector"),
     ("sp_absent.sp", "no deck"),
 ])
 def test_failing_deck_fails(tmp_path, deck, message):
@@ -384,18 +384,18 @@ def test_failing_deck_fails(tmp_path, deck, message):
 
 
 def test_long_deck_times_out(tmp_path):
-    print("\nrunner: sp_long_tran.sp against a 2 s limit")
+    print("\nrunner: long_tran.cir against a 2 s limit")
     with pytest.raises(pytest.fail.Exception, match="killed after 2 s"):
-        run_ngspice(CASES / "sp_long_tran.sp", tmp_path, timeout_s=2)
+        run_ngspice(CASES / "long_tran.cir", tmp_path, timeout_s=2)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("sp_table_absent.txt", "no table"),
-    ("sp_table_no_header.txt", "starts with numbers"),
-    ("sp_table_header_only.txt", "no rows"),
-    ("sp_table_short_row.txt", "line 3 has 2 fields"),
-    ("sp_table_garbled.txt", "not a number"),
-    ("sp_table_nan.txt", "not finite"),
+    ("table_absent.txt", "no table"),
+    ("table_no_header.txt", "starts with numbers"),
+    ("table_header_only.txt", "no rows"),
+    ("table_short_row.txt", "line 3 has 3 fields"),
+    ("table_garbled.txt", "not a number"),
+    ("table_nan.txt", "not finite"),
 ])
 def test_bad_table_fails(case, message):
     print(f"\nreader: {case}")
