@@ -112,6 +112,14 @@ foreach code $sequence {
     } else {
         dict set results $code $row
     }
+
+    # Write the curves for the datasheet
+    set curves [open [file join $folder curves_code$code.txt] w]
+    puts $curves "frequency s11 s21 s22 nf"
+    foreach f $freqs a [dict get $sp s11] b [dict get $sp s21] c [dict get $sp s22] n $nf {
+        puts $curves "$f $a $b $c $n"
+    }
+    close $curves
     say [format "code %2d: band average %.3f dB, S21 min %.2f dB, S11 %.2f dB, NF %.2f dB" \
         $code $average [dict get $row s21_min] [dict get $row s11_max] [dict get $row nf_max]]
     incr step
@@ -126,9 +134,13 @@ if {$drift > 1e-6} {
 # Pick the code
 set target $coilspan::trim::target_db
 set averages [dict create]
+set table [open [file join $folder averages.txt] w]
+puts $table "code average"
 dict for {code row} $results {
     dict set averages $code [dict get $row average]
+    puts $table "$code [dict get $row average]"
 }
+close $table
 if {[catch {coilspan::trim::pick $averages $target} chosen options]} {
     set reason [dict get $options -errorcode]
     if {[lrange $reason 0 2] ne {COILSPAN TRIM NOREACH}} {
