@@ -1,4 +1,4 @@
-# ngspice runner and wrdata reader
+# ngspice runner, wrdata reader and netlist reader
 
 namespace eval ::coilspan::spice {
     namespace path ::coilspan
@@ -28,6 +28,9 @@ namespace eval ::coilspan::spice {
 
     # Seconds between TERM and KILL on a time-out
     variable kill_grace_s 5
+
+    # SPICE scale letters that a wiring capacitor value may end in
+    variable scale_letters {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
 }
 
 # Run one deck in batch mode
@@ -153,6 +156,22 @@ proc ::coilspan::spice::scan_log {log} {
     return {}
 }
 
+# Read a whole text file, failing under the given kind of error
+proc ::coilspan::spice::read_text {path kind caller} {
+    if {![file isfile $path]} {
+        fail [list $kind MISSING $path] "$caller: no file at $path"
+    }
+    if {[catch {
+        set channel [open $path r]
+        fconfigure $channel -encoding iso8859-1
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail [list $kind MISSING $path] "$caller: cannot read $path: $message"
+    }
+    return $text
+}
+
 # Read a wrdata table
 #
 # The file must come from wrdata with wr_vecnames and wr_singlescale set.
@@ -162,17 +181,7 @@ proc ::coilspan::spice::scan_log {log} {
 proc ::coilspan::spice::read_table {path {columns {}}} {
 
     # Read the file
-    if {![file isfile $path]} {
-        fail [list TABLE MISSING $path] "spice::read_table: no file at $path"
-    }
-    if {[catch {
-        set channel [open $path r]
-        fconfigure $channel -encoding iso8859-1
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail [list TABLE MISSING $path] "spice::read_table: cannot read $path: $message"
-    }
+    set text [read_text $path TABLE spice::read_table]
     set lines [split [string map {\r ""} $text] \n]
 
     # Drop trailing blank lines
@@ -261,4 +270,174 @@ proc ::coilspan::spice::read_table {path {columns {}}} {
         dict set picked $column [dict get $table $column]
     }
     return $picked
+}
+
+# Read a capacitor value in farads
+#
+# Takes a plain number, or a plain number without exponent followed by one
+# scale letter f, p, n, u or m in either case. Returns an empty string for
+# anything else. SPICE would read 1fF as 1f and 1meg as 1e6, but such words
+# are refused here rather than guessed at.
+proc ::coilspan::spice::capacitor_value {word} {
+    variable scale_letters
+
+    if {[regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))([a-zA-Z])$} $word -> mantissa letter]} {
+        set letter [string tolower $letter]
+        if {![dict exists $scale_letters $letter]} {
+            return ""
+        }
+        return [expr {[number $mantissa] * [dict get $scale_letters $letter]}]
+    }
+    return [number $word]
+}
+
+# Sum the wiring capacitance of nets in an extracted netlist
+#
+# The netlist is flat, one .subckt with its .ends, and its wiring
+# capacitors are the lines whose names begin with Cw. Returns a dict of each
+# asked net to the farads of every Cw line that touches it, whatever the
+# other net, each line counted once. A net that is in the port list or on a
+# device line but on no Cw line gets 0. With cell given, the .subckt must
+# bear that name.
+proc ::coilspan::spice::wiring_capacitance {path nets {cell ""}} {
+    set caller spice::wiring_capacitance
+
+    # Check the arguments
+    if {[catch {llength $nets} count]} {
+        fail [list NETLIST BADARG nets] "$caller: nets is not a list: $count"
+    }
+    if {$count == 0} {
+        fail [list NETLIST BADARG nets] "$caller: no nets given"
+    }
+
+    # Read the file
+    set text [read_text $path NETLIST $caller]
+
+    # Join continuation lines
+    set cards {}
+    set line_number 0
+    foreach line [split [string map {\r ""} $text] \n] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "*"} {
+            continue
+        }
+        if {[string index [lindex $fields 0] 0] eq "+"} {
+            if {[llength $cards] == 0} {
+                fail [list NETLIST LINE $line_number] \
+                    "$caller: $path line $line_number continues no line"
+            }
+            set first [string range [lindex $fields 0] 1 end]
+            set rest [lrange $fields 1 end]
+            if {$first ne ""} {
+                set rest [linsert $rest 0 $first]
+            }
+            lset cards end 1 [concat [lindex $cards end 1] $rest]
+            continue
+        }
+        lappend cards [list $line_number $fields]
+    }
+
+    # Find the one .subckt and its .ends
+    set starts {}
+    foreach card $cards {
+        if {[string tolower [lindex $card 1 0]] eq ".subckt"} {
+            lappend starts [lindex $card 0]
+        }
+    }
+    if {[llength $starts] == 0} {
+        fail [list NETLIST NOSUBCKT $path] "$caller: $path holds no .subckt"
+    }
+    if {[llength $starts] > 1} {
+        fail [list NETLIST SUBCKT $path] \
+            "$caller: $path holds [llength $starts] .subckt lines (at lines [join $starts {, }]), a flat netlist has one"
+    }
+
+    # Sum the Cw lines and collect the nets
+    # Fold net names to lower case as SPICE does, so that B1 and b1 are one net.
+    set totals {}
+    set known {}
+    set inside 0
+    set ended 0
+    foreach card $cards {
+        lassign $card line_number words
+        set fields [lmap word $words {string tolower $word}]
+        set name [lindex $fields 0]
+        if {$name eq ".subckt"} {
+            set subckt [lindex $fields 1]
+            if {$cell ne "" && $subckt ne [string tolower $cell]} {
+                fail [list NETLIST SUBCKT $path] \
+                    "$caller: $path holds .subckt [lindex $words 1], not $cell"
+            }
+            foreach port [lrange $fields 2 end] {
+                if {[string first = $port] < 0 && $port ne "params:"} {
+                    dict set known $port 1
+                }
+            }
+            set inside 1
+            continue
+        }
+        if {$name eq ".ends"} {
+            if {$inside} {
+                set inside 0
+                set ended 1
+            }
+            continue
+        }
+        if {[string match cw* $name]} {
+            if {!$inside} {
+                fail [list NETLIST LINE $line_number] \
+                    "$caller: $path line $line_number is a wiring capacitor outside the .subckt"
+            }
+            if {[llength $fields] != 4} {
+                fail [list NETLIST LINE $line_number] \
+                    "$caller: $path line $line_number has [llength $fields] fields, a wiring capacitor has 4 (name, two nets, value)"
+            }
+            lassign $fields - first second
+            set word [lindex $words 3]
+            set value [capacitor_value $word]
+            if {$value eq ""} {
+                fail [list NETLIST VALUE $line_number] \
+                    "$caller: $path line $line_number value is not a finite number of farads: \"$word\""
+            }
+            if {$value < 0} {
+                fail [list NETLIST VALUE $line_number] \
+                    "$caller: $path line $line_number value is negative: \"$word\""
+            }
+            foreach net [lsort -unique [list $first $second]] {
+                dict set known $net 1
+                if {![dict exists $totals $net]} {
+                    dict set totals $net 0.0
+                }
+                dict set totals $net [expr {[dict get $totals $net] + $value}]
+            }
+            continue
+        }
+        if {$inside && [string index $name 0] ne "."} {
+            foreach field [lrange $fields 1 end] {
+                if {[string first = $field] < 0} {
+                    dict set known $field 1
+                }
+            }
+        }
+    }
+    if {!$ended} {
+        fail [list NETLIST NOENDS $path] "$caller: $path has no .ends after its .subckt"
+    }
+
+    # Answer each asked net
+    set result {}
+    foreach net $nets {
+        set key [string tolower $net]
+        if {![dict exists $known $key]} {
+            fail [list NETLIST NONET $net] \
+                "$caller: net \"$net\" is on no line of the .subckt in $path"
+        }
+        set total 0.0
+        if {[dict exists $totals $key]} {
+            set total [dict get $totals $key]
+        }
+        dict set result $net $total
+    }
+    return $result
 }

@@ -1,0 +1,5 @@
+* a negative wiring value
+.subckt core a b gnd
+Cw0 a gnd 1e-15
+Cw1 b gnd -2e-15
+.ends core

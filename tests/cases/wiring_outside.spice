@@ -1,0 +1,5 @@
+* a wiring capacitor after the .ends
+.subckt core a b gnd
+Cw0 a gnd 1e-15
+.ends core
+Cw1 b gnd 2e-15
