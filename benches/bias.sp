@@ -27,13 +27,13 @@ foreach code 0 8 15
   alter vtrim0 dc = $&v0
   tran 0.1n 200n
 
-  * stated law, I1 = k1 Iref1 60/(23 - code) and I2 = k2 10 Iref2, with k1 and k2 from the bias run at tt
+  * stated law, I1 = k1 Iref1 60/(23 - code) and I2 = k2 10 Iref2, with k1 and k2 from the bias run at tt on the extracted core
   set k2 = 0.993
   if $code = 0
-    set k1 = 0.980
+    set k1 = 0.981
   end
   if $code = 8
-    set k1 = 0.962
+    set k1 = 0.963
   end
   if $code = 15
     set k1 = 0.932

@@ -28,7 +28,7 @@ meas tran iref2_avg_a avg i(viref2) from=200n to=300n
 let ivcc = -vcc_avg_a*1000
 let iref1 = iref1_avg_a*1000
 let iref2 = iref2_avg_a*1000
-let pmw = 1.2*(ivcc + iref1 + iref2)
+let pmw = $high*(ivcc + iref1 + iref2)
 echo "vcc_pin_ma = $&ivcc"
 echo "iref1_pin_ma = $&iref1"
 echo "iref2_pin_ma = $&iref2"

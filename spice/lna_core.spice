@@ -21,15 +21,4 @@ XCd1 vcc gnd cap_cmim w=57.7u l=57.7u
 XCd2 vcc gnd cap_cmim w=57.7u l=57.7u
 XCd3 vcc gnd cap_cmim w=57.7u l=57.7u
 
-* estimated wire loads, RF path on TopMetal about 100 um a net
-XWin in gnd cparasitic c=20f
-XWb1 b1 gnd cparasitic c=25f
-XWe1 e1 gnd cparasitic c=15f
-XWc1 c1 gnd cparasitic c=30f
-XWf1 f1 gnd cparasitic c=10f
-XWb2 b2 gnd cparasitic c=25f
-XWc2 c2 gnd cparasitic c=30f
-XWf2 f2 gnd cparasitic c=10f
-XWout out gnd cparasitic c=20f
-
 .ends lna_core

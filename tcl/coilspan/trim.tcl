@@ -7,8 +7,8 @@ namespace eval ::coilspan::trim {
     variable first_code 0
     variable last_code 15
 
-    # Typical mid-code band-average S21 in dB, from the lna bench at tt
-    variable target_db 16.13
+    # Typical mid-code band-average S21 in dB, from the lna bench at tt on the extracted core
+    variable target_db 16.26
 }
 
 # Pick the trim code nearest a target band-average S21
