@@ -15,6 +15,9 @@ from skrf.media import DefinedGammaZ0
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 STABILITY_DECK = ROOT / "benches" / "stability.sp"
+STANDIN_LNA = CASES / "stability_lna.spice"
+STANDIN_FIXTURE = CASES / "stability_fixture.spice"
+WORST_LOG = CASES / "stability_worst.log"
 
 # Typical corner
 CORNER_LIBS = [
@@ -55,6 +58,25 @@ WRDATA_DIGITS = 9
 ECHO_DIGITS = 6
 PASSIVE_ABSOLUTE_TOLERANCE = 1e-8
 Z0 = 50.0
+
+# Worst-value lines of the stability log
+WORST_NAMES = ("k_worst_freq_ghz", "k_worst_code", "delta_worst_freq_ghz", "delta_worst_code",
+               "i1_code8_ma", "i2_code8_ma")
+
+# Stand-in two-port, the values of its case file
+STANDIN_R1 = 500.0
+STANDIN_R2 = 50.0
+STANDIN_GM = 40e-3
+STANDIN_GR = 0.8e-3
+STANDIN_GD = 0.1
+STANDIN_Q = 10.0
+K_BANDS_HZ = (1e9, 10e9)
+DELTA_BANDS_HZ = (0.316227766016838e9, 3.16227766016838e9)
+STANDIN_I1_CODE8_MA = 2.0 + 0.5 * 8
+STANDIN_I2_MA = 7.5
+
+# A known answer must beat the next value by this share, or its case is ambiguous
+STANDIN_MARGIN = 1e-3
 
 
 def fail_if(condition, message):
@@ -282,6 +304,288 @@ def build_stability_run(folder):
     return deck
 
 
+def read_number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        pytest.fail(f"{what} {text} is not a number", pytrace=False)
+    fail_if(not math.isfinite(value), f"{what} {text} is not finite")
+    return value
+
+
+def parse_stability_worst(text):
+    """Return the worst-value positions and the stage currents from the stability deck's log.
+
+    The result holds 'positions', {code: (K GHz, delta GHz)} for all 16 codes
+    in order, and one number for each of WORST_NAMES. The summary line must
+    agree with the name lines, each worst code must hold the lowest printed
+    k_min or the highest printed delta_max, and its frequency must be that
+    code's own position.
+    """
+    per_code = parse_stability_log(text)
+
+    # Read the lines
+    positions, figures, summaries = {}, {}, []
+    order = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        name = line.split(" ", 1)[0]
+        if line.startswith("positions at code"):
+            match = re.fullmatch(r"positions at code (\d+): K lowest at (\S+) GHz,"
+                                 r" delta highest at (\S+) GHz", line)
+            fail_if(match is None, f"stability log line {number} does not parse: {line}")
+            order.append(int(match[1]))
+            positions[int(match[1])] = (match[2], match[3])
+        elif line.startswith("worst K at code"):
+            match = re.fullmatch(r"worst K at code (\S+) and (\S+) GHz,"
+                                 r" worst delta at code (\S+) and (\S+) GHz", line)
+            fail_if(match is None, f"stability log line {number} does not parse: {line}")
+            summaries.append(match.groups())
+        elif name in WORST_NAMES:
+            match = re.fullmatch(rf"{name} = (\S+)", line)
+            fail_if(match is None, f"stability log line {number} does not parse: {line}")
+            fail_if(name in figures, f"stability log line {number} repeats {name}")
+            figures[name] = match[1]
+
+    # Check that every line is there
+    fail_if(order != list(range(16)),
+            f"stability log has position lines for codes {order}, not 0 to 15 in order")
+    for name in WORST_NAMES:
+        fail_if(name not in figures, f"stability log has no {name} line")
+    fail_if(len(summaries) != 1, f"stability log has {len(summaries)} worst summary lines, not 1")
+
+    # Convert the numbers
+    result = {name: read_number(figures[name], name) for name in WORST_NAMES}
+    result["positions"] = {
+        code: (read_number(k_text, f"code {code}: K position"),
+               read_number(delta_text, f"code {code}: delta position"))
+        for code, (k_text, delta_text) in positions.items()}
+    for name in ("k_worst_code", "delta_worst_code"):
+        value = result[name]
+        fail_if(not value.is_integer() or not 0 <= value <= 15,
+                f"{name} = {figures[name]} is not a code from 0 to 15")
+        result[name] = int(value)
+    for code, pair in result["positions"].items():
+        fail_if(min(pair) <= 0, f"code {code}: a position of {pair} GHz is not a frequency")
+    fail_if(min(result["k_worst_freq_ghz"], result["delta_worst_freq_ghz"]) <= 0,
+            "a worst frequency is not above 0 GHz")
+
+    # Check the summary against the name lines
+    lines = tuple(figures[name] for name in WORST_NAMES[:4])
+    summary = (summaries[0][1], summaries[0][0], summaries[0][3], summaries[0][2])
+    fail_if(summary != lines, f"worst summary says {summary} but the lines say {lines}")
+
+    # Check each worst against its code
+    k_code, delta_code = result["k_worst_code"], result["delta_worst_code"]
+    lowest = min(k_min for k_min, _ in per_code.values())
+    highest = max(delta_max for _, delta_max in per_code.values())
+    fail_if(per_code[k_code][0] != lowest,
+            f"k_worst_code {k_code} holds k_min {per_code[k_code][0]:g}, not the lowest {lowest:g}")
+    fail_if(per_code[delta_code][1] != highest,
+            f"delta_worst_code {delta_code} holds delta_max {per_code[delta_code][1]:g},"
+            f" not the highest {highest:g}")
+    k_position = result["positions"][k_code][0]
+    delta_position = result["positions"][delta_code][1]
+    fail_if(result["k_worst_freq_ghz"] != k_position,
+            f"k_worst_freq_ghz {figures['k_worst_freq_ghz']} is not the K position"
+            f" {k_position:g} GHz of code {k_code}")
+    fail_if(result["delta_worst_freq_ghz"] != delta_position,
+            f"delta_worst_freq_ghz {figures['delta_worst_freq_ghz']} is not the delta position"
+            f" {delta_position:g} GHz of code {delta_code}")
+    return result
+
+
+def same_frequency(printed_ghz, frequency_hz):
+    """Whether an echoed frequency in GHz is frequency_hz to its printed digits."""
+    expected = frequency_hz / 1e9
+    limit = RELATIVE_TOLERANCE * expected + float(half_unit(expected, ECHO_DIGITS))
+    return abs(printed_ghz - expected) <= limit
+
+
+def band_pass(frequency, centre):
+    return 1 / (1 + 1j * STANDIN_Q * (frequency / centre - centre / frequency))
+
+
+def standin_network(frequency, row):
+    """The stand-in two-port at one code as a scikit-rf network, from its weights.
+
+    row holds (wk1, wk2, wd1, wd2). The reverse transadmittance passes through
+    the 1 and 10 GHz band-pass filters, and the output admittance gains the
+    0.316 and 3.16 GHz filters.
+    """
+    wk1, wk2, wd1, wd2 = row
+    y = np.zeros((len(frequency), 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / STANDIN_R1
+    y[:, 0, 1] = STANDIN_GR * (wk1 * band_pass(frequency, K_BANDS_HZ[0])
+                               + wk2 * band_pass(frequency, K_BANDS_HZ[1]))
+    y[:, 1, 0] = STANDIN_GM
+    y[:, 1, 1] = 1 / STANDIN_R2 + STANDIN_GD * (wd1 * band_pass(frequency, DELTA_BANDS_HZ[0])
+                                                + wd2 * band_pass(frequency, DELTA_BANDS_HZ[1]))
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                        s=skrf.network.y2s(y, z0=Z0), z0=Z0)
+
+
+def trim_rows(k_depth, delta_depth, copies=()):
+    """Return the weights (wk1, wk2, wd1, wd2) of each code.
+
+    An even code has its deepest K dip at 1 GHz and an odd code at 10 GHz.
+    A code with bit 1 low has its highest delta at 0.316 GHz, with bit 1 high
+    at 3.16 GHz. The other filter of each pair gets half the weight, so that
+    every code has a shallower dip or peak on the other side of its worst.
+    copies lists (code, copy) pairs whose copy repeats the code's row exactly.
+    """
+    rows = []
+    for code in range(16):
+        k_weights = [0.5 * k_depth[code]] * 2
+        k_weights[code % 2] = k_depth[code]
+        delta_weights = [0.5 * delta_depth[code]] * 2
+        delta_weights[(code >> 1) % 2] = delta_depth[code]
+        rows.append((*k_weights, *delta_weights))
+    for code, copy in copies:
+        rows[copy] = rows[code]
+    return rows
+
+
+def depth_ramp(start, step, worst_code):
+    depth = [start + step * code for code in range(16)]
+    depth[worst_code] = 1.0
+    return depth
+
+
+def build_standin_run(folder, rows, bug=None, lna_edit=None):
+    """Copy the stability deck into folder with the stand-in two-port and its trim table.
+
+    bug names a patch file that plants a deliberate fault in the copy.
+    lna_edit is an (old, new) pair of text that must occur once in the stand-in.
+    """
+
+    # Copy the deck as it is
+    fail_if(not STABILITY_DECK.is_file(), f"no stability deck at {STABILITY_DECK}")
+    (folder / "spice").mkdir(parents=True, exist_ok=True)
+    (folder / "benches").mkdir(parents=True, exist_ok=True)
+    deck = folder / "stability.sp"
+    shutil.copyfile(STABILITY_DECK, deck)
+
+    # Plant the bug
+    if bug is not None:
+        patch = shutil.which("patch")
+        fail_if(patch is None, "patch is not on PATH")
+        result = subprocess.run(
+            [patch, "--batch", "--forward", "--no-backup-if-mismatch", str(deck), str(CASES / bug)],
+            cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        fail_if(result.returncode != 0,
+                f"{bug} does not apply to the stability deck: {result.stdout}{result.stderr}")
+        print(f"  planted {bug}")
+
+    # Write the stand-in
+    lna = STANDIN_LNA.read_text()
+    if lna_edit is not None:
+        old, new = lna_edit
+        fail_if(lna.count(old) != 1, f"{old!r} does not occur once in {STANDIN_LNA.name}")
+        lna = lna.replace(old, new)
+    (folder / "spice" / "lna.spice").write_text(lna)
+    shutil.copyfile(STANDIN_FIXTURE, folder / "benches" / "fixture.spice")
+
+    # Write the trim table, flat for a quarter code either side of each code
+    lines = ["* Trim table of one stand-in case, written by test_sparams.py", ""]
+    for index, name in enumerate(("wk1", "wk2", "wd1", "wd2")):
+        lines.append(f"B{name} {name} gnd V = pwl(v(code),")
+        for code, row in enumerate(rows):
+            end = ")" if code == 15 else ","
+            lines.append(f"+ {code - 0.25:g}, {row[index]!r}, {code + 0.25:g}, {row[index]!r}{end}")
+    (folder / "spice" / "trim_table.spice").write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def check_standin_run(folder, rows, known):
+    """Run the deck on the stand-in and hold its log to scikit-rf and to the known answer.
+
+    known is (K code, K frequency, delta code, delta frequency) in Hz.
+    """
+    log = run_ngspice(folder / "stability.sp", folder, timeout_s=60)
+    per_code = parse_stability_log(log)
+    worst = parse_stability_worst(log)
+
+    # Check the model against the deck's code-8 table
+    table_path = folder / "stability_code8.txt"
+    spice = two_port(read_wrdata(table_path), table_path)
+    frequency = spice.f
+    model = standin_network(frequency, rows[8])
+    error = np.abs(spice.s - model.s)
+    limit = RELATIVE_TOLERANCE * np.abs(model.s) + PASSIVE_ABSOLUTE_TOLERANCE
+    fail_if(np.any(error > limit),
+            f"stand-in S-parameters at code 8 are off their scikit-rf model by up to {error.max():.3g}")
+
+    # Work out every code's answer and check that it is unambiguous
+    expected = []
+    for code, row in enumerate(rows):
+        network = standin_network(frequency, row)
+        k = network.stability
+        delta = delta_magnitude(network.s)
+        k_sorted, delta_sorted = np.sort(k), np.sort(delta)
+        fail_if(k_sorted[1] < k_sorted[0] * (1 + STANDIN_MARGIN),
+                f"code {code}: the stand-in's two lowest K are too close")
+        fail_if(delta_sorted[-2] > delta_sorted[-1] * (1 - STANDIN_MARGIN),
+                f"code {code}: the stand-in's two highest delta are too close")
+        expected.append((k.min(), frequency[np.argmin(k)], delta.max(), frequency[np.argmax(delta)]))
+
+    # Check the known answer against the model, where only equal rows may tie
+    k_code, k_hz, delta_code, delta_hz = known
+    k_values = np.array([row[0] for row in expected])
+    delta_values = np.array([row[2] for row in expected])
+    fail_if(int(np.argmin(k_values)) != k_code
+            or not math.isclose(expected[k_code][1], k_hz, rel_tol=RELATIVE_TOLERANCE),
+            f"scikit-rf puts the worst K of the stand-in elsewhere than code {k_code}"
+            f" at {k_hz / 1e9:.6g} GHz")
+    fail_if(int(np.argmax(delta_values)) != delta_code
+            or not math.isclose(expected[delta_code][3], delta_hz, rel_tol=RELATIVE_TOLERANCE),
+            f"scikit-rf puts the worst delta of the stand-in elsewhere than code {delta_code}"
+            f" at {delta_hz / 1e9:.6g} GHz")
+    for code in range(16):
+        close_k = k_values[code] < k_values[k_code] * (1 + STANDIN_MARGIN)
+        close_delta = delta_values[code] > delta_values[delta_code] * (1 - STANDIN_MARGIN)
+        fail_if(close_k and rows[code] != rows[k_code],
+                f"code {code} comes too close to the worst K of code {k_code}")
+        fail_if(close_delta and rows[code] != rows[delta_code],
+                f"code {code} comes too close to the worst delta of code {delta_code}")
+
+    # Compare every code
+    for code, (k_min, k_at, delta_max, delta_at) in enumerate(expected):
+        k_printed, delta_printed = per_code[code]
+        k_position, delta_position = worst["positions"][code]
+        fail_if(abs(k_printed - k_min) > RELATIVE_TOLERANCE * k_min + half_unit(k_printed, ECHO_DIGITS),
+                f"code {code}: k_min {k_printed:g}, scikit-rf {k_min:.6g}")
+        fail_if(abs(delta_printed - delta_max)
+                > RELATIVE_TOLERANCE * delta_max + half_unit(delta_printed, ECHO_DIGITS),
+                f"code {code}: delta_max {delta_printed:g}, scikit-rf {delta_max:.6g}")
+        fail_if(not same_frequency(k_position, k_at),
+                f"code {code}: K position {k_position:g} GHz, expected {k_at / 1e9:.6g} GHz")
+        fail_if(not same_frequency(delta_position, delta_at),
+                f"code {code}: delta position {delta_position:g} GHz, expected {delta_at / 1e9:.6g} GHz")
+
+    # Compare the worst values
+    print(f"  worst K at code {worst['k_worst_code']} and {worst['k_worst_freq_ghz']:g} GHz,"
+          f" expected code {k_code} and {k_hz / 1e9:.6g} GHz")
+    print(f"  worst delta at code {worst['delta_worst_code']} and"
+          f" {worst['delta_worst_freq_ghz']:g} GHz, expected code {delta_code} and"
+          f" {delta_hz / 1e9:.6g} GHz")
+    fail_if(worst["k_worst_code"] != k_code,
+            f"k_worst_code {worst['k_worst_code']}, expected {k_code}")
+    fail_if(not same_frequency(worst["k_worst_freq_ghz"], k_hz),
+            f"k_worst_freq_ghz {worst['k_worst_freq_ghz']:g}, expected {k_hz / 1e9:.6g}")
+    fail_if(worst["delta_worst_code"] != delta_code,
+            f"delta_worst_code {worst['delta_worst_code']}, expected {delta_code}")
+    fail_if(not same_frequency(worst["delta_worst_freq_ghz"], delta_hz),
+            f"delta_worst_freq_ghz {worst['delta_worst_freq_ghz']:g}, expected {delta_hz / 1e9:.6g}")
+
+    # Compare the stage currents
+    print(f"  stage currents at code 8: I1 {worst['i1_code8_ma']:g} mA, I2 {worst['i2_code8_ma']:g} mA,"
+          f" expected {STANDIN_I1_CODE8_MA:g} and {STANDIN_I2_MA:g}")
+    for name, value in (("i1_code8_ma", STANDIN_I1_CODE8_MA), ("i2_code8_ma", STANDIN_I2_MA)):
+        fail_if(abs(worst[name] - value) > RELATIVE_TOLERANCE * value + half_unit(value, ECHO_DIGITS),
+                f"{name} {worst[name]:g}, expected {value:g}")
+
+
 # Passive two-port
 
 def test_passive_two_port_matches_scikit_rf(tmp_path):
@@ -361,6 +665,139 @@ def test_stability_code8_matches_scikit_rf(tmp_path):
     print(f"  delta_max: scikit-rf {delta_max:.9g}, deck {delta_printed:g},"
           f" limit {delta_limit:.3g}")
     assert abs(delta_max - delta_printed) <= delta_limit
+
+    # Compare the code-8 positions
+    #
+    # The deck picks from its own unrounded values, so any point that the
+    # rounding leaves within reach of the extreme may be its pick.
+    worst = parse_stability_worst(log)
+    k_position, delta_position = worst["positions"][8]
+    k_reach = k_rounding + k_rounding[np.argmin(k)] + RELATIVE_TOLERANCE * np.abs(k)
+    k_candidates = network.f[k - k_min <= k_reach]
+    delta_rounding = rounding_bound(network, lambda moved: delta_magnitude(moved.s))
+    delta_reach = delta_rounding + delta_rounding[np.argmax(delta)] + RELATIVE_TOLERANCE * delta
+    delta_candidates = network.f[delta_max - delta <= delta_reach]
+    print(f"  positions at code 8: deck K {k_position:g} GHz and delta {delta_position:g} GHz,"
+          f" scikit-rf K {k_candidates / 1e9} GHz and delta {delta_candidates / 1e9} GHz")
+    assert any(same_frequency(k_position, f) for f in k_candidates)
+    assert any(same_frequency(delta_position, f) for f in delta_candidates)
+    print(f"  worst K at code {worst['k_worst_code']} and {worst['k_worst_freq_ghz']:g} GHz,"
+          f" worst delta at code {worst['delta_worst_code']} and"
+          f" {worst['delta_worst_freq_ghz']:g} GHz, I1 {worst['i1_code8_ma']:g} mA,"
+          f" I2 {worst['i2_code8_ma']:g} mA")
+
+
+# Worst-value positions on a stand-in two-port
+#
+# The stand-in's K dips and delta peaks sit at the centres of band-pass
+# filters, 1 and 10 GHz for K and 0.316 and 3.16 GHz for delta, all points of
+# the deck's 40-a-decade grid from 0.1 GHz. At a K filter of weight w, y11 is
+# 1/500 S, y22 is close to 1/50 S and y12 y21 is close to the real 3.2e-5 w S^2,
+# so K = (2 Re(y11) Re(y22) - Re(y12 y21)) / |y12 y21| comes to about
+# 2.5 / w - 1. At a delta filter of weight w, |delta| comes to about
+# (9/11) 5 w / (2 + 5 w). The deepest weight of a case, 1, therefore holds its
+# worst, about K 1.5 and |delta| 0.584, against 1.63 and 0.576 at the next
+# weight, 0.95. scikit-rf gives the exact figures from the same Y matrix.
+STANDIN_CASES = {
+    "worst first": (
+        trim_rows(depth_ramp(0.80, 0.01, 0), depth_ramp(0.95, -0.01, 15)),
+        (0, K_BANDS_HZ[0], 15, DELTA_BANDS_HZ[1])),
+    "worst in the middle": (
+        trim_rows(depth_ramp(0.80, 0.01, 7), depth_ramp(0.95, -0.01, 8)),
+        (7, K_BANDS_HZ[1], 8, DELTA_BANDS_HZ[0])),
+    "worst last": (
+        trim_rows(depth_ramp(0.95, -0.01, 15), depth_ramp(0.80, 0.01, 0)),
+        (15, K_BANDS_HZ[1], 0, DELTA_BANDS_HZ[0])),
+    "tie keeps the first code": (
+        trim_rows(depth_ramp(0.80, 0.01, 4), depth_ramp(0.95, -0.01, 2), copies=((4, 11), (2, 9))),
+        (4, K_BANDS_HZ[0], 2, DELTA_BANDS_HZ[1])),
+}
+
+
+@pytest.mark.parametrize("case", list(STANDIN_CASES))
+def test_stability_worst_positions_on_standin(tmp_path, case):
+    rows, known = STANDIN_CASES[case]
+    print(f"\nstability positions, stand-in two-port: {case}")
+    build_standin_run(tmp_path, rows)
+    check_standin_run(tmp_path, rows, known)
+
+
+@pytest.mark.parametrize("bug, case, message", [
+    ("stability_bug_position_sign.diff", "worst in the middle", "code 0: K position 0.1 GHz"),
+    ("stability_bug_delta_position_sign.diff", "worst in the middle", "code 0: delta position 0.1 GHz"),
+    ("stability_bug_frequency_scale.diff", "worst in the middle", "code 0: K position 0.5 GHz"),
+    ("stability_bug_keep_last.diff", "tie keeps the first code", "k_worst_code 11, expected 4"),
+    ("stability_bug_stale_frequency.diff", "worst first", "k_worst_freq_ghz 10 is not the K position"),
+    ("stability_bug_current_sign.diff", "worst in the middle", "i1_code8_ma -6, expected 6"),
+])
+def test_stability_planted_bug_is_caught(tmp_path, bug, case, message):
+    rows, known = STANDIN_CASES[case]
+    print(f"\nstability positions, stand-in two-port: {case}, with {bug}")
+    build_standin_run(tmp_path, rows, bug=bug)
+    with pytest.raises(pytest.fail.Exception, match=message):
+        check_standin_run(tmp_path, rows, known)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("XLd2 vcc c2 coil", "XLo2 vcc c2 coil"), "does not parse: i2_code8_ma ="),
+    (("Brev rfin gnd I = 0.8m*", "Brev rfin gnd I = 0*"), "does not parse: code 0: k_min ,"),
+], ids=["no stage-two coil", "no reverse transfer"])
+def test_stability_standin_without_input_fails(tmp_path, edit, message):
+    rows, known = STANDIN_CASES["worst in the middle"]
+    print(f"\nstability positions, stand-in two-port with {edit[1]!r}")
+    build_standin_run(tmp_path, rows, lna_edit=edit)
+
+    # Check that the run fails, and that its log fails the parser too
+    with pytest.raises(pytest.fail.Exception, match="stability.sp failed"):
+        run_ngspice(tmp_path / "stability.sp", tmp_path, timeout_s=60)
+    with pytest.raises(pytest.fail.Exception, match=message):
+        parse_stability_worst((tmp_path / "ngspice.log").read_text(encoding="latin-1"))
+
+
+def test_stability_worst_log_parses():
+    print(f"\nstability worst log: {WORST_LOG.name}")
+    worst = parse_stability_worst(WORST_LOG.read_text())
+    print(f"  worst K at code {worst['k_worst_code']} and {worst['k_worst_freq_ghz']:g} GHz,"
+          f" worst delta at code {worst['delta_worst_code']} and {worst['delta_worst_freq_ghz']:g} GHz")
+    assert (worst["k_worst_code"], worst["k_worst_freq_ghz"]) == (7, 10.0)
+    assert (worst["delta_worst_code"], worst["delta_worst_freq_ghz"]) == (8, 0.316228)
+    assert (worst["i1_code8_ma"], worst["i2_code8_ma"]) == (6.0, 7.5)
+    assert worst["positions"][9] == (10.0, 0.316228)
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("k_worst_code = 7\n", "")], "no k_worst_code line"),
+    ([("delta_worst_freq_ghz = 0.316228", "delta_worst_freq_ghz = 0.3l6228")], "not a number"),
+    ([("code 7 and", "code -1 and"), ("k_worst_code = 7", "k_worst_code = -1")],
+     "k_worst_code = -1 is not a code from 0 to 15"),
+    ([("code 8 and", "code 8.5 and"), ("delta_worst_code = 8", "delta_worst_code = 8.5")],
+     "delta_worst_code = 8.5 is not a code from 0 to 15"),
+    ([("positions at code 9: K lowest at 10 GHz, delta highest at 0.316228 GHz\n", "")],
+     "position lines for codes"),
+    ([("positions at code 3: K lowest at 10 GHz", "positions at code 3: K lowest at  GHz")],
+     "does not parse: positions at code 3"),
+    ([("i2_code8_ma = 7.5", "i2_code8_ma = ")], "does not parse: i2_code8_ma ="),
+    ([("i1_code8_ma = 6", "i1_code8_ma = nan")], "i1_code8_ma nan is not finite"),
+    ([("k_worst_freq_ghz = 10\n", "k_worst_freq_ghz = 10\nk_worst_freq_ghz = 10\n")],
+     "repeats k_worst_freq_ghz"),
+    ([("worst K at code 7 and 10 GHz, worst delta at code 8 and 0.316228 GHz\n", "")],
+     "0 worst summary lines"),
+    ([("worst K at code 7", "worst K at code 6")], "worst summary says"),
+    ([("code 7 and", "code 3 and"), ("k_worst_code = 7", "k_worst_code = 3")],
+     "k_worst_code 3 holds k_min 2.027, not the lowest 1.514"),
+    ([("code 7 and 10 GHz", "code 7 and 1 GHz"), ("k_worst_freq_ghz = 10", "k_worst_freq_ghz = 1")],
+     "k_worst_freq_ghz 1 is not the K position 10 GHz of code 7"),
+], ids=["no worst code", "garbled frequency", "unset code", "fractional code", "missing position",
+        "empty position", "empty current", "nan current", "repeated line", "no summary",
+        "summary disagrees", "worst not lowest", "frequency of another code"])
+def test_bad_stability_worst_log_fails(edits, message):
+    print(f"\nstability worst log: {WORST_LOG.name} with {edits}")
+    text = WORST_LOG.read_text()
+    for old, new in edits:
+        fail_if(text.count(old) != 1, f"{old!r} does not occur once in {WORST_LOG.name}")
+        text = text.replace(old, new)
+    with pytest.raises(pytest.fail.Exception, match=re.escape(message)):
+        parse_stability_worst(text)
 
 
 # Checks that cannot run
