@@ -4,10 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 and read only the requirements and the plan. They worked cases through it by
 hand, with no circuit simulation. A second review of the plan added three
-cases. The table keeps each finding, the fix, and the test or run that covers
-it. "Ran" means the run is part of ``make check`` and passed in the last whole
-sign-off run, on the schematic. The drawn core and the model are not built
-yet, so no row is covered on an extracted layout or on the model.
+cases, and a review of the plan's layout and model sections added five more
+(14 to 18). Rows 19 to 22 are repairs found by reading the first circuit. The
+table keeps each finding, the fix, and the test or run that covers it. "Ran"
+means the run is part of ``make check`` and passed in the last whole sign-off
+run, on the extracted core with its coils and lead inductances. The model is
+not built yet, so no row is covered on the model.
 
 .. list-table::
    :header-rows: 1
@@ -96,8 +98,10 @@ yet, so no row is covered on an extracted layout or on the model.
      - Run the gain, lna, stability, power, p1db and model benches on the
        extracted core with its coils, as rows of lna_core with the same
        limits, and take the trim constant from extracted tt.
-     - Not built. The rule stands in the pending list under
-       ``extracted_rows``.
+     - Every row of ``signoff/lna.toml`` (gain, lna, stability, power,
+       p1db and bias) runs on the extracted core with its coils, and the
+       trim constant comes from the extracted run at tt. Ran. The model
+       bench is not built.
    * - 12
      - A reset between trim codes could draw new mismatch, so the search
        would pick among 16 different chips.
@@ -117,3 +121,90 @@ yet, so no row is covered on an extracted layout or on the model.
        so neither the source's nor the load's own noise enters.
      - ``noise_figure_db`` tests in ``tests/measure.test``, including a
        3 dB pad at 27 C that reads 1 + (L - 1) 300.15/290. Ran.
+   * - 14
+     - The lead from Q1's emitters to the e1 terminal adds to Le1 (115 pH)
+       unseen, since the extraction holds capacitance only. 65 pH more
+       lowers the code-8 band average by 0.87 dB and leaves the trim 0.3 dB
+       short at ss_hot.
+     - high
+     - Q1's six devices are turned so that their emitters face the core's
+       bottom edge, and the emitter bus lies on that edge with the e1 pin
+       along it, about 10 um from every emitter. Every drawn lead to a coil
+       terminal or RF pin is entered in ``spice/lna.spice`` as a series
+       inductance from its drawn length by Grover's formula (e1 2.8 pH,
+       c1 40.6 pH, c2 32.1 pH, the others 1.9 to 2.4 pH).
+     - lna bench at every corner on the extracted core with the lead
+       inductances, and the trim constant renewed from it at tt. Ran. Once
+       outside CI, the same bench with every lead set to 1 fH gave a code-8
+       band average of 16.09 dB at tt and 15.19 dB at ss_hot, against
+       16.26 and 15.35 dB with the leads, so the drawn leads raise the gain
+       by 0.17 dB.
+   * - 15
+     - Deleting the wire loads without the layout key would judge every
+       locked row on a bare schematic, with c2 resonating near 9.2 GHz.
+     - medium
+     - The ``cparasitic`` lines left ``spice/lna_core.spice`` in the same
+       change that gave ``lna_core`` its layout key in
+       ``signoff/lna.toml``.
+     - Every bench of ``signoff/lna.toml`` simulates the extracted netlist
+       (the run folders' ``cells.spice`` reads "extracted by Magic"). Ran.
+   * - 16
+     - Stability of the core without its coils is vacuous, since the core
+       then carries no current.
+     - medium
+     - The stability deck of ``signoff/lna_core.toml`` instantiates
+       ``lna`` with its six coils and leads in the bench fixture.
+     - The stability deck prints I1 and I2 at code 8 (4.21 and 7.36 mA at
+       tt on the extracted core) beside K. Ran.
+   * - 17
+     - A memoryless cubic gives IIP3 = P1dB + 9.64 dB at any spacing, so
+       the 10 MHz spacing is never tested while b1 and b2 follow the beat.
+     - medium
+     - The model bench prints IIP3 minus P1dB, and one transistor two-tone
+       at tt checks it.
+     - Not built. The model and its bench stand in ``signoff/pending``.
+   * - 18
+     - The wide-line rule table left out Metal1's 0.6 um tier, so a 12 um
+       ground strap 0.3 um from a long line would pass.
+     - low
+     - The rule script ``layout/rules.py`` holds 0.6 um for Metal1 too.
+     - The test of a 12 um Metal1 strap 0.3 um from a line over 20 um in
+       ``tests/test_rules.py``, and the rule bench on the drawn core (no
+       violation). Ran.
+   * - 19
+     - The stability bench printed only the worst K and delta, not where
+       they sit.
+     - low
+     - The bench prints the frequency and the code of the lowest K and the
+       highest delta over all codes.
+     - Stability bench at every corner, and the stand-in two-port cases in
+       ``tests/test_sparams.py``. Ran. On the extracted core at ff_cold the
+       lowest K (1.15) is at code 11 near 1.5 GHz, and the highest delta
+       (0.985) at code 15 and 0.1 GHz.
+   * - 20
+     - S21 rises above the band, to 18.0 dB near 16 GHz at ff_cold on the
+       schematic, which gates nothing but must be shown.
+     - low
+     - The datasheet shows S21, S11, S22, K and delta from 0.1 to 40 GHz,
+       and the extracted core keeps K above 1 over that range.
+     - Stability rows of both configurations, on the extracted core.
+       Ran. The plot is from the stability bench at tt.
+   * - 21
+     - Q2's collector sits only 0.09 V above its base at ss_cold, so its
+       base-collector junction can conduct at the compression point's
+       peaks.
+     - medium
+     - None in the circuit. P1dB was measured on the extracted core at
+       ss_cold and ff_cold.
+     - p1db bench on the extracted core, run once outside CI: -16.85 dBm
+       at ss_cold and -16.61 dBm at ff_cold, against -17.07 and
+       -16.91 dBm on the schematic with estimated wire loads.
+   * - 22
+     - The bias law's factors and the trim constant were typed from a
+       schematic run.
+     - low
+     - Both were renewed from the extracted run at tt. The trim constant is
+       16.26 dB, and k1 is 0.981, 0.963 and 0.932 at codes 0, 8 and 15 with
+       k2 0.993.
+     - lna bench row trim_target_tt and the bias rows at every corner.
+       Ran.

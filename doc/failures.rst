@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed, with its cause and fix.
-Figures are from ngspice on the schematic at the corner named.
+Each failure met while the circuit was designed and drawn, with its cause and
+fix. Figures are from ngspice on the schematic at the corner named, unless a
+section says otherwise.
 
 Too much gain with the planned sizes
 ------------------------------------
@@ -92,3 +93,71 @@ PMOS to stay in saturation.
 
 Fix: the bench's reference mirrors run from a 1.3 V rail of their own with
 wide devices of 2 um length, which stay within 2 % up to the pins' 1.0 V.
+
+Q1 devices too close
+--------------------
+
+The failures from here on were met while the core was drawn with
+``layout/lna_core.py``. Each was found by the kit's KLayout DRC deck or by
+``signoff run signoff/lna_core.toml --only drc,lvs``, and each is fixed in the
+script.
+
+At a pitch of 7.4 um the pSD outlines of neighbouring Q1 devices were 0.29 um
+apart, under the 0.31 um of pSD.b.
+
+Cause: the npn13G2 cell carries a pSD frame 7.11 um wide when it is turned,
+which the first pitch did not allow for.
+
+Fix: Q1's devices sit at a pitch of 7.5 um.
+
+Top-plate straps beside the MIM
+-------------------------------
+
+Straps on TopMetal1 from Rf1 and Rf2 to the top plates of Cf1 and Cf2 broke
+MIM.e (TopMetal1 within 0.6 um of MIM) and TM1.b (TopMetal1 space).
+
+Cause: the cmim cell draws its TopMetal1 plate inset from the MIM edge by
+0.03 to 0.5 um, depending on the size, so a strap that starts at the MIM edge
+leaves a thin gap to the plate and touches the MIM's outline.
+
+Fix: every top plate is reached from TopMetal2 through TopVia2 over the plate's
+inside, and no TopMetal1 comes within 0.6 um of a MIM outside its plate.
+
+Vias off grid and overlapping
+-----------------------------
+
+Via arrays centred on a terminal fell off the 5 nm grid, and two stacks drawn
+at the same place gave merged vias of the wrong size (V1.a, V3.a).
+
+Cause: the via array was centred without snapping, the ground trunk of the
+replica array repeated the vias of the ground bar, and the trim array's lowest
+row put its base tracks on the bank's group lines.
+
+Fix: the via origins are snapped to the grid, each place gets one stack, and the
+array starts 2 um higher so that its tracks clear the group lines.
+
+Small pads
+----------
+
+The Metal2 pad of a one-via stack on a resistor head was under the 0.144 um2 of
+M2.d, and the dummy pads of the stage-two replica came within 0.13 um of the
+emitter's Metal1 (M1.b).
+
+Cause: the pads were drawn at the size of the contact they land on, and the
+turned npn13G2 carries an emitter Metal1 bar under its Metal2.
+
+Fix: the head stacks are grown by 0.1 um on each side, and the dummy pads are
+moved 0.1 um outwards.
+
+Opens found by LVS
+------------------
+
+The first LVS run found three stage-two emitter resistors whose ground ends
+were open and four trim groups split in two.
+
+Cause: the ground line of the stage-two replica was drawn at a guessed contact
+height 1 um below the real one, and the NMOS clamps' lines ran to the first
+segment of each bank resistor instead of to the group line.
+
+Fix: the ground line covers the resistors' lower contacts, and each clamp's
+line runs to its group's line.
