@@ -30,8 +30,6 @@ VIAS = {
 }
 
 # terminals of the kit's devices in their own coordinates
-NPN1 = {"C": ("Metal1", -0.925, 1.01, 0.925, 1.25), "B": ("Metal1", -0.975, -1.26, 0.975, -1.02),
-        "E": ("Metal2", -0.925, -0.785, 0.925, 0.77)}
 NPN10 = {"C": ("Metal1", -0.925, 1.02, 17.575, 1.46), "B": ("Metal1", -0.975, -1.26, 17.625, -1.02),
          "E": ("Metal2", -0.925, -0.785, 17.575, 0.77)}
 
@@ -99,9 +97,8 @@ def resistor(w, l, x, y, rotation=0):
 
 
 def capacitor(side, x, y):
-    """A cap_cmim whose MIM sits at x, y; returns the MIM box."""
+    """A cap_cmim whose MIM sits at x, y."""
     device("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
-    return x, y, x + side, y + side
 
 
 def feedback(w, l, x, name, upper_metal):
@@ -124,8 +121,8 @@ def grow(box, margin):
 # Stage one
 
 # input coupling and feedback blocking, their bottom plates are b1
-cin = capacitor(51.6, 6, 6)
-cf1 = capacitor(28.2, 59.4, 29.4)
+capacitor(51.6, 6, 6)
+capacitor(28.2, 59.4, 29.4)
 rect("Metal5", 58.2, 28.8, 58.8, 58.2)
 
 # input lead onto Cin's top plate
@@ -165,23 +162,31 @@ rect("TopMetal2", 69, 15.5, 73, 36)
 vias(69, 31, 73, 36, "TopMetal1", "TopMetal2")
 
 # Rb1, from iref1 down to the base bus
-rb1, bottom, upper = resistor(0.5, 3.62, 89, 10)
+_, bottom, upper = resistor(0.5, 3.62, 89, 10)
 rect("Metal1", bottom[0], 5, bottom[2], bottom[3])
 vias(*grow(upper, 0.1), "Metal1", "Metal3")
 rect("Metal3", 89, upper[1], 89.5, 60.5)
 rect("Metal3", 89, 60, 121, 60.5)
 
-# substrate ties under the emitter bus and above the collector bus
+# substrate ties round Q1, open where the buses leave
 device("ptap1", {"w": "42u", "l": "1u"}, 92, 0.9)
 rect("Metal1", 0, 0.8, 134.3, 2.0)
 device("ptap1", {"w": "42u", "l": "1u"}, 92, 36)
 vias(125, 36.1, 128, 36.9, "Metal1", "Metal2")
 rect("Metal2", 125, 36.1, 128, 71)
+for x in (90.1, 136.3):
+    device("ptap1", {"w": "0.6u", "l": "22u"}, x, 7)
+    vias(x, 27.5, x + 0.6, 29, "Metal1", "Metal2")
+    rect("Metal2", x, 27.5, x + 0.6, 36.9)
+rect("Metal2", 90.1, 36.1, 92.6, 36.9)
+vias(92.1, 36.1, 92.7, 36.9, "Metal1", "Metal2")
+rect("Metal2", 133.2, 36.1, 136.9, 36.9)
+vias(133.2, 36.1, 133.8, 36.9, "Metal1", "Metal2")
 
 # Stage two
 
 # interstage coupling, its bottom plate is b2
-cc = capacitor(51.6, 143, 6)
+capacitor(51.6, 143, 6)
 rect("Metal5", 195.2, 5.4, 199.5, 43)
 vias(196, 5.5, 199.5, 8.5, "Metal1", "Metal5")
 
@@ -189,8 +194,8 @@ vias(196, 5.5, 199.5, 8.5, "Metal1", "Metal5")
 q2 = [device("npn13G2", {"Nx": 10}, 209 + 11 * j, 13, 90) for j in range(3)]
 for transform in q2:
     x = transform.disp.x
-    stopper, bottom, upper = resistor(10, 0.5, x - 5, 7.4)
-    ballast, low, high = resistor(10, 0.58, x - 5, 3.2)
+    _, bottom, upper = resistor(10, 0.5, x - 5, 7.4)
+    _, low, high = resistor(10, 0.58, x - 5, 3.2)
     x0, y0, x1, y1 = terminal(transform, NPN10, "B")
     rect("Metal1", x0, upper[1], x1, y0)
     x0, y0, x1, y1 = terminal(transform, NPN10, "E")
@@ -207,13 +212,22 @@ vias(235.2, 1.0, 237, 3.07, "Metal1", "Metal3")
 rect("Metal3", 235.2, 1.0, 237, 71)
 vias(235.2, 68, 237, 71, "Metal2", "Metal3")
 
+# substrate ties beside Q2, the left one down to the ballast ground, the right one up to its strap
+device("ptap1", {"w": "0.6u", "l": "21u"}, 202.4, 9)
+vias(202.4, 9, 203, 10.5, "Metal1", "Metal2")
+rect("Metal2", 202.4, 1, 203, 10.5)
+rect("Metal1", 202.4, 1, 204, 3.07)
+vias(202.4, 1, 203, 3.07, "Metal1", "Metal2")
+device("ptap1", {"w": "0.6u", "l": "21u"}, 236.6, 9)
+vias(236.6, 20, 237, 22, "Metal1", "Metal3")
+
 # collector bus, strap onto Cout's top plate
 vias(205.5, 33.4, 234.3, 37.4, "Metal1", "TopMetal2")
 rect("TopMetal2", 234.3, 33.4, 257, 37.4)
 vias(251, 33.4, 257, 37.4, "TopMetal1", "TopMetal2")
 
 # feedback blocking Cf2 above Q2, its bottom plate joined to b2
-cf2 = capacitor(24.9, 206, 41)
+capacitor(24.9, 206, 41)
 rect("Metal5", 199.5, 40.4, 205.4, 43)
 
 # Rf2, f2 below and x2 up to Cf2's top plate
@@ -225,7 +239,7 @@ rect("TopMetal2", 224, 41.5, 237, 45.5)
 vias(224, 41.5, 229, 45.5, "TopMetal1", "TopMetal2")
 
 # output coupling, c2 pin under it and out on the right edge
-cout = capacitor(34.1, 249, 6)
+capacitor(34.1, 249, 6)
 rect("TopMetal2", 262, 0, 268, 12)
 vias(262, 8, 268, 12, "TopMetal1", "TopMetal2")
 pin("c2", "TopMetal2", 262, 0, 268, 2)
@@ -234,7 +248,7 @@ vias(285.5, 15, 290.5, 27, "Metal5", "TopMetal2")
 pin("out", "TopMetal2", 288.5, 15, 290.5, 27)
 
 # Rb2, from iref2 down to the b2 line
-rb2, bottom, upper = resistor(0.5, 1.67, 201, 10)
+_, bottom, upper = resistor(0.5, 1.67, 201, 10)
 rect("Metal1", bottom[0], 6.97, bottom[2], bottom[3])
 vias(*grow(upper, 0.1), "Metal1", "Metal3")
 rect("Metal3", 201, upper[1], 201.5, 75)
@@ -265,7 +279,7 @@ for row, line in enumerate(PATTERN):
     # units, emitters on one ground line a row
     for column, group in enumerate(line):
         x = 70 + 7.1 * column
-        unit = device("npn13G2", {"Nx": 1}, x, y)
+        device("npn13G2", {"Nx": 1}, x, y)
         if group == "X":
             vias(x - 0.3, y + 0.99, x + 0.3, y + 1.28, "Metal1", "Metal2")
             rect("Metal2", x - 0.3, y + 0.5, x + 0.3, y + 1.28)
@@ -284,6 +298,16 @@ for row, line in enumerate(PATTERN):
         rect("Metal4", group_x[group] - 0.2, track[group] - 0.2, max(columns[group]) + 0.2, track[group] + 0.2)
         vias(group_x[group] - 0.2, track[group] - 0.2, group_x[group] + 0.2, track[group] + 0.2, "Metal3", "Metal4")
         group_span[group].append(track[group])
+
+# substrate ring round the array, on the rows' ground lines
+for x in (65, 116.4):
+    device("ptap1", {"w": "0.6u", "l": "52.8u"}, x, 76.8)
+for y in (76.8, 129):
+    device("ptap1", {"w": "50u", "l": "0.6u"}, 66, y)
+    rect("Metal1", 65.1, y + 0.1, 116.9, y + 0.5)
+for row in range(len(PATTERN)):
+    y = 84 + 10.2 * row
+    vias(116.4, y - 0.785, 117, y + 0.77, "Metal1", "Metal2")
 
 # iref1 trunk and ground trunk beside the array
 rect("Metal3", 117, 84 + 0.99, 117.6, 128.3)
@@ -304,9 +328,9 @@ switch_end = {}
 segment = 0
 for group, count, length in BANK:
     ends = []
-    for index in range(count):
+    for _ in range(count):
         x = 27 + 1.6 * segment
-        rppd, bottom, upper = resistor(0.5, length, x, 80)
+        _, bottom, upper = resistor(0.5, length, x, 80)
         ends.append((bottom, upper))
         segment += 1
     for index in range(count - 1):
@@ -322,8 +346,8 @@ for group, count, length in BANK:
 # switches, PMOS pass devices in one well, NMOS clamps below
 for bit, group in enumerate("ABCD"):
     x = 5 + 4.5 * bit
-    pmos = device("pmos", {"w": "4u", "l": "0.13u"}, x, 112)
-    nmos = device("nmos", {"w": "1u", "l": "0.13u"}, x, 100)
+    device("pmos", {"w": "4u", "l": "0.13u"}, x, 112)
+    device("nmos", {"w": "1u", "l": "0.13u"}, x, 100)
 
     # gate contacts joined by one column, and the trim line from the left edge
     rect("GatPoly", x + 0.34, 111.61, x + 0.47, 111.82)
@@ -376,7 +400,7 @@ vias(end[0] - 0.02, 127.5, end[2] + 0.02, 128.3, "Metal1", "Metal4")
 rect("Metal4", 24.5, 127.5, 123.5, 128.3)
 
 # replica decoupling Cr, iref1 on top, and the Rb1 feed
-cr1 = capacitor(36.5, 126.5, 88)
+capacitor(36.5, 126.5, 88)
 vias(120.5, 120, 123.5, 128.3, "Metal4", "TopMetal2")
 rect("TopMetal2", 120.5, 120, 133, 124)
 vias(128, 120, 133, 124, "TopMetal1", "TopMetal2")
@@ -391,7 +415,7 @@ rect("Metal2", 126, 71, 129, 86)
 # replica, 3 units between two dummies, turned as Q2 is
 for index in range(5):
     x, y = 208 + 7.5 * index, 90
-    unit = device("npn13G2", {"Nx": 1}, x, y, 90)
+    device("npn13G2", {"Nx": 1}, x, y, 90)
     if index in (0, 4):
         vias(x - 1.45, y - 0.3, x - 1.0, y + 0.3, "Metal1", "Metal2")
         rect("Metal2", x - 1.45, y - 0.3, x - 0.7, y + 0.3)
@@ -402,7 +426,7 @@ for index in range(5):
         continue
     rect("Metal1", x - 1.25, y + 0.925, x - 1.01, 95.5)
     rect("Metal1", x + 1.02, 84.5, x + 1.26, y - 0.975)
-    emitter, low, high = resistor(1, 0.58, x - 0.5, 80.5)
+    _, low, high = resistor(1, 0.58, x - 0.5, 80.5)
     rect("Metal2", x - 0.77, high[1], x + 0.785, y - 0.925)
     vias(x - 0.48, high[1], x + 0.48, high[3], "Metal1", "Metal2")
 
@@ -416,12 +440,12 @@ rect("Metal1", 206, 75.5, 236, 80.37)
 rect("Metal1", 206, 70, 209, 80.37)
 
 # XRr, gr at the bottom and iref2 at the top
-rr, bottom, upper = resistor(0.5, 19.19, 244, 85)
+resistor(0.5, 19.19, 244, 85)
 rect("Metal1", 235.5, 95, 236, 104.62)
 rect("Metal1", 235.5, 104.32, 248, 104.62)
 
 # replica decoupling, iref2 on top, and the iref2 pin
-cr2 = capacitor(36.5, 250, 82)
+capacitor(36.5, 250, 82)
 vias(245.5, 100, 248, 104.62, "Metal1", "TopMetal2")
 rect("TopMetal2", 245.5, 100, 258, 104)
 vias(252, 100, 258, 104, "TopMetal1", "TopMetal2")

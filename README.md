@@ -32,7 +32,7 @@ The core adds the coil terminals in, e1, c1, f1, c2, f2 and out.
 
 ## Layout
 
-`layout/lna_core.py` draws the core with KLayout's Python from the kit's PCells (npn13G2, rppd, cmim, sg13_lv MOS, ptap1, ntap1), placed and wired by coordinates, and writes `build/gds/lna_core.gds`. The core is 290.5 by 192 um, 55,776 um2. The RF path runs left to right along the bottom edge, in, Cin, Q1, Cc, Q2, Cout and out, with every coil terminal on that edge. Q1's six Nx=10 devices are turned so that their emitters face the bottom edge, where the emitter bus and the e1 pin lie, about 10 um from every emitter. The trim mirror's 23 units sit in a 5 by 5 common-centroid array with the 1-unit group at the centre and dummies at both ends of each row, and stage two's replica sits above Q2 in Q2's orientation between two dummies. The long base resistors are straight rppd segments in series. Four 57.7 um plates of supply decoupling fill the top, under a TopMetal2 vcc bar.
+`layout/lna_core.py` draws the core with KLayout's Python from the kit's PCells (npn13G2, rppd, cmim, sg13_lv MOS, ptap1, ntap1), placed and wired by coordinates, and writes `build/gds/lna_core.gds`. The core is 290.5 by 192 um, 55,776 um2. The RF path runs left to right along the bottom edge, in, Cin, Q1, Cc, Q2, Cout and out, with every coil terminal on that edge. Q1's six Nx=10 devices are turned so that their emitters face the bottom edge, where the emitter bus and the e1 pin lie, about 10 um from every emitter. The trim mirror's 23 units sit in a 5 by 5 common-centroid array with the 1-unit group at the centre and dummies at both ends of each row, and stage two's replica sits above Q2 in Q2's orientation between two dummies. The long base resistors are straight rppd segments in series. Substrate ties ring the trim array and flank Q1 and Q2, open where their buses leave, and a tie row lies beside the trim switches' NMOS. Four 57.7 um plates of supply decoupling fill the top, under a TopMetal2 vcc bar.
 
 ![Core layout](doc/layout.png)
 
@@ -43,10 +43,10 @@ Each drawn lead from a device to a coil terminal or RF pin is entered in `spice/
 | in | 15.0 | 20 | 2.4 |
 | b1 | 74.7 | 25 | |
 | e1 | 56.9 | 15 | 2.8 |
-| c1 | 61.7 | 30 | 40.6 |
+| c1 | 61.9 | 30 | 40.6 |
 | f1 | 4.8 | 10 | 2.1 |
-| b2 | 53.1 | 25 | |
-| c2 | 40.8 | 30 | 32.1 |
+| b2 | 53.4 | 25 | |
+| c2 | 40.7 | 30 | 32.1 |
 | f2 | 4.6 | 10 | 2.1 |
 | out | 19.5 | 20 | 1.9 |
 
@@ -62,9 +62,9 @@ The table holds the figures of the last whole `signoff run signoff/lna.toml`, on
 | S21, trimmed | at least 13 dB | 15.29 dB | ss_hot | 15.48 dB |
 | S21 ripple, trimmed | at most 1.5 dB | 0.88 dB | ss_hot | 0.69 dB |
 | trim error | at most 1 dB | 0.05 dB | ff_cold | 0.08 dB |
-| trim error, mismatch | at most 1 dB | 0.12 dB | tt sample 10 | 0.11 dB |
+| trim error, mismatch | at most 1 dB | 0.12 dB | tt sample 5 | 0.11 dB |
 | S21, trimmed, mismatch | at least 13 dB | 16.00 dB | tt sample 3 | 15.98 dB |
-| spread before trim (reported) | none | -0.91 to +0.82 dB | ss_hot, ff_cold | -0.67 to +0.91 dB |
+| spread before trim (reported) | none | -0.91 to +0.83 dB | ss_hot, ff_cold | -0.67 to +0.91 dB |
 | spread before trim, mismatch (reported) | none | -0.12 to +0.12 dB | tt samples | +0.09 to +0.30 dB |
 | S11, trimmed | at most -7 dB | -10.79 dB | ss_hot | -10.85 dB |
 | S22, trimmed | at most -7 dB | -9.30 dB | ff_cold | -9.77 dB |
@@ -85,10 +85,10 @@ The project's own rows of `signoff/lna.toml`, from the same two runs:
 
 | Row | Limit | Extracted | Where | Schematic |
 |---|---|---|---|---|
-| code-8 band average minus the trim constant | within 0.15 dB | -0.0005 dB | tt | +0.16 dB |
+| code-8 band average minus the trim constant | within 0.15 dB | +0.001 dB | tt | +0.16 dB |
 | trim reach down, code 8 to code 0 | at least 1.5 dB | 1.60 dB | tt | 1.52 dB |
 | trim reach up, code 8 to code 15 | at least 1.5 dB | 1.67 dB | tt | 1.55 dB |
-| S11 at code 0 | at most -9 dB | -10.40 dB | tt | -11.41 dB |
+| S11 at code 0 | at most -9 dB | -10.41 dB | tt | -11.41 dB |
 | S11 at code 15 | at most -9 dB | -10.52 dB | tt | -10.44 dB |
 | Q1 current against the stated law | within 5 % | +1.5 % | ss_hot | +1.4 % |
 | Q2 current against the stated law | within 5 % | -2.1 % | ss_hot | -2.1 % |
@@ -129,7 +129,7 @@ You need the sign-off tool `signoff`, which the project does not provide, with n
 
 On a fresh machine, `make` draws the core and runs every bench at the typical corner on it. `make layout` draws the core alone into `build/gds/lna_core.gds`. `make check` runs the tcltest and pytest suites and then `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils) and `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows). CI runs `.ci/run`, which installs scikit-rf and pytest and then calls `make check`. You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, and `make plots` remakes the datasheet's plots and the layout picture.
 
-The last whole `signoff run signoff/lna.toml` took 3 min 18 s of wall time on 8 cores, and `signoff run signoff/lna_core.toml` 16 s. The longest bench is p1db at tt, one stepped-amplitude transistor transient of 19 steps of 40 ns on the extracted core, at about 195 s. The lna bench prints its own CPU time as `cpu_s`, which was 3.4 to 6.6 s a run.
+The last whole `signoff run signoff/lna.toml` took 3 min 25 s of wall time on 8 cores, and `signoff run signoff/lna_core.toml` 31 s with its two planted faults. The longest bench is p1db at tt, one stepped-amplitude transistor transient of 19 steps of 40 ns on the extracted core, at about 195 s. The lna bench prints its own CPU time as `cpu_s`, which was 2.5 to 6.2 s a run in that run.
 
 ## Benches
 
