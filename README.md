@@ -112,12 +112,12 @@ What is not built yet, and every row not yet met, stands in `signoff/pending`, w
 
 ## Corner crossings
 
-Each bench was also run once outside CI, in a scratch copy of the project whose corner list held four crossings of the specification's ranges: ff at 85 C and 1.14 V with bcs passives and HBT, ff transistors with wcs passives at 27 C, ss transistors with bcs passives at 27 C, and ss at -40 C and 1.26 V. None of these runs had mismatch. The lna, bias, stability and power benches were run there on the extracted core, and p1db and power on the schematic with estimated wire loads before the core was drawn. Every row held at every crossing.
+Each bench was also run once outside CI, in a scratch copy of the project whose corner list held four crossings of the specification's ranges: ff at 85 C and 1.14 V with bcs passives and HBT, ff transistors with wcs passives at 27 C, ss transistors with bcs passives at 27 C, and ss at -40 C and 1.26 V. None of these runs had mismatch. The lna, bias, stability and power benches were run there on the extracted core, and p1db and power on the schematic with estimated wire loads before the core was drawn. Every row held at every crossing, apart from the trim constant's row, which the lna bench prints at tt only and so has no figure there.
 
 | Crossing | Spread before trim | Trimmed code | Lowest K | P1dB, schematic | Power |
 |---|---|---|---|---|---|
 | ff, 85 C, 1.14 V, bcs | -0.13 dB | 9 | 1.31 | -16.02 dBm | 21.17 mW |
-| ff, wcs passives, 27 C | +0.92 dB | 4 | 1.50 | -16.77 dBm | 20.27 mW |
+| ff, wcs passives, 27 C | +0.93 dB | 4 | 1.50 | -16.77 dBm | 20.27 mW |
 | ss, bcs passives, 27 C | -0.99 dB | 12 | 1.31 | -16.72 dBm | 19.99 mW |
 | ss, -40 C, 1.26 V | +0.08 dB | 8 | 1.48 | -17.09 dBm | 18.64 mW |
 
