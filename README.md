@@ -129,7 +129,7 @@ You need the sign-off tool `signoff`, which the project does not provide, with n
 
 On a fresh machine, `make` draws the core and runs every bench at the typical corner on it. `make layout` draws the core alone into `build/gds/lna_core.gds`. `make check` runs the tcltest and pytest suites and then `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils) and `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows). CI runs `.ci/run`, which installs scikit-rf and pytest and then calls `make check`. You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, and `make plots` remakes the datasheet's plots and the layout picture.
 
-The last whole `signoff run signoff/lna.toml` took 3 min 25 s of wall time on 8 cores, and `signoff run signoff/lna_core.toml` 31 s with its two planted faults. The longest bench is p1db at tt, one stepped-amplitude transistor transient of 19 steps of 40 ns on the extracted core, at about 195 s. The lna bench prints its own CPU time as `cpu_s`, which was 2.5 to 6.2 s a run in that run.
+The last whole `.ci/run`, in a fresh clone, took 4 min 33 s of wall time on 8 cores. Run alone just before it, the whole `signoff run signoff/lna.toml` took 3 min 25 s, and `signoff run signoff/lna_core.toml` 31 s with its two planted faults. The longest bench is p1db at tt, one stepped-amplitude transistor transient of 19 steps of 40 ns on the extracted core, at about 195 s. The lna bench prints its own CPU time as `cpu_s`, which was 2.5 to 6.2 s a run in that run.
 
 ## Benches
 
