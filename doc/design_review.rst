@@ -178,8 +178,9 @@ not built yet, so no row is covered on the model.
      - The bench prints the frequency and the code of the lowest K and the
        highest delta over all codes.
      - Stability bench at every corner, and the stand-in two-port cases in
-       ``tests/test_sparams.py``. Ran. On the extracted core at ff_cold the
-       lowest K (1.15) is at code 11 near 1.5 GHz, and the highest delta
+       ``tests/test_sparams.py``. Ran. In the last whole sign-off run, on
+       the extracted core at ff_cold, the
+       lowest K (1.15) is at code 10 near 1.5 GHz, and the highest delta
        (0.985) at code 15 and 0.1 GHz.
    * - 20
      - S21 rises above the band, to 18.0 dB near 16 GHz at ff_cold on the
