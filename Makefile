@@ -3,13 +3,14 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES = gain lna stability power p1db bias
+CORNERS = tt ss_hot ss_cold ff_cold
+BENCHES = gain lna stability power p1db bias model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all characterise check test signoff layout plots clean
+.PHONY: all characterise check test touchstone model twotone signoff layout plots clean
 
 all: characterise
 
@@ -20,11 +21,32 @@ characterise: layout
 		$(SIGNOFF) sim signoff/lna.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-check: test signoff
+check: model test signoff
 
-test:
+test: touchstone
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests
+
+# Write the trimmed two-port and its figures at every corner for the tests
+touchstone: layout
+	rm -rf build/touchstone
+	mkdir -p build/touchstone
+	$(SIGNOFF) sim signoff/lna.toml lna --samples 0
+	@for corner in $(CORNERS); do \
+		run=build/signoff/lna.sim.lna/spec/lna/$$corner; \
+		cp $$run/lna_$$corner.s2p $$run/lna_$${corner}_figures.txt build/touchstone/ || exit 1; \
+	done
+
+# Compile the Verilog-A model
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf model/lna.va -o $@
+
+# Fit the model at tt and drive two tones into the transistors beside it, about 3 minutes
+twotone: layout
+	COILSPAN_TRANSISTOR_TWO_TONE=1 $(SIGNOFF) sim signoff/lna.toml model --corner tt
 
 # Run the whole sign-off on every configuration
 signoff: layout
@@ -39,11 +61,13 @@ layout: build/gds/lna_core.gds
 build/gds/lna_core.gds: layout/lna_core.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/lna_core.py
 
-# Remake the datasheet plots from the lna and stability benches at tt, and the layout picture
+# Remake the datasheet plots from the lna, stability and model benches at tt, and the layout picture
 plots: layout
 	$(SIGNOFF) sim signoff/lna.toml lna --corner tt --samples 0
 	$(SIGNOFF) sim signoff/lna.toml stability --corner tt
-	$(PYTHON) doc/plots.py build/signoff/lna.sim.lna/spec/lna/tt build/signoff/lna.sim.stability/spec/stability/tt doc
+	COILSPAN_TRANSISTOR_TWO_TONE=1 $(SIGNOFF) sim signoff/lna.toml model --corner tt
+	$(PYTHON) doc/plots.py build/signoff/lna.sim.lna/spec/lna/tt build/signoff/lna.sim.stability/spec/stability/tt doc \
+		build/signoff/lna.sim.lna/spec/lna/tt/lna_tt.s2p build/signoff/lna.sim.model/spec/model/tt
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
 
 clean:

@@ -11,17 +11,75 @@ set points 61
 set fstart 3.1e9
 set fstop 10.6e9
 
+# Wide sweep of the Touchstone file
+set wide_per_decade 40
+set wide_start 0.1e9
+set wide_stop 40e9
+
+# Largest change of S in dB between the trim session and the Touchstone session
+set repeat_limit_db 1e-3
+
 proc say {text} {
     puts stderr "lna: $text"
 }
 
+proc figure_line {name value} {
+    format "%s = %.6g" $name $value
+}
+
 proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
+    puts [figure_line $name $value]
 }
 
 proc abort {text} {
     say "FAILED: $text"
     exit 1
+}
+
+# Write the head of a deck, from its title to the supply level in high
+proc deck_head {out title} {
+    global root
+    puts $out $title
+    puts $out ".include $::env(SIGNOFF_HEADER)"
+    puts $out ".include $::env(SIGNOFF_NETLIST)"
+    puts $out ".include [file join $root spice lna.spice]"
+    puts $out ".include [file join $root benches fixture.spice]"
+    puts $out "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50"
+    puts $out "V2 rfout 0 dc 0 portnum 2 z0 50"
+    puts $out ".control"
+    puts $out "set num_threads=1"
+    puts $out "set wr_singlescale"
+    puts $out "set wr_vecnames"
+    puts $out "op"
+    puts $out "let high = v(sup)"
+    puts $out {set high = "$&high"}
+}
+
+# Write the alter lines that set the trim drivers to one code
+proc set_code {out code} {
+    foreach bit {3 2 1 0} {
+        set level [expr {($code >> $bit) & 1}]
+        puts $out "let level = $level*\$high"
+        puts $out "alter vtrim$bit dc = \$&level"
+    }
+}
+
+# Magnitude of a complex S-parameter in dB
+proc magnitude_db {re im} {
+    set magnitude [expr {hypot($re, $im)}]
+    if {$magnitude <= 0} {
+        abort "touchstone: an S-parameter is exactly 0, so it has no dB value"
+    }
+    expr {20.0 * log10($magnitude)}
+}
+
+# Write a file through a temporary name, so that a failed write leaves none
+proc write_file {path lines} {
+    set part $path.part
+    set channel [open $part w]
+    puts -nonewline $channel [join $lines \n]\n
+    close $channel
+    file rename -force $part $path
 }
 
 # Read the environment
@@ -38,31 +96,19 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 }
 say "corner $corner, seed $sample, codes $sequence"
 
+# Clear the outputs of an earlier run
+set touchstone [file join $folder lna_$corner.s2p]
+set figures_file [file join $folder lna_${corner}_figures.txt]
+file delete -force $touchstone $figures_file
+
 # Write the deck
 # Switch codes with alter on the trim drivers and never reset, which would draw new mismatch.
 set deck [file join $folder lna_run.sp]
 set out [open $deck w]
-puts $out "coil-span trim search and band figures"
-puts $out ".include $::env(SIGNOFF_HEADER)"
-puts $out ".include $::env(SIGNOFF_NETLIST)"
-puts $out ".include [file join $root spice lna.spice]"
-puts $out ".include [file join $root benches fixture.spice]"
-puts $out "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50"
-puts $out "V2 rfout 0 dc 0 portnum 2 z0 50"
-puts $out ".control"
-puts $out "set num_threads=1"
-puts $out "set wr_singlescale"
-puts $out "set wr_vecnames"
-puts $out "op"
-puts $out "let high = v(sup)"
-puts $out {set high = "$&high"}
+deck_head $out "coil-span trim search and band figures"
 set step 0
 foreach code $sequence {
-    foreach bit {3 2 1 0} {
-        set level [expr {($code >> $bit) & 1}]
-        puts $out "let level = $level*\$high"
-        puts $out "alter vtrim$bit dc = \$&level"
-    }
+    set_code $out $code
     puts $out "sp lin $points $fstart $fstop"
     puts $out "let s11 = db(S_1_1)"
     puts $out "let s21 = db(S_2_1)"
@@ -87,6 +133,7 @@ if {[catch {coilspan::spice::run $deck $folder 900} log]} {
 # Read every step
 set step 0
 set results [dict create]
+set curves [dict create]
 foreach code $sequence {
     if {[catch {
         set sp [coilspan::spice::read_table [file join $folder sp_$step.txt] {frequency s11 s21 s22}]
@@ -111,15 +158,16 @@ foreach code $sequence {
         set first $row
     } else {
         dict set results $code $row
+        dict set curves $code $sp
     }
 
     # Write the curves for the datasheet
-    set curves [open [file join $folder curves_code$code.txt] w]
-    puts $curves "frequency s11 s21 s22 nf"
+    set table [open [file join $folder curves_code$code.txt] w]
+    puts $table "frequency s11 s21 s22 nf"
     foreach f $freqs a [dict get $sp s11] b [dict get $sp s21] c [dict get $sp s22] n $nf {
-        puts $curves "$f $a $b $c $n"
+        puts $table "$f $a $b $c $n"
     }
-    close $curves
+    close $table
     say [format "code %2d: band average %.3f dB, S21 min %.2f dB, S11 %.2f dB, NF %.2f dB" \
         $code $average [dict get $row s21_min] [dict get $row s11_max] [dict get $row nf_max]]
     incr step
@@ -141,6 +189,7 @@ dict for {code row} $results {
     puts $table "$code [dict get $row average]"
 }
 close $table
+set pick_note "picked by coilspan::trim::pick"
 if {[catch {coilspan::trim::pick $averages $target} chosen options]} {
     set reason [dict get $options -errorcode]
     if {[lrange $reason 0 2] ne {COILSPAN TRIM NOREACH}} {
@@ -149,17 +198,22 @@ if {[catch {coilspan::trim::pick $averages $target} chosen options]} {
     say "trim: $chosen"
     set chosen [lindex $reason 3]
     say "figures follow at the nearest code, $chosen"
+    set pick_note "the nearest code, since no code came within the trim window"
 }
 
 # Print the figures at the chosen code
 set row [dict get $results $chosen]
-figure code $chosen
-figure s21_min_db [dict get $row s21_min]
-figure s21_ripple_db [dict get $row ripple]
-figure s11_max_db [dict get $row s11_max]
-figure s22_max_db [dict get $row s22_max]
-figure nf_max_db [dict get $row nf_max]
-figure trim_error_db [expr {abs([dict get $row average] - $target)}]
+set chosen_figures [dict create \
+    code $chosen \
+    s21_min_db [dict get $row s21_min] \
+    s21_ripple_db [dict get $row ripple] \
+    s11_max_db [dict get $row s11_max] \
+    s22_max_db [dict get $row s22_max] \
+    nf_max_db [dict get $row nf_max] \
+    trim_error_db [expr {abs([dict get $row average] - $target)}]]
+dict for {name value} $chosen_figures {
+    figure $name $value
+}
 figure gain_offset_db [expr {[dict get $results 8 average] - $target}]
 
 # Print the reach
@@ -175,6 +229,170 @@ figure reach_up_db [expr {[dict get $results 15 average] - [dict get $results 8 
 if {$corner eq "tt"} {
     figure target_offset_db [expr {[dict get $results 8 average] - $target}]
 }
+
+# Name the netlist from its leading comments
+set notes {}
+if {[catch {
+    set channel [open $::env(SIGNOFF_NETLIST) r]
+    while {[gets $channel line] >= 0} {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string index $line 0] ne "*"} {
+            break
+        }
+        lappend notes [string trim [string range $line 1 end]]
+    }
+    close $channel
+} message]} {
+    abort "netlist: $message"
+}
+set source "the schematic of lna_core"
+if {[string match -nocase *extracted* [join $notes]]} {
+    set source "the extracted core"
+}
+
+# Write the Touchstone deck
+# Run it in a folder of its own, since the runner replaces the ngspice.log of its folder.
+set sweep_folder [file join $folder touchstone]
+file mkdir $sweep_folder
+set deck [file join $sweep_folder lna_touchstone.sp]
+set sweeps [list \
+    wide "dec $wide_per_decade $wide_start $wide_stop" \
+    band "lin $points $fstart $fstop" \
+    end "lin 1 $wide_stop $wide_stop"]
+set out [open $deck w]
+deck_head $out "coil-span two-port at the trimmed code"
+set_code $out $chosen
+dict for {name sweep} $sweeps {
+    puts $out "sp $sweep"
+    puts $out "wrdata sp_$name.txt S_1_1 S_2_1 S_1_2 S_2_2"
+}
+puts $out "echo \"touchstone sweeps at code $chosen done\""
+puts $out ".endc"
+puts $out ".end"
+close $out
+
+# Run one session at the chosen code
+say "running ngspice on $deck"
+if {[catch {coilspan::spice::run $deck $sweep_folder 300} log]} {
+    abort "ngspice: $log"
+}
+
+# Read the sweeps, the band first so that it wins a shared frequency
+set columns {frequency}
+foreach name {S_1_1 S_2_1 S_1_2 S_2_2} {
+    lappend columns real($name) imag($name)
+}
+set points_read {}
+foreach name {band wide end} {
+    if {[catch {
+        set table [coilspan::spice::read_table [file join $sweep_folder sp_$name.txt] $columns]
+    } message]} {
+        abort "touchstone $name sweep: $message"
+    }
+    set count [llength [dict get $table frequency]]
+    for {set i 0} {$i < $count} {incr i} {
+        set point {}
+        foreach column $columns {
+            lappend point [lindex [dict get $table $column] $i]
+        }
+        lappend points_read $point
+    }
+    dict set sweep_tables $name $table
+}
+
+# Merge them in rising frequency, one point for each frequency
+set merged {}
+foreach point [lsort -real -index 0 $points_read] {
+    set f [lindex $point 0]
+    if {[llength $merged] && $f - [lindex $merged end 0] <= 1e-9 * $f} {
+        continue
+    }
+    lappend merged $point
+}
+set first_f [lindex $merged 0 0]
+set last_f [lindex $merged end 0]
+if {abs($first_f - $wide_start) > 1e-9 * $wide_start || abs($last_f - $wide_stop) > 1e-9 * $wide_stop} {
+    abort "touchstone: the sweeps run from $first_f to $last_f Hz, not $wide_start to $wide_stop Hz"
+}
+
+# Check the band against the trim session
+# Both sessions draw the same mismatch from one seed, so their S-parameters at one code agree to rounding.
+set band [dict get $sweep_tables band]
+set trim_sp [dict get $curves $chosen]
+set count [llength [dict get $band frequency]]
+if {$count != [llength [dict get $trim_sp frequency]]} {
+    abort "touchstone: the band sweep has $count points, the trim session [llength [dict get $trim_sp frequency]]"
+}
+set worst 0.0
+set worst_at {}
+foreach \
+    f [dict get $band frequency] f_trim [dict get $trim_sp frequency] \
+    r11 [dict get $band real(S_1_1)] i11 [dict get $band imag(S_1_1)] \
+    r21 [dict get $band real(S_2_1)] i21 [dict get $band imag(S_2_1)] \
+    r22 [dict get $band real(S_2_2)] i22 [dict get $band imag(S_2_2)] \
+    s11 [dict get $trim_sp s11] s21 [dict get $trim_sp s21] s22 [dict get $trim_sp s22] {
+    if {abs($f - $f_trim) > 1e-9 * $f} {
+        abort "touchstone: band point $f Hz stands against $f_trim Hz in the trim session"
+    }
+    foreach name {S11 S21 S22} value [list \
+        [magnitude_db $r11 $i11] [magnitude_db $r21 $i21] [magnitude_db $r22 $i22]] trim [list $s11 $s21 $s22] {
+        set change [expr {abs($value - $trim)}]
+        if {$change > $worst} {
+            set worst $change
+            set worst_at "$name at [format %.6g [expr {$f / 1e9}]] GHz"
+        }
+    }
+}
+say [format "touchstone: band points within %.3g dB of the trim session at code %d%s" \
+    $worst $chosen [expr {$worst_at eq "" ? "" : ", largest $worst_at"}]]
+if {$worst > $repeat_limit_db} {
+    abort [format "touchstone session differs from the trim session at code %d by %.3g dB (%s), so the two did not simulate one circuit" \
+        $chosen $worst $worst_at]
+}
+
+# Write the Touchstone file
+set seed_note [expr {$sample eq "none" ? "no mismatch seed" : "mismatch seed $sample"}]
+set lines [list \
+    "! coil-span LNA two-port at trim code $chosen, corner $corner, $seed_note" \
+    "! Written by the lna bench (benches/lna.tcl) from ngspice .sp on $source" \
+    "! with its six coils and lead inductances, in a session of its own after the trim search." \
+    "! The code is $pick_note." \
+    "! [format {%g to %g GHz, %d points a decade, with the %d band points from %g to %g GHz, %d points} \
+        [expr {$wide_start / 1e9}] [expr {$wide_stop / 1e9}] $wide_per_decade $points \
+        [expr {$fstart / 1e9}] [expr {$fstop / 1e9}] [llength $merged]]" \
+    "! netlist: [join $notes {; }]" \
+    "! corner $corner" \
+    "! code $chosen" \
+    "! seed $sample" \
+    "# GHz S RI R 50"]
+foreach point $merged {
+    set fields [list [format %.12g [expr {[lindex $point 0] / 1e9}]]]
+    foreach value [lrange $point 1 end] {
+        lappend fields [format %.10e $value]
+    }
+    lappend lines [join $fields " "]
+}
+if {[catch {write_file $touchstone $lines} message]} {
+    abort "touchstone: $message"
+}
+say "wrote $touchstone, [llength $merged] points"
+
+# Write the figures at the chosen code beside it
+set lines [list \
+    "# lna bench figures at the trimmed code, from the run that wrote lna_$corner.s2p" \
+    "corner = $corner" \
+    "seed = $sample"]
+dict for {name value} $chosen_figures {
+    lappend lines [figure_line $name $value]
+}
+lappend lines [figure_line average_db [dict get $row average]]
+if {[catch {write_file $figures_file $lines} message]} {
+    abort "figures: $message"
+}
+say "wrote $figures_file"
 
 # Print the CPU time, ngspice included
 set stat [split [string trim [lindex [split [read [set channel [open /proc/self/stat]]] ")"] end]] " "]

@@ -7,7 +7,10 @@ package require coilspan 0.1
 namespace eval ::p1db {
     variable wave_file p1db_wave.txt
     variable schedule_file p1db_schedule.txt
-    variable columns {time v(rfout) v(xlna.xcore.b1) v(xlna.xcore.b2)}
+    variable output v(rfout)
+
+    # Bias nodes whose drift each step reports; the model bench empties this for the model
+    variable nodes {b1 b2}
     variable schedule_keys {freq_hz periods lowest_dbm split_dbm highest_dbm steps}
 
     # Tone periods read at the end of each step
@@ -144,12 +147,14 @@ proc ::p1db::window_mean {times values t_start t_stop} {
 
 # Measure every step in a run folder
 #
-# Returns a dict with the input and output levels in dBm and the drifts of
-# b1 and b2 in mV, one a step. Prints a line a step.
+# Returns a dict with the input and output levels in dBm and the drift of
+# each bias node in nodes in mV, one a step, as drifts_NODE. Prints a line a
+# step.
 proc ::p1db::read_steps {folder} {
     variable wave_file
     variable schedule_file
-    variable columns
+    variable output
+    variable nodes
     variable tone_periods
     variable load_ohm
 
@@ -168,6 +173,10 @@ proc ::p1db::read_steps {folder} {
     }
     set periods [expr {round($periods)}]
     set step_s [expr {$periods / $freq_hz}]
+    set columns [list time $output]
+    foreach node $nodes {
+        lappend columns v(xlna.xcore.$node)
+    }
     set table [coilspan::spice::read_table [file join $folder $wave_file] $columns]
     set times [dict get $table time]
     set stop [expr {$steps * $step_s}]
@@ -183,40 +192,46 @@ proc ::p1db::read_steps {folder} {
     set tone_window [expr {$tone_periods / $freq_hz}]
 
     set outputs {}
-    set drifts_b1 {}
-    set drifts_b2 {}
+    foreach node $nodes {
+        set drifts_$node {}
+    }
     set index 0
     foreach input $inputs {
         set t_stop [expr {($index + 1) * $step_s}]
         set t_start [expr {$t_stop - 2 * $quarter}]
 
         # Read the tone at the output
-        lassign [cut $times [dict get $table v(rfout)] [expr {$t_stop - $tone_window}] $t_stop] \
+        lassign [cut $times [dict get $table $output] [expr {$t_stop - $tone_window}] $t_stop] \
             window_times window_values
         set amplitude [coilspan::measure::tone_amplitude $window_times $window_values \
             $freq_hz [expr {$t_stop - $tone_window}] $t_stop]
         if {![coilspan::finite $amplitude] || $amplitude <= 0} {
             throw {P1DB AMPLITUDE} "step [expr {$index + 1}] at $input dBm: output amplitude $amplitude V is not a finite positive number"
         }
-        set output [expr {10 * log10($amplitude * $amplitude / (2 * $load_ohm) / 1e-3)}]
-        lappend outputs $output
+        set level [expr {10 * log10($amplitude * $amplitude / (2 * $load_ohm) / 1e-3)}]
+        lappend outputs $level
 
         # Take the bias drift
-        foreach node {b1 b2} {
+        set drift_text {}
+        foreach node $nodes {
             lassign [cut $times [dict get $table v(xlna.xcore.$node)] $t_start $t_stop] \
                 window_times window_values
             set third [window_mean $window_times $window_values $t_start [expr {$t_start + $quarter}]]
             set fourth [window_mean $window_times $window_values [expr {$t_start + $quarter}] $t_stop]
             lappend drifts_$node [expr {1e3 * ($fourth - $third)}]
+            append drift_text [format ", drift %s %.4f mV" $node [lindex [set drifts_$node] end]]
         }
 
         incr index
-        puts [format "step %d of %d: input %.2f dBm, output %.3f dBm, gain %.3f dB, drift b1 %.4f mV, b2 %.4f mV" \
-            $index [llength $inputs] $input $output [expr {$output - $input}] \
-            [lindex $drifts_b1 end] [lindex $drifts_b2 end]]
+        puts [format "step %d of %d: input %.2f dBm, output %.3f dBm, gain %.3f dB%s" \
+            $index [llength $inputs] $input $level [expr {$level - $input}] $drift_text]
     }
 
-    dict create inputs $inputs outputs $outputs drifts_b1 $drifts_b1 drifts_b2 $drifts_b2
+    set result [dict create inputs $inputs outputs $outputs]
+    foreach node $nodes {
+        dict set result drifts_$node [set drifts_$node]
+    }
+    return $result
 }
 
 # Measure the input 1 dB compression point in a run folder

@@ -7,6 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+import skrf
 
 
 def read(path):
@@ -37,9 +38,106 @@ def read_wide(path):
     return table
 
 
-def main(folder, wide_folder, out):
+def read_touchstone(path):
+    print(f"plots: reading {path}")
+    if not path.is_file():
+        sys.exit(f"plots: no Touchstone file at {path}")
+    network = skrf.Network(str(path))
+    if network.nports != 2 or not np.all(np.isfinite(network.s)) or not np.all(np.isfinite(network.f)):
+        sys.exit(f"plots: {path} is garbled")
+    header = {}
+    for line in network.comments.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in ("corner", "code"):
+            header[words[0]] = words[1]
+    if set(header) != {"corner", "code"}:
+        sys.exit(f"plots: {path} does not name its corner and code")
+    if header["corner"] != "tt":
+        sys.exit(f"plots: {path} holds corner {header['corner']}, not tt")
+    header["source"] = "extracted core" if "extracted core" in network.comments else "schematic"
+    return network, header
+
+
+def read_levels(path):
+    print(f"plots: reading {path}")
+    levels = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) != 2:
+                sys.exit(f"plots: {path} is garbled")
+            levels[words[0]] = float(words[1])
+    names = {"input_dbm", "output1_dbm", "output2_dbm", "lower_dbm", "upper_dbm", "iip3_dbm"}
+    if set(levels) != names or not all(np.isfinite(list(levels.values()))):
+        sys.exit(f"plots: {path} is garbled")
+    return levels
+
+
+def plot_model(model_folder, out):
+    """Model against transistors at tt: wideband S21, compression and two tones."""
+    model_folder = Path(model_folder)
+    columns = ["frequency", "s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im"]
+    curves = {}
+    for name in ("transistor", "model"):
+        table = read(model_folder / f"{name}_small" / "wide_sp.txt")
+        if list(table) != columns:
+            sys.exit(f"plots: {name}_small/wide_sp.txt is garbled")
+        curves[name] = table
+
+    # Plot S21 of both from 0.1 to 40 GHz
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.axvspan(3.1, 10.6, color="0.9")
+    for name, style in (("transistor", "C0-"), ("model", "C3--")):
+        table = curves[name]
+        axis.semilogx(table["frequency"] / 1e9, 20 * np.log10(np.hypot(table["s21_re"], table["s21_im"])),
+                      style, label=f"S21, {'extracted transistors' if name == 'transistor' else 'model'}")
+    axis.set_xlabel("frequency, GHz")
+    axis.set_ylabel("dB")
+    axis.set_ylim(-20, 25)
+    axis.grid(True, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "model_s21_tt.png", dpi=80)
+    print(f"plots: wrote {out / 'model_s21_tt.png'}")
+
+    # Plot compression of both and the two-tone intercept
+    steps = read(model_folder / "steps.txt")
+    model_steps = read(model_folder / "model_steps.txt")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
+    left.plot(steps["input_dbm"], steps["output_dbm"] - steps["input_dbm"], "C0o-",
+              label="extracted transistors")
+    left.plot(model_steps["input_dbm"], model_steps["output_dbm"] - model_steps["input_dbm"], "C3s--",
+              label="model")
+    left.set_xlabel("available input power at 7 GHz, dBm")
+    left.set_ylabel("gain, dB")
+    left.grid(True)
+    left.legend(fontsize=7)
+    runs = [("model", "C3", "--")]
+    if (model_folder / "transistor_tones.txt").is_file():
+        runs.insert(0, ("transistor", "C0", "-"))
+    for name, colour, style in runs:
+        levels = read_levels(model_folder / f"{name}_tones.txt")
+        gain = levels["output1_dbm"] - levels["input_dbm"]
+        iip3 = levels["iip3_dbm"]
+        inputs = np.array([levels["input_dbm"] - 10, iip3])
+        label = "extracted transistors" if name == "transistor" else "model"
+        right.plot(inputs, inputs + gain, colour + style, linewidth=0.8)
+        right.plot(inputs, 3 * inputs - 2 * iip3 + gain, colour + style, linewidth=0.8)
+        right.plot([levels["input_dbm"]] * 2, [levels["output1_dbm"], max(levels["lower_dbm"], levels["upper_dbm"])],
+                   colour + "o", label=f"{label}, IIP3 {iip3:.1f} dBm")
+    right.set_xlabel("available power of each tone, dBm")
+    right.set_ylabel("output power, dBm")
+    right.grid(True)
+    right.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "compression_tt.png", dpi=80)
+    print(f"plots: wrote {out / 'compression_tt.png'}")
+
+
+def main(folder, wide_folder, out, touchstone=None, model_folder=None):
     folder = Path(folder)
     out = Path(out)
+    touchstone = Path(touchstone) if touchstone else folder / "lna_tt.s2p"
 
     # Read the curves and band averages that the lna bench wrote
     curves = {code: read(folder / f"curves_code{code}.txt") for code in (0, 8, 15)}
@@ -97,8 +195,29 @@ def main(folder, wide_folder, out):
     figure.savefig(out / "wideband_tt.png", dpi=80)
     print(f"plots: wrote {out / 'wideband_tt.png'}")
 
+    # Draw S11 and S22 at the trimmed code on a Smith chart, the band heavier with its ends dotted
+    network, header = read_touchstone(touchstone)
+    band = network["3.1-10.6ghz"]
+    figure, axis = plt.subplots(figsize=(4.5, 4.7))
+    for index, name, colour in ((0, "S11", "C1"), (1, "S22", "C2")):
+        network.plot_s_smith(m=index, n=index, ax=axis, color=colour, linewidth=0.8,
+                             label=f"{name}, 0.1 to 40 GHz")
+        band.plot_s_smith(m=index, n=index, ax=axis, color=colour, linewidth=2.5,
+                          label=f"{name}, 3.1 to 10.6 GHz")
+        ends = band.s[[0, -1], index, index]
+        axis.plot(ends.real, ends.imag, "o", color=colour, markersize=4)
+    axis.set_title(f"S11 and S22 at tt, trim code {header['code']}\n"
+                   f"lna bench on the {header['source']}", fontsize=9)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out / "smith_tt.png", dpi=80)
+    print(f"plots: wrote {out / 'smith_tt.png'}")
+
+    if model_folder:
+        plot_model(model_folder, out)
+
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plots.py LNA_RUN_FOLDER STABILITY_RUN_FOLDER OUT_FOLDER")
+    if len(sys.argv) not in (4, 5, 6):
+        sys.exit("usage: plots.py LNA_RUN_FOLDER STABILITY_RUN_FOLDER OUT_FOLDER [TOUCHSTONE [MODEL_RUN_FOLDER]]")
     main(*sys.argv[1:])
