@@ -10,7 +10,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all characterise check test touchstone model twotone signoff layout plots clean
+.PHONY: all characterise check test touchstone model twotone corners signoff layout plots clean
 
 all: characterise
 
@@ -47,6 +47,10 @@ build/model/lna.osdi: model/lna.va
 # Fit the model at tt and drive two tones into the transistors beside it, about 3 minutes
 twotone: layout
 	COILSPAN_TRANSISTOR_TWO_TONE=1 $(SIGNOFF) sim signoff/lna.toml model --corner tt
+
+# Write the datasheet's corner table from the last whole run of signoff/lna.toml
+corners:
+	$(PYTHON) doc/corners.py signoff/lna.toml build/signoff/lna/spec/values.csv doc/corners.rst
 
 # Run the whole sign-off on every configuration
 signoff: layout

@@ -161,3 +161,50 @@ segment of each bank resistor instead of to the group line.
 
 Fix: the ground line covers the resistors' lower contacts, and each clamp's
 line runs to its group's line.
+
+Model gain fit pulled apart by its own ports
+--------------------------------------------
+
+The first model divided the transistors' S21 by the voltage shares of a
+fitted series R-L-C input and output before fitting the poles, so that the
+fitted transfer would sit between the two port impedances. The fit then
+missed S21 by up to 54 dB in the band at tt.
+
+Cause: a series R-L-C holds the ports' impedance only in the band. Below
+1 GHz its series capacitor makes the input share tiny, so the divided target
+grew without bound there and the pole fit chased it.
+
+Fix: the model drives its gain from the incident wave, V(in) + 50 I(in),
+which is the source EMF, and its output is a 50 ohm wave port whose S22 is
+taken from the fitted output impedance. S21 is then fitted directly, and
+neither port's impedance enters it. The fit misses S21 by at most 0.14 dB in
+the band at tt.
+
+Port reactance with a negative inductance
+-----------------------------------------
+
+The first port fit took the series inductance and elastance by plain least
+squares. At tt the input came out at -50 pH, which a passive model cannot
+hold.
+
+Cause: the input reactance is nearly flat across the band (-16 to -6 ohm),
+and a series inductor and capacitor can only follow it as a curve that bends
+the other way.
+
+Fix: the fit tries both elements, each alone and neither, and keeps the best
+set with no negative element. The input at tt is 37.6 ohm in series with
+2.55 pF, and S11 of the model lies within 1.5 dB of the transistors' in the
+band.
+
+Pole pairs 2 pi too high
+------------------------
+
+The first fit put the low pole pair at 11.5 GHz and the high one at 90 GHz,
+and the model's S21 missed by 23 dB.
+
+Cause: the fit scaled s by 10 GHz where it should have scaled it by
+2 pi 10 GHz, so every root came back multiplied by 2 pi.
+
+Fix: s is scaled by 2 pi 10 GHz in both the fit and the conversion of its
+roots. The tests of ``tests/test_fit.py`` recover a known pair of pole pairs
+to 1e-4, which catches such a factor.

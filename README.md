@@ -54,7 +54,7 @@ The extracted b1 and b2 hold the bottom plates of Cin and Cf1 and of Cc and Cf2 
 
 ## Results
 
-The table holds the figures of the last whole `signoff run signoff/lna.toml`, on the extracted core (Magic, capacitance only) with its six coils and lead inductances. The worst figure over the four corners is given, and over ten fixed-seed mismatch samples at tt where the row says so. Beside it stands the figure of `signoff sim signoff/lna.toml gain lna stability power p1db bias --schematic`, the same benches on the schematic of `lna_core` with the same coils and leads and no wire loads, so that you can see what the layout cost. No model is built yet, so no figure comes from the model.
+The table holds the figures of the last whole `signoff run signoff/lna.toml`, on the extracted core (Magic, capacitance only) with its six coils and lead inductances. The worst figure over the four corners is given, and over ten fixed-seed mismatch samples at tt where the row says so. Beside it stands the figure of `signoff sim signoff/lna.toml gain lna stability power p1db bias --schematic`, the same benches on the schematic of `lna_core` with the same coils and leads and no wire loads, so that you can see what the layout cost. The four model rows come from the Verilog-A model, which the model bench fits at each corner from the extracted core. The model bench was not run on the schematic. The run ended SIGNOFF PASS, and the datasheet gives every row at every corner.
 
 | Row | Limit | Extracted | Where | Schematic |
 |---|---|---|---|---|
@@ -74,10 +74,10 @@ The table holds the figures of the last whole `signoff run signoff/lna.toml`, on
 | delta, 0.1 to 40 GHz, every code | below 1 | 0.985 | ff_cold | 0.984 |
 | power at code 15 | at most 24 mW | 20.18 mW | tt | 20.18 mW |
 | input P1dB at 7 GHz, transistors | at least -22 dBm | -16.48 dBm | tt | -16.77 dBm |
-| input P1dB, model | at least -22 dBm | pending | model not built | |
-| IIP3, model | at least -13 dBm | pending | model not built | |
-| IIP3, model, stretch | at least -9 dBm | pending | model not built | |
-| model agreement | within 1 dB | pending | model not built | |
+| input P1dB at 7 GHz, model | at least -22 dBm | -16.83 dBm | ss_cold | not run |
+| IIP3 at 7 GHz, 10 MHz spacing, model | at least -13 dBm | -7.34 dBm | ss_cold | not run |
+| IIP3, model, stretch | at least -9 dBm | -7.34 dBm | ss_cold | not run |
+| band-average S21, model against the extracted transistors | within 1 dB | 0.011 dB | ss_hot | not run |
 
 Both spreads before trim are taken against the trim constant of 16.26 dB, which comes from the extracted run at tt, so the schematic's spreads sit about 0.16 dB higher.
 
@@ -106,9 +106,20 @@ The drawn core is signed off on its own by `signoff run signoff/lna_core.toml`, 
 | LU.b, largest distance from N+ outside a well to a tie (project's own) | at most 20 um | 2.5 um | |
 | wide-line spaces under their rule (project's own) | none | 0 | |
 
-The stated trim law and the typical curves are in the datasheet, `doc/datasheet.rst`.
+The stated trim law, the typical curves, the model's figures beside the transistors' at each corner, and a comparison with two published UWB LNAs are in the datasheet, `doc/datasheet.rst`.
 
-What is not built yet, and every row not yet met, stands in `signoff/pending`, which CI prints.
+## Two tones on the transistors
+
+A memoryless cubic puts IIP3 9.64 dB above P1dB at any tone spacing, while b1 and b2, with poles near 13.7 and 25 MHz, can follow a 10 MHz beat. So one two-tone run on the extracted transistors at tt, 6.995 and 7.005 GHz at -31 dBm each, read over two beat periods after 100 ns of settling, checks the model's IIP3. It is `make twotone`, about 3 minutes, too long for CI.
+
+| Run | IIP3 at 7 GHz, tt | Source |
+|---|---|---|
+| `make twotone`, transistors | -6.97 dBm | extracted core |
+| the same run, model | -6.90 dBm | model fitted in that run |
+
+They differ by 0.07 dB, well inside 1 dB, so the model's third-order term keeps no bias-node memory. This was the one attempt, and no second model form was needed.
+
+Every row of the specification is built and met. `signoff/pending`, which CI prints, holds one 'tool:' item: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule bench of `signoff/lna_core.toml` stands in for it.
 
 ## Corner crossings
 
@@ -125,11 +136,13 @@ The power column is the supply times the three pin currents, from the extracted 
 
 ## Use
 
-You need the sign-off tool `signoff`, which the project does not provide, with ngspice, KLayout with its Python, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the sign-off tool `signoff`, which the project does not provide, with ngspice, OpenVAF, KLayout with its Python, Tcl 8.6 with tcltest, Python 3 with numpy, and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, `make` draws the core and runs every bench at the typical corner on it. `make layout` draws the core alone into `build/gds/lna_core.gds`. `make check` runs the tcltest and pytest suites and then `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils) and `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows). CI runs `.ci/run`, which installs scikit-rf and pytest and then calls `make check`. You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, and `make plots` remakes the datasheet's plots and the layout picture.
+On a fresh machine, `make` draws the core and runs every bench at the typical corner on it. `make layout` draws the core alone into `build/gds/lna_core.gds`, and `make model` compiles `model/lna.va` into `build/model/lna.osdi`. `make check` compiles the model, writes the Touchstone files, runs the tcltest and pytest suites, and then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils, and the model's rows) and `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows). CI runs `.ci/run`, which installs numpy, scikit-rf and pytest and then calls `make check`.
 
-The last whole `.ci/run`, in a fresh clone, took 4 min 33 s of wall time on 8 cores. Run alone just before it, the whole `signoff run signoff/lna.toml` took 3 min 25 s, and `signoff run signoff/lna_core.toml` 31 s with its two planted faults. The longest bench is p1db at tt, one stepped-amplitude transistor transient of 19 steps of 40 ns on the extracted core, at about 195 s. The lna bench prints its own CPU time as `cpu_s`, which was 2.5 to 6.2 s a run in that run.
+You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the layout picture, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
+
+A whole `signoff run signoff/lna.toml`, run alone, took 5 min 33 s of wall time on 8 cores, with its two planted faults. The longest bench is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
@@ -138,11 +151,12 @@ Every bench of `signoff/lna.toml` feeds rfin from a 50 ohm port, loads rfout wit
 | Bench | Form | What it prints |
 |---|---|---|
 | gain | deck | S21 minimum and mean from 3.1 to 10.6 GHz at code 8, S22 at 3.1 GHz |
-| lna | Tcl command | one ngspice session over codes 8, 0 to 15 and 8 again, each with .sp and .noise; the trim picks the code; figures at that code, and band average, ripple and S11 at codes 0, 8 and 15 |
+| lna | Tcl command | one ngspice session over codes 8, 0 to 15 and 8 again, each with .sp and .noise; the trim picks the code; figures at that code, and band average, ripple and S11 at codes 0, 8 and 15; a second session writes the Touchstone file at that code |
 | stability | deck | K and delta from 0.1 to 40 GHz at every code, the code and frequency of the lowest K and the highest delta, and I1 and I2 at code 8 |
 | power | deck | supply power at code 15 from a transient, the supply times the three pin currents |
 | p1db | deck with a Tcl post script | input P1dB at 7 GHz at code 8, and the drift of v(b1) and v(b2) in every step |
 | bias | deck | I1 at codes 0, 8 and 15, I2, Vcb of Q1 and Q2 and the iref pin voltages, from short transients |
+| model | Tcl command | trims the extracted core, fits the model from .sp, .noise and a stepped 7 GHz tone at that code, then compiles and measures the model: its band average against the transistors', P1dB, IIP3 from two tones, IIP3 minus P1dB, the noise figure of both at 3.1, 6.85 and 10.6 GHz, and its CPU time |
 
 `signoff/lna_core.toml` runs the stability deck on the extracted core, which it instantiates as `lna` with its coils and leads in the same fixture, and two commands that no corner changes.
 
@@ -162,6 +176,9 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | Le1's 0.115 nH typed as 115 nH in `spice/lna.spice` | `signoff/lna.toml` | row function_tt (-7.6 dB) |
 | the substrate tie beside the trim switches left out of the layout | `signoff/lna_core.toml` | row latchup_tie_distance |
 | trim2 and trim3 wired to each other's unit groups in the layout | `signoff/lna_core.toml` | LVS |
+| Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
+
+With Ld2 ten times too large, the trim still finds a code at every corner, but Q2's collector swings further for the same output, so the amplifier compresses about 6 dB earlier. On the transistors at tt, the model bench's own stepped tone gave -21.80 dBm in a run of the fault's copy outside CI, which the p1db row, judged on the transistors at tt only, would pass.
 
 ## Files
 
@@ -169,8 +186,9 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 |---|---|
 | `spice/` | one block a file: `stage1`, `stage2`, `trim_mirror`, `mirror`, `lna_core`, `coil`, `lna` |
 | `layout/` | the core's layout script, the layout picture's script and the project's own rule script |
-| `benches/` | the decks, the lna and wiring commands and the p1db post script |
-| `tcl/coilspan/` | the ngspice runner and reader, the extracted netlist's reader, band average, ripple, noise figure, tone amplitude, compression point and the trim pick |
-| `tests/` | tcltest suites, the scikit-rf cross-check, the rule script's tests, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `benches/` | the decks, the lna, model and wiring commands and the p1db post script |
+| `model/` | the Verilog-A model `lna.va` and its fit, `fit.py` |
+| `tcl/coilspan/` | the ngspice runner and reader, the extracted netlist's reader, band average, ripple, noise figure, tone amplitude, compression point, the two-tone intercept and the trim pick |
+| `tests/` | tcltest suites, the scikit-rf cross-check and Touchstone read-back, the fit's and the rule script's tests, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | the datasheet with its plots and their generator, the design review table, and the design failures met on the way |
+| `doc/` | the datasheet with its plots, its corner table and their generators, the design review table, and the design failures met on the way |
