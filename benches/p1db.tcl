@@ -90,25 +90,6 @@ proc ::p1db::levels {lowest split highest} {
     return $result
 }
 
-# Cut the samples that cover a window
-#
-# Keeps the last sample at or before t_start and the first at or after
-# t_stop, so that the window ends can be interpolated.
-proc ::p1db::cut {times values t_start t_stop} {
-    set first [lsearch -sorted -real -bisect $times $t_start]
-    if {$first < 0} {
-        set first 0
-    }
-    set last [lsearch -sorted -real -bisect $times $t_stop]
-    if {$last < 0} {
-        set last 0
-    }
-    if {[lindex $times $last] < $t_stop && $last < [llength $times] - 1} {
-        incr last
-    }
-    list [lrange $times $first $last] [lrange $values $first $last]
-}
-
 # Mean of a sampled waveform over a window
 #
 # Integrates with the trapezoid rule and interpolates the window ends.
@@ -201,7 +182,7 @@ proc ::p1db::read_steps {folder} {
         set t_start [expr {$t_stop - 2 * $quarter}]
 
         # Read the tone at the output
-        lassign [cut $times [dict get $table $output] [expr {$t_stop - $tone_window}] $t_stop] \
+        lassign [coilspan::measure::cut $times [dict get $table $output] [expr {$t_stop - $tone_window}] $t_stop] \
             window_times window_values
         set amplitude [coilspan::measure::tone_amplitude $window_times $window_values \
             $freq_hz [expr {$t_stop - $tone_window}] $t_stop]
@@ -214,7 +195,7 @@ proc ::p1db::read_steps {folder} {
         # Take the bias drift
         set drift_text {}
         foreach node $nodes {
-            lassign [cut $times [dict get $table v(xlna.xcore.$node)] $t_start $t_stop] \
+            lassign [coilspan::measure::cut $times [dict get $table v(xlna.xcore.$node)] $t_start $t_stop] \
                 window_times window_values
             set third [window_mean $window_times $window_values $t_start [expr {$t_start + $quarter}]]
             set fourth [window_mean $window_times $window_values [expr {$t_start + $quarter}] $t_stop]

@@ -12,6 +12,8 @@ import pytest
 import skrf
 from skrf.media import DefinedGammaZ0
 
+from reading import fail_if, read_number
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 STABILITY_DECK = ROOT / "benches" / "stability.sp"
@@ -77,11 +79,6 @@ STANDIN_I2_MA = 7.5
 
 # A known answer must beat the next value by this share, or its case is ambiguous
 STANDIN_MARGIN = 1e-3
-
-
-def fail_if(condition, message):
-    if condition:
-        pytest.fail(message, pytrace=False)
 
 
 def half_unit(value, digits):
@@ -302,15 +299,6 @@ def build_stability_run(folder):
     deck = folder / "stability.sp"
     deck.write_text("\n".join([title, *header, *lines]) + "\n")
     return deck
-
-
-def read_number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        pytest.fail(f"{what} {text} is not a number", pytrace=False)
-    fail_if(not math.isfinite(value), f"{what} {text} is not finite")
-    return value
 
 
 def parse_stability_worst(text):

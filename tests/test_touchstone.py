@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 import skrf
 
+from reading import fail_if, read_number
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "touchstone"
@@ -47,20 +49,6 @@ KNOWN = {
     "average_db": (20 * math.log10(5) + 20 * math.log10(8) + 20 * math.log10(10)) / 3,
 }
 KNOWN_TOLERANCE_DB = 1e-9
-
-
-def fail_if(condition, message):
-    if condition:
-        pytest.fail(message, pytrace=False)
-
-
-def read_number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        pytest.fail(f"{what} {text} is not a number", pytrace=False)
-    fail_if(not math.isfinite(value), f"{what} {text} is not finite")
-    return value
 
 
 def read_touchstone(path):

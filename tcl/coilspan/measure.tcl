@@ -317,3 +317,22 @@ proc ::coilspan::measure::compression_point {input_dbm output_dbm} {
     fail [list MEASURE NOCOMPRESSION] \
         "$caller: gain stays within 1 dB of [format %.3f [expr {$target + 1.0}]] dB up to [lindex $inputs end] dBm"
 }
+
+# Cut the samples that cover a window
+#
+# Keeps the last sample at or before t_start and the first at or after
+# t_stop, so that the window ends can be interpolated.
+proc ::coilspan::measure::cut {times values t_start t_stop} {
+    set first [lsearch -sorted -real -bisect $times $t_start]
+    if {$first < 0} {
+        set first 0
+    }
+    set last [lsearch -sorted -real -bisect $times $t_stop]
+    if {$last < 0} {
+        set last 0
+    }
+    if {[lindex $times $last] < $t_stop && $last < [llength $times] - 1} {
+        incr last
+    }
+    list [lrange $times $first $last] [lrange $values $first $last]
+}

@@ -143,25 +143,6 @@ proc ::coilspan::tones::level_dbm {amplitude} {
     expr {10.0 * log10($value * $value / (2.0 * $load_ohm) / 1e-3)}
 }
 
-# Cut the samples that cover a window
-#
-# Keeps the last sample at or before t_start and the first at or after
-# t_stop, so that the window ends can be interpolated.
-proc ::coilspan::tones::cut {times values t_start t_stop} {
-    set first [lsearch -sorted -real -bisect $times $t_start]
-    if {$first < 0} {
-        set first 0
-    }
-    set last [lsearch -sorted -real -bisect $times $t_stop]
-    if {$last < 0} {
-        set last 0
-    }
-    if {[lindex $times $last] < $t_stop && $last < [llength $times] - 1} {
-        incr last
-    }
-    list [lrange $times $first $last] [lrange $values $first $last]
-}
-
 # Measure the intercept in a run folder
 #
 # Returns the dict of intercept with the four output levels added, as
@@ -228,7 +209,7 @@ proc ::coilspan::tones::measure {folder} {
     }
 
     # Measure the four tones
-    lassign [cut $times $values $start_s $stop_s] window_times window_values
+    lassign [measure::cut $times $values $start_s $stop_s] window_times window_values
     set amplitudes {}
     foreach name {output1 output2 lower upper} {
         if {[catch {measure::tone_amplitude $window_times $window_values \
