@@ -324,7 +324,9 @@ foreach line $card {
 if {![coilspan::finite $knee] || $knee <= 0} {
     abort "the fit gave no positive v_knee"
 }
-set estimate [expr {round(10 * log10(pow(0.6594 * $knee, 2) / (8 * 50) / 1e-3))}]
+# The cubic's gain is 1 dB down where the EMF amplitude is knee sqrt(4 (1 - 10^(-1/20))).
+set amplitude [expr {$knee * sqrt(4 * (1 - pow(10, -1 / 20.0)))}]
+set estimate [expr {round(10 * log10($amplitude * $amplitude / (8 * 50) / 1e-3))}]
 say "the cubic puts P1dB near $estimate dBm"
 
 # Take S-parameters and noise of the model
