@@ -9,7 +9,7 @@ source [file join $root benches p1db.tcl]
 set points 61
 set fstart 3.1e9
 set fstop 10.6e9
-set nf_points {3.1e9 6.85e9 10.6e9}
+set nf_points $coilspan::measure::band_points
 
 # Stepped tone on the transistors, 2 dB steps of 280 periods at 7 GHz
 # The steps are as long as those of the p1db bench, which settle b1 (13.7 MHz pole) in each step.
@@ -99,20 +99,23 @@ proc step_control {saves} {
 }
 
 # Lines of two tones of equal available power from a 50 ohm source
-# Put the wave on even steps with linearize, since uneven steps leak tone power into the products.
-proc two_tone_lines {input_dbm settle_s} {
-    global tone1_hz tone2_hz beat_window_s
+proc two_tone_lines {input_dbm} {
+    global tone1_hz tone2_hz
     set amplitude [expr {sqrt(8 * 50 * 1e-3 * pow(10, $input_dbm / 10.0))}]
-    set stop [expr {$settle_s + $beat_window_s}]
-    set step [expr {1.0 / (32 * ($tone2_hz + 2 * ($tone2_hz - $tone1_hz)))}]
     list \
         "Vtone1 src mid dc 0 sin(0 $amplitude $tone1_hz)" \
         "Vtone2 mid 0 dc 0 sin(0 $amplitude $tone2_hz)" \
         "Rsrc src rfin 50" \
-        "Rload rfout 0 50" \
-        ".control" \
-        "set num_threads=1" \
-        "@@trim" \
+        "Rload rfout 0 50"
+}
+
+# Lines that run the two tones and write the files of coilspan::tones
+# Put the wave on even steps with linearize, since uneven steps leak tone power into the products.
+proc two_tone_control {input_dbm settle_s} {
+    global tone1_hz tone2_hz beat_window_s
+    set stop [expr {$settle_s + $beat_window_s}]
+    set step [expr {1.0 / (32 * ($tone2_hz + 2 * ($tone2_hz - $tone1_hz)))}]
+    list \
         "save v(rfout)" \
         "tran $step $stop 0 $step" \
         "linearize v(rfout)" \
@@ -124,9 +127,7 @@ proc two_tone_lines {input_dbm settle_s} {
         "echo \"input1_dbm $input_dbm\" >> two_tone_schedule.txt" \
         "echo \"input2_dbm $input_dbm\" >> two_tone_schedule.txt" \
         "echo \"start_s $settle_s\" >> two_tone_schedule.txt" \
-        "echo \"stop_s $stop\" >> two_tone_schedule.txt" \
-        ".endc" \
-        ".end"
+        "echo \"stop_s $stop\" >> two_tone_schedule.txt"
 }
 
 # Write the levels of a stepped tone for the fit and the plots
@@ -151,7 +152,6 @@ proc write_tones {path input_dbm tones} {
 
 # Read the band figures from an .sp table of dB columns and an .noise table
 proc band_figures {here} {
-    global nf_points
     set sp [coilspan::spice::read_table [file join $here band_sp.txt] {frequency s11 s21 s22}]
     set nz [coilspan::spice::read_table [file join $here band_noise.txt] {frequency inoise_spectrum}]
     set freqs [dict get $sp frequency]
@@ -159,14 +159,7 @@ proc band_figures {here} {
     foreach density [dict get $nz inoise_spectrum] {
         lappend nf [coilspan::measure::noise_figure_db $density]
     }
-    set at {}
-    foreach point $nf_points {
-        set index [lsearch -real -sorted $freqs $point]
-        if {$index < 0} {
-            abort "$here: no .noise point at $point Hz"
-        }
-        lappend at [lindex $nf $index]
-    }
+    set at [coilspan::measure::band_values $freqs $nf]
     dict create \
         average [coilspan::measure::band_average $freqs [dict get $sp s21]] \
         s21_min [dict get [coilspan::measure::worst_min [dict get $sp s21]] value] \
@@ -352,9 +345,9 @@ write_steps [file join $folder model_steps.txt] $model_steps
 
 # Drive two tones into the model
 set tone_dbm [expr {$estimate - 14}]
-set lines [string map [list "@@trim" ""] [two_tone_lines $tone_dbm $model_settle_s]]
-set lines [list "coil-span model bench, two tones on the model" {*}$model {*}$lines]
-set lines [linsert $lines [lsearch $lines "set num_threads=1"] "pre_osdi $osdi"]
+set lines [list "coil-span model bench, two tones on the model" {*}$model {*}[two_tone_lines $tone_dbm] \
+    ".control" "pre_osdi $osdi" "set num_threads=1" {*}[two_tone_control $tone_dbm $model_settle_s] \
+    ".endc" ".end"]
 set here [simulate model_tones $lines]
 if {[catch {coilspan::tones::measure $here} model_tones]} {
     abort "model tones: $model_tones"
@@ -364,10 +357,9 @@ write_tones [file join $folder model_tones.txt] $tone_dbm $model_tones
 
 # Drive two tones into the transistors when asked, which is too long for every run
 if {$transistor_two_tone} {
-    set lines [two_tone_lines $tone_dbm $transistor_settle_s]
-    set at [lsearch $lines "@@trim"]
-    set lines [lreplace $lines $at $at {*}[trim_lines $code]]
-    set lines [list "coil-span model bench, two tones on the transistors" {*}$circuit {*}$lines]
+    set lines [list "coil-span model bench, two tones on the transistors" {*}$circuit \
+        {*}[two_tone_lines $tone_dbm] ".control" "set num_threads=1" {*}[trim_lines $code] \
+        {*}[two_tone_control $tone_dbm $transistor_settle_s] ".endc" ".end"]
     set here [simulate transistor_tones $lines 3600]
     if {[catch {coilspan::tones::measure $here} transistor_tones]} {
         abort "transistor tones: $transistor_tones"

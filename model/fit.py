@@ -6,11 +6,8 @@ import sys
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 50.0
-LOAD_OHM = 50.0
 BAND = (3.1e9, 10.6e9)
-BAND_POINTS = (3.1e9, 6.85e9, 10.6e9)
 
 # Gain fit span and weights
 FIT_SPAN = (0.3e9, 40e9)
@@ -264,12 +261,6 @@ def fit_cubic(steps):
     return {"v_knee": float(math.sqrt(intercept / (-4 * slope)))}
 
 
-def read_steps(path):
-    """Read 'input_dbm output_dbm' rows, inputs rising."""
-    table = read_table(path, ["input_dbm", "output_dbm"])
-    return table
-
-
 def write_parameters(path, parameters):
     with open(path, "w") as handle:
         handle.write("* coil-span model parameters, written by model/fit.py\n")
@@ -299,7 +290,7 @@ def main(arguments):
         say(f"reading {options.noise}")
         noise = read_table(options.noise, ["frequency", "inoise_spectrum"])
         say(f"reading {options.steps}")
-        steps = read_steps(options.steps)
+        steps = read_table(options.steps, ["input_dbm", "output_dbm"])
 
         parameters = fit_ports(sp)
         say("ports: in {r_in:.2f} ohm {l_in:.3g} H {c_in:.3g} F, out {r_out:.2f} ohm {l_out:.3g} H {c_out:.3g} F"

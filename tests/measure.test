@@ -37,6 +37,14 @@ test band-1.1 {band average uses only the three band points} -body {
     coilspan::measure::band_average $band_freqs {99 10.0 -99 14.5 -99 18.0 99}
 } -result 14.166666666666666
 
+test band-2.1 {band values come back in band order, one a point} -body {
+    coilspan::measure::band_values $band_freqs {99 2.5 -99 3.0 -99 2.0 99}
+} -result {2.5 3.0 2.0}
+
+test band-2.2 {band values fail on a missing middle point} -body {
+    errorcode {coilspan::measure::band_values {3.1e9 7e9 10.6e9} {1 2 3}}
+} -result {COILSPAN MEASURE NOPOINT 6.85e9}
+
 test band-1.2 {band average keeps the sign of losses} -body {
     coilspan::measure::band_average $band_freqs {0 -3.0 0 -6.0 0 -12.0 0}
 } -result -7.0

@@ -63,20 +63,20 @@ proc ::coilspan::measure::same_length {caller first second} {
     }
 }
 
-# Band-average S21
+# Values at the band points
 #
-# Returns the mean of values, S21 in dB, at the band points.
-proc ::coilspan::measure::band_average {freqs values} {
+# Returns the values at 3.1, 6.85 and 10.6 GHz, each found once within the
+# relative band tolerance.
+proc ::coilspan::measure::band_values {freqs values {caller measure::band_values}} {
     variable band_points
     variable band_tolerance
-    set caller measure::band_average
 
     set freqs [numbers $caller freqs $freqs]
     set values [numbers $caller values $values]
     same_length $caller $freqs $values
 
     # Find each band point once
-    set sum 0.0
+    set result {}
     foreach point $band_points {
         set found {}
         set index 0
@@ -94,9 +94,17 @@ proc ::coilspan::measure::band_average {freqs values} {
             fail [list MEASURE DUPLICATE $point] \
                 "$caller: [llength $found] simulated points at $point Hz, indices $found"
         }
-        set sum [expr {$sum + [lindex $values [lindex $found 0]]}]
+        lappend result [lindex $values [lindex $found 0]]
     }
-    expr {$sum / [llength $band_points]}
+    return $result
+}
+
+# Band-average S21
+#
+# Returns the mean of values, S21 in dB, at the band points.
+proc ::coilspan::measure::band_average {freqs values} {
+    set at [band_values $freqs $values measure::band_average]
+    expr {[tcl::mathop::+ {*}$at] / [llength $at]}
 }
 
 # Ripple
