@@ -142,7 +142,7 @@ On a fresh machine, `make` draws the core and runs every bench at the typical co
 
 You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the layout picture, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with an empty HOME, took 7 min 29 s of wall time on 8 cores and ended with SIGNOFF PASS on both configurations. A whole `signoff run signoff/lna.toml`, run alone before it, took 5 min 33 s, with its two planted faults. The longest bench is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
+The last whole `.ci/run`, in a fresh clone with an empty HOME, took 6 min 14 s of wall time on 8 cores and ended with SIGNOFF PASS on both configurations. A whole `signoff run signoff/lna.toml`, run alone before it, took 5 min 33 s, with its two planted faults. The longest bench is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
