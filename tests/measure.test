@@ -276,6 +276,110 @@ test p1db-1.4 {short, unequal, unsorted, non-finite and garbled input fails} -bo
         [errorcode {coilspan::measure::compression_point {-30 -20 -10} {-10 0 9,5}}]
 } -result {{COILSPAN MEASURE EMPTY input_dbm} {COILSPAN MEASURE EMPTY output_dbm} {COILSPAN MEASURE ORDER input_dbm 2} {COILSPAN MEASURE VALUE output_dbm 1} {COILSPAN MEASURE VALUE output_dbm 2}}
 
+# Settling
+
+# Sample a step at t_edge from start to final with time constant tau,
+# every tau / 500 from 0 to stop, and flat at start before the edge
+proc step_wave {start final tau t_edge stop} {
+    set times {}
+    set values {}
+    set step [expr {$tau / 500.0}]
+    for {set n 0} {$n * $step <= $stop * (1 + 1e-12)} {incr n} {
+        set t [expr {$n * $step}]
+        lappend times $t
+        if {$t <= $t_edge} {
+            lappend values $start
+        } else {
+            lappend values [expr {$final + ($start - $final) * exp(-($t - $t_edge) / $tau)}]
+        }
+    }
+    list $times $values
+}
+
+set tau 2e-9
+set settle_edge 1e-9
+
+test settle-1.1 {a fall from 1 to 0 enters 5 % after tau ln 20 and 1 % after tau ln 100} -body {
+    lassign [step_wave 1.0 0.0 $tau $settle_edge 40e-9] times values
+    set five [coilspan::measure::settling $times $values $settle_edge 40e-9 0.0 0.05]
+    set one [coilspan::measure::settling $times $values $settle_edge 40e-9 0.0 0.01]
+    list [expr {abs($five - $tau * log(20)) < 1e-5 * $tau}] \
+        [expr {abs($one - $tau * log(100)) < 1e-5 * $tau}] [format %.4e $five] [format %.4e $one]
+} -result [list 1 1 [format %.4e [expr {$tau * log(20)}]] [format %.4e [expr {$tau * log(100)}]]]
+
+test settle-1.2 {a current rising to 7.5 mA settles within 5 % of its final value after tau ln 20} -body {
+    lassign [step_wave 0.0 7.5e-3 $tau $settle_edge 40e-9] times values
+    set time [coilspan::measure::settling $times $values $settle_edge 40e-9 7.5e-3 [expr {0.05 * 7.5e-3}]]
+    list [expr {abs($time - $tau * log(20)) < 1e-5 * $tau}] [format %.4e $time]
+} -result [list 1 [format %.4e [expr {$tau * log(20)}]]]
+
+test settle-1.3 {a current falling from 7.5 mA to 0 goes below 1 % after tau ln 100} -body {
+    lassign [step_wave 7.5e-3 0.0 $tau $settle_edge 40e-9] times values
+    set time [coilspan::measure::settling $times $values $settle_edge 40e-9 0.0 [expr {0.01 * 7.5e-3}]]
+    list [expr {abs($time - $tau * log(100)) < 1e-5 * $tau}] [format %.4e $time]
+} -result [list 1 [format %.4e [expr {$tau * log(100)}]]]
+
+# A ramp over [1, 2] enters a band of 0.25 about its end at 1.75, from
+# below when it rises and from above when it falls
+test settle-1.4 {a rising and a falling ramp both enter 0.75 after the edge} -body {
+    list [coilspan::measure::settling {0 1 2 3 4} {0 0 1 1 1} 1 4 1 0.25] \
+        [coilspan::measure::settling {0 1 2 3 4} {1 1 0 0 0} 1 4 0 0.25]
+} -result {0.75 0.75}
+
+# Around target 1 with a band of 0.25 the wave leaves the band after each
+# entry: it enters from above at 1.857, leaves at 2.25, enters from below
+# at 3.5, leaves at 4.5 and enters from above at 5.5 for the last time
+set ring_times {0 1 2 3 4 5 6 7 8}
+set ring_values {0 2.0 1.125 0.5 1.0 1.5 1.0 1.125 1.0}
+
+test settle-1.5 {a ringing wave settles at its last entry, not its first} -body {
+    list [coilspan::measure::settling $ring_times $ring_values 0 8 1 0.25] \
+        [coilspan::measure::settling $ring_times $ring_values 0.5 8 1 0.25] \
+        [coilspan::measure::settling $ring_times $ring_values 0 4.25 1 0.25]
+} -result {5.5 5.0 3.5}
+
+test settle-1.6 {a wave inside the band from the edge to the end gives 0} -body {
+    list [coilspan::measure::settling $ring_times $ring_values 5.5 8 1 0.25] \
+        [coilspan::measure::settling {0 1 2 3} {5 1 1.1 0.9} 1 3 1 0.25] \
+        [coilspan::measure::settling {0 1 2} {0 0.75 1} 1 2 1 0.25]
+} -result {0.0 0.0 0.0}
+
+test settle-1.7 {an edge between samples starts from the interpolated value} -body {
+    coilspan::measure::settling {0 1 2 3} {0 0 1 1} 1.5 3 1 0.25
+} -result 0.25
+
+test settle-1.8 {a wave outside the band at the end never settles} -body {
+    lassign [step_wave 1.0 0.0 $tau $settle_edge 40e-9] times values
+    list [errorcode {coilspan::measure::settling $times $values $settle_edge \
+            [expr {$settle_edge + 0.9 * $tau * log(20)}] 0.0 0.05}] \
+        [errorcode {coilspan::measure::settling $ring_times $ring_values 0 5 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} 0 2 0 0.25}]
+} -result {{COILSPAN MEASURE NOSETTLE} {COILSPAN MEASURE NOSETTLE} {COILSPAN MEASURE NOSETTLE}}
+
+test settle-1.9 {a window that the samples do not cover or that is empty fails} -body {
+    list [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} 0 3 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} -1 2 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} 1 1 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} 2 1 1 0.25}]
+} -result {{COILSPAN MEASURE WINDOW} {COILSPAN MEASURE WINDOW} {COILSPAN MEASURE WINDOW} {COILSPAN MEASURE WINDOW}}
+
+test settle-1.10 {a band at or below 0 fails} -body {
+    list [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} 0 2 1 0}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} 0 2 1 -0.25}]
+} -result {{COILSPAN MEASURE RANGE band} {COILSPAN MEASURE RANGE band}}
+
+test settle-1.11 {missing, short, garbled, unequal, unsorted and non-finite input fails} -body {
+    list [errorcode {coilspan::measure::settling {} {} 0 2 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0} {1} 0 2 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} "1 \{1 1" 0 2 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 1} 0 2 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 2 1} {1 1 1} 0 2 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 nan 1} 0 2 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} 0 2 inf 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} {} 2 1 0.25}] \
+        [errorcode {coilspan::measure::settling {0 1 2} {1 1 1} 0 2 1 {}}]
+} -result {{COILSPAN MEASURE EMPTY times} {COILSPAN MEASURE EMPTY times} {COILSPAN MEASURE GARBLED values} {COILSPAN MEASURE LENGTH} {COILSPAN MEASURE ORDER times 2} {COILSPAN MEASURE VALUE values 1} {COILSPAN MEASURE VALUE target} {COILSPAN MEASURE VALUE t_edge} {COILSPAN MEASURE VALUE band}}
+
 # Clean up
 file delete -force $scratch
 cleanupTests

@@ -344,3 +344,87 @@ proc ::coilspan::measure::cut {times values t_start t_stop} {
     }
     list [lrange $times $first $last] [lrange $values $first $last]
 }
+
+# Settling time of a sampled waveform
+#
+# Returns the time after t_edge at which the waveform enters
+# [target - band, target + band] for the last time before t_end and stays
+# there up to t_end. The entry is interpolated linearly between samples,
+# and a value on a band edge counts as inside. Returns 0 when the waveform
+# is inside from t_edge to t_end.
+proc ::coilspan::measure::settling {times values t_edge t_end target band} {
+    set caller measure::settling
+
+    # Check the arguments
+    set times [numbers $caller times $times 2]
+    set values [numbers $caller values $values 2]
+    same_length $caller $times $values
+    set t_edge [scalar $caller t_edge $t_edge]
+    set t_end [scalar $caller t_end $t_end]
+    set target [scalar $caller target $target]
+    set band [scalar $caller band $band]
+    if {$band <= 0} {
+        fail [list MEASURE RANGE band] "$caller: band must be above 0, got $band"
+    }
+    if {$t_end <= $t_edge} {
+        fail [list MEASURE WINDOW] "$caller: window \[$t_edge, $t_end\] is empty"
+    }
+    set previous [lindex $times 0]
+    set index 0
+    foreach time [lrange $times 1 end] {
+        incr index
+        if {$time <= $previous} {
+            fail [list MEASURE ORDER times $index] \
+                "$caller: times do not rise at element $index ($previous then $time)"
+        }
+        set previous $time
+    }
+
+    # Check the window against the samples
+    set slack [expr {1e-9 * ($t_end - $t_edge)}]
+    if {$t_edge < [lindex $times 0] - $slack || $t_end > [lindex $times end] + $slack} {
+        fail [list MEASURE WINDOW] \
+            "$caller: window \[$t_edge, $t_end\] is not covered by samples from [lindex $times 0] to [lindex $times end]"
+    }
+
+    # Collect the samples in the window
+    set low [expr {$target - $band}]
+    set high [expr {$target + $band}]
+    set window_times [list $t_edge]
+    set window_values [list [interpolate $times $values $t_edge]]
+    lassign [cut $times $values $t_edge $t_end] cut_times cut_values
+    foreach time $cut_times value $cut_values {
+        if {$time > $t_edge && $time < $t_end} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    lappend window_times $t_end
+    lappend window_values [interpolate $times $values $t_end]
+    set last [lindex $window_values end]
+    if {$last < $low || $last > $high} {
+        fail [list MEASURE NOSETTLE] \
+            "$caller: the waveform is at $last at $t_end, outside \[$low, $high\]"
+    }
+
+    # Find the last sample outside the band
+    set outside -1
+    for {set index [expr {[llength $window_values] - 2}]} {$index >= 0} {incr index -1} {
+        set value [lindex $window_values $index]
+        if {$value < $low || $value > $high} {
+            set outside $index
+            break
+        }
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+
+    # Interpolate the entry on the step after it
+    set t0 [lindex $window_times $outside]
+    set t1 [lindex $window_times $outside+1]
+    set v0 [lindex $window_values $outside]
+    set v1 [lindex $window_values $outside+1]
+    set edge [expr {$v0 > $high ? $high : $low}]
+    expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0) - $t_edge}
+}
