@@ -35,7 +35,7 @@ proc ::coilspan::finite {word} {
 }
 
 # Load the parts
-foreach part {spice.tcl measure.tcl trim.tcl tones.tcl mixed.tcl} {
+foreach part {spice.tcl measure.tcl trim.tcl tones.tcl mixed.tcl bench.tcl} {
     source -encoding utf-8 [file join $::coilspan::home $part]
 }
 unset part

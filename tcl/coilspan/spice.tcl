@@ -13,6 +13,7 @@ namespace eval ::coilspan::spice {
         {is not available or has zero length}
         {Timestep too small}
         {simulation\(s\) aborted}
+        {no such command available}
     }
 
     # Log lines of a failed .meas or meas

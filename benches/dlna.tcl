@@ -1,0 +1,350 @@
+# Differential LNA trim, band and low-gain figures
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root tcl]
+package require coilspan 0.1
+
+# Codes in simulation order
+# Code 8 runs first and last, so that a changed mismatch draw between codes shows as a failure.
+set sequence {8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15 8}
+set points 61
+set fstart 3.1e9
+set fstop 10.6e9
+
+# Differential source resistance for the noise figure, in ohm
+set source_ohm 100.0
+
+# Largest idle current of a stage in low gain, in A
+set idle_limit_a 1e-6
+
+# Idle window in low gain, in s
+set idle_stop_s 100e-9
+set idle_from_s 50e-9
+
+# Stage currents, by the coil that feeds each collector
+set stages {q1p l.xdlna.xld1p.l1 q1n l.xdlna.xld1n.l1 q2p l.xdlna.xld2p.l1 q2n l.xdlna.xld2n.l1}
+
+# Nodes that start from 0 V
+# ngspice has no nodeset command in its control language, so the nodesets stand in the netlist and
+# serve every operating point. In high gain they are released after the first solution and moved the
+# figures by parts in 1e9.
+set clamped_nodes {xdlna.xcore.b1p xdlna.xcore.b1n xdlna.xcore.b2p xdlna.xcore.b2n iref1 iref2}
+
+# Every S vector of the four-port
+set vectors {}
+foreach i {1 2 3 4} {
+    foreach j {1 2 3 4} {
+        lappend vectors S_${i}_$j
+    }
+}
+
+proc say {text} {
+    puts stderr "dlna: $text"
+}
+
+proc figure_line {name value} {
+    format "%s = %.6g" $name $value
+}
+
+proc figure {name value} {
+    puts [figure_line $name $value]
+}
+
+proc abort {text} {
+    say "FAILED: $text"
+    exit 1
+}
+
+# Control lines of one high-gain or low-gain step
+proc step_lines {name} {
+    global points fstart fstop vectors
+    list \
+        "sp lin $points $fstart $fstop" \
+        "wrdata sp_$name.txt $vectors" \
+        "noise v(rfoutp, rfoutn) vbalun lin $points $fstart $fstop" \
+        "setplot previous" \
+        "wrdata noise_$name.txt inoise_spectrum" \
+        "echo \"step $name done\""
+}
+
+# Figures of one step from its four-port and noise files
+#
+# Mode conversion is Scd21 over Sdd21 in dB, the worst in the band. A
+# symmetric circuit without mismatch gives an Scd21 at rounding level, so
+# its magnitude is floored at 1e-15 of Sdd21 (-300 dB) rather than failing.
+proc step_figures {folder name} {
+    global source_ohm
+    set fourport [coilspan::mixed::read_fourport [file join $folder sp_$name.txt]]
+    set mixed [coilspan::mixed::convert $fourport]
+    set noise [coilspan::spice::read_table [file join $folder noise_$name.txt] {frequency inoise_spectrum}]
+    set freqs [dict get $mixed frequency]
+    if {[llength [dict get $noise frequency]] != [llength $freqs]} {
+        coilspan::fail [list BENCH NOISE $name] "step $name: the noise sweep has [llength [dict get $noise frequency]] points, the .sp [llength $freqs]"
+    }
+
+    # Convert to dB
+    foreach key {dd11 dd12 dd21 dd22} {
+        set $key [coilspan::mixed::db [dict get $mixed $key]]
+    }
+    set conversion {}
+    foreach forward [dict get $mixed dd21] converted [dict get $mixed cd21] {
+        set ratio [expr {[coilspan::mixed::magnitude $converted] / [coilspan::mixed::magnitude $forward]}]
+        lappend conversion [expr {20.0 * log10(max($ratio, 1e-15))}]
+    }
+    set nf {}
+    foreach density [dict get $noise inoise_spectrum] {
+        lappend nf [coilspan::measure::noise_figure_db $density $source_ohm]
+    }
+
+    dict create \
+        frequency $freqs \
+        sdd21 $dd21 \
+        average [coilspan::measure::band_average $freqs $dd21] \
+        sdd21_min [dict get [coilspan::measure::worst_min $dd21] value] \
+        ripple [coilspan::measure::ripple $dd21] \
+        sdd11_max [dict get [coilspan::measure::worst_max $dd11] value] \
+        sdd22_max [dict get [coilspan::measure::worst_max $dd22] value] \
+        sdd12_max [dict get [coilspan::measure::worst_max $dd12] value] \
+        conversion_max [dict get [coilspan::measure::worst_max $conversion] value] \
+        nf_max [dict get [coilspan::measure::worst_max $nf] value] \
+        nf $nf \
+        sdd11 $dd11 \
+        sdd22 $dd22
+}
+
+# Read the environment
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        abort "$name is not set"
+    }
+}
+set folder $::env(SIGNOFF_DIR)
+set corner $::env(SIGNOFF_CORNER)
+set sample none
+if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    set sample $::env(SIGNOFF_SEED)
+}
+say "corner $corner, seed $sample, codes $sequence, then low gain"
+
+# Clear the outputs of an earlier run
+set touchstone [file join $folder dlna_$corner.s4p]
+set figures_file [file join $folder dlna_${corner}_figures.txt]
+file delete -force $touchstone $figures_file {*}[glob -nocomplain -directory $folder sp_*.txt noise_*.txt idle.txt]
+
+# Write the deck
+# Switch codes and modes with alter and never reset, which would draw new mismatch.
+set lines [list \
+    "coil-span differential trim search, band and low-gain figures" \
+    ".include $::env(SIGNOFF_HEADER)" \
+    ".include $::env(SIGNOFF_NETLIST)" \
+    ".include [file join $root spice dlna.spice]" \
+    ".include [file join $root benches dlna_fixture.spice]" \
+    "V1 rfinp xp dc 0 portnum 1 z0 50" \
+    "V2 rfinn xn dc 0 portnum 2 z0 50" \
+    "V3 rfoutp 0 dc 0 portnum 3 z0 50" \
+    "V4 rfoutn 0 dc 0 portnum 4 z0 50" \
+    ".nodeset [join [lmap node $clamped_nodes {format "v(%s)=0" $node}]]" \
+    ".control" \
+    "set num_threads=1" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "op" \
+    "let high = v(sup)" \
+    {set high = "$&high"}]
+set step 0
+foreach code $sequence {
+    lappend lines {*}[coilspan::bench::code_lines $code] {*}[step_lines $step]
+    incr step
+}
+
+# Switch to low gain with the high-gain vectors gone
+# A low-gain analysis that fails then leaves no vector behind for wrdata, and the run fails.
+lappend lines \
+    "destroy all" \
+    "alter vlowgain dc = \$high" \
+    {*}[step_lines low]
+
+# Take the idle currents from a short transient, since a failed operating point would pass silently
+set currents [lmap {stage coil} $stages {format "i(%s)" $coil}]
+lappend lines \
+    "save $currents" \
+    "tran 0.1n $idle_stop_s" \
+    "wrdata idle.txt $currents" \
+    "echo \"idle currents done\"" \
+    ".endc" \
+    ".end"
+set deck [file join $folder dlna_run.sp]
+coilspan::bench::write_file $deck $lines
+
+# Run one session
+say "running ngspice on $deck"
+if {[catch {coilspan::spice::run $deck $folder 900} log]} {
+    abort "ngspice: $log"
+}
+
+# Refuse an operating point that fell back to a transient one
+set channel [open $log r]
+set text [read $channel]
+close $channel
+if {[string match "*Transient op started*" $text]} {
+    abort "an operating point fell back to a transient one (log $log), so its figures are not those of a settled circuit"
+}
+
+# Read every high-gain step
+set step 0
+set results [dict create]
+foreach code $sequence {
+    if {[catch {step_figures $folder $step} row]} {
+        abort "code $code (step $step): $row"
+    }
+    if {$step == 0} {
+        set first $row
+    } else {
+        dict set results $code $row
+    }
+    say [format "code %2d: band average %.3f dB, Sdd21 min %.2f dB, Sdd11 %.2f dB, Sdd22 %.2f dB, NF %.2f dB" \
+        $code [dict get $row average] [dict get $row sdd21_min] [dict get $row sdd11_max] \
+        [dict get $row sdd22_max] [dict get $row nf_max]]
+    incr step
+}
+
+# Check that code 8 repeats
+set drift [expr {abs([dict get $first average] - [dict get $results 8 average])}]
+if {$drift > 1e-6} {
+    abort [format "code 8 moved by %.3g dB between the first and the last step, so the mismatch draw changed" $drift]
+}
+
+# Pick the code
+set target $coilspan::trim::differential_target_db
+set averages [dict create]
+dict for {code row} $results {
+    dict set averages $code [dict get $row average]
+}
+set pick_note "picked by coilspan::trim::pick"
+if {[catch {coilspan::trim::pick $averages $target} chosen options]} {
+    set reason [dict get $options -errorcode]
+    if {[lrange $reason 0 2] ne {COILSPAN TRIM NOREACH}} {
+        abort "trim: $chosen"
+    }
+    say "trim: $chosen"
+    set chosen [lindex $reason 3]
+    say "figures follow at the nearest code, $chosen"
+    set pick_note "the nearest code, since no code came within the trim window"
+}
+
+# Read low gain
+if {[catch {step_figures $folder low} low]} {
+    abort "low gain: $low"
+}
+say [format "low gain: band average %.3f dB, Sdd21 min %.2f dB, Sdd11 %.2f dB, Sdd22 %.2f dB, NF %.2f dB" \
+    [dict get $low average] [dict get $low sdd21_min] [dict get $low sdd11_max] \
+    [dict get $low sdd22_max] [dict get $low nf_max]]
+
+# Read the idle currents over the end of the transient
+if {[catch {
+    set idle [coilspan::spice::read_table [file join $folder idle.txt] [concat time $currents]]
+    set idle_figures {}
+    foreach {stage coil} $stages current $currents {
+        lassign [coilspan::measure::cut [dict get $idle time] [dict get $idle $current] $idle_from_s $idle_stop_s] \
+            - window
+        set largest [dict get [coilspan::measure::worst_max [lmap value $window {expr {abs($value)}}]] value]
+        dict set idle_figures $stage $largest
+    }
+} message]} {
+    abort "idle currents: $message"
+}
+
+# Print the figures at the chosen code
+set row [dict get $results $chosen]
+set chosen_figures [dict create \
+    code $chosen \
+    sdd21_min_db [dict get $row sdd21_min] \
+    sdd21_ripple_db [dict get $row ripple] \
+    sdd11_max_db [dict get $row sdd11_max] \
+    sdd22_max_db [dict get $row sdd22_max] \
+    sdd12_max_db [dict get $row sdd12_max] \
+    nf_max_db [dict get $row nf_max] \
+    mode_conversion_db [dict get $row conversion_max] \
+    trim_error_db [expr {abs([dict get $row average] - $target)}]]
+dict for {name value} $chosen_figures {
+    figure $name $value
+}
+figure gain_offset_db [expr {[dict get $results 8 average] - $target}]
+
+# Print the reach and the code-8 figures that the bypass's cost is read from
+foreach code {0 8 15} {
+    figure average_code${code}_db [dict get $results $code average]
+    figure sdd11_code${code}_db [dict get $results $code sdd11_max]
+}
+figure nf_max_code8_db [dict get $results 8 nf_max]
+figure reach_down_db [expr {[dict get $results 8 average] - [dict get $results 0 average]}]
+figure reach_up_db [expr {[dict get $results 15 average] - [dict get $results 8 average]}]
+if {$corner eq "tt"} {
+    figure target_offset_db [expr {[dict get $results 8 average] - $target}]
+}
+
+# Print low gain
+figure low_average_db [dict get $low average]
+figure low_sdd21_min_db [dict get $low sdd21_min]
+figure low_sdd21_ripple_db [dict get $low ripple]
+figure low_sdd11_max_db [dict get $low sdd11_max]
+figure low_sdd22_max_db [dict get $low sdd22_max]
+figure low_nf_max_db [dict get $low nf_max]
+figure gain_step_db [expr {[dict get $row average] - [dict get $low average]}]
+dict for {stage current} $idle_figures {
+    figure low_${stage}_idle_ua [expr {1e6 * $current}]
+}
+
+# Fail on a stage left on in low gain
+dict for {stage current} $idle_figures {
+    if {$current > $idle_limit_a} {
+        abort [format "%s carries %.3g uA in low gain, above the %.3g uA that an off stage may leak" \
+            $stage [expr {1e6 * $current}] [expr {1e6 * $idle_limit_a}]]
+    }
+}
+
+# Write the four-port at the chosen code beside its figures
+set notes [coilspan::bench::netlist_notes $::env(SIGNOFF_NETLIST)]
+set source "the schematic of dlna_core"
+if {[string match -nocase *extracted* [join $notes]]} {
+    set source "the extracted core"
+}
+set step [lsearch -exact [lrange $sequence 1 end] $chosen]
+set fourport [coilspan::mixed::read_fourport [file join $folder sp_[expr {$step + 1}].txt]]
+set seed_note [expr {$sample eq "none" ? "no mismatch seed" : "mismatch seed $sample"}]
+set lines [list \
+    "! coil-span differential LNA four-port at trim code $chosen, corner $corner, $seed_note" \
+    "! Written by the dlna bench (benches/dlna.tcl) from the ngspice .sp of its trim session on $source" \
+    "! with its twelve coils and lead inductances. Ports 1 to 4 are rfinp, rfinn, rfoutp and rfoutn." \
+    "! The code is $pick_note." \
+    "# GHz S RI R 50"]
+set index 0
+foreach freq [dict get $fourport frequency] {
+    set fields [list [format %.12g [expr {$freq / 1e9}]]]
+    foreach i {1 2 3 4} {
+        foreach j {1 2 3 4} {
+            lassign [lindex [dict get $fourport $i$j] $index] re im
+            lappend fields [format %.10e $re] [format %.10e $im]
+        }
+    }
+    lappend lines [join $fields " "]
+    incr index
+}
+if {[catch {coilspan::bench::write_file $touchstone $lines} message]} {
+    abort "touchstone: $message"
+}
+set lines [list \
+    "# dlna bench figures at the trimmed code, from the run that wrote dlna_$corner.s4p" \
+    "corner = $corner" \
+    "seed = $sample"]
+dict for {name value} $chosen_figures {
+    lappend lines [figure_line $name $value]
+}
+lappend lines [figure_line average_db [dict get $row average]]
+if {[catch {coilspan::bench::write_file $figures_file $lines} message]} {
+    abort "figures: $message"
+}
+say "wrote $touchstone and $figures_file"
+
+figure cpu_s [coilspan::bench::cpu_seconds]
+say "done"

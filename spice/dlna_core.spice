@@ -1,0 +1,56 @@
+* Differential LNA core
+
+.include dlna_stage1.spice
+.include dlna_stage2.spice
+.include dlna_trim_mirror.spice
+.include dlna_mirror.spice
+.include dlna_bypass.spice
+.include dlna_mode.spice
+
+.subckt dlna_core inp inn outp outn e1p e1n c1p c1n f1p f1n c2p c2n f2p f2n
++ vcc gnd iref1 iref2 trim3 trim2 trim1 trim0 lowgain
+
+* half p
+Xstage1p inp b1p e1p c1p f1p gnd dlna_stage1
+Xstage2p c1p b2p c2p f2p outp hg gnd dlna_stage2
+Xbypassp inp outp lg hg gnd dlna_bypass
+
+* half n
+Xstage1n inn b1n e1n c1n f1n gnd dlna_stage1
+Xstage2n c1n b2n c2n f2n outn hg gnd dlna_stage2
+Xbypassn inn outn lg hg gnd dlna_bypass
+
+* shared bias and mode
+Xtrim iref1 b1p b1n trim3 trim2 trim1 trim0 vcc gnd dlna_trim_mirror
+Xmirror iref2 b2p b2n gnd dlna_mirror
+Xmode lowgain hg lg iref1 iref2 vcc gnd dlna_mode
+
+* supply decoupling, 20 pF in four plates
+* Two plates sit behind 5 ohm, which damps the package's 1 nH against the plates near 1.1 GHz.
+XCd0 vcc gnd cap_cmim w=57.7u l=57.7u
+XCd1 vcc gnd cap_cmim w=57.7u l=57.7u
+XCd2 vcc dmp cap_cmim w=57.7u l=57.7u
+XCd3 vcc dmp cap_cmim w=57.7u l=57.7u
+XRd dmp gnd gnd rppd w=30u l=0.3u
+
+* wire loads, estimated from the drawn lna core
+XWinp inp gnd cparasitic c=15f
+XWb1p b1p gnd cparasitic c=75f
+XWe1p e1p gnd cparasitic c=57f
+XWc1p c1p gnd cparasitic c=62f
+XWf1p f1p gnd cparasitic c=5f
+XWb2p b2p gnd cparasitic c=53f
+XWc2p c2p gnd cparasitic c=41f
+XWf2p f2p gnd cparasitic c=5f
+XWoutp outp gnd cparasitic c=20f
+XWinn inn gnd cparasitic c=15f
+XWb1n b1n gnd cparasitic c=75f
+XWe1n e1n gnd cparasitic c=57f
+XWc1n c1n gnd cparasitic c=62f
+XWf1n f1n gnd cparasitic c=5f
+XWb2n b2n gnd cparasitic c=53f
+XWc2n c2n gnd cparasitic c=41f
+XWf2n f2n gnd cparasitic c=5f
+XWoutn outn gnd cparasitic c=20f
+
+.ends dlna_core

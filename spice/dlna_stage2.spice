@@ -1,0 +1,36 @@
+* Differential stage two, one half
+
+.subckt dlna_stage2 c1 b2 c2 f2 out hg gnd
+
+* interstage coupling, 4 pF
+XCc c1 b2 cap_cmim w=51.6u l=51.6u
+
+* base stoppers, 20 ohm each
+XRs2a b2 q2a gnd rppd w=10u l=0.5u
+XRs2b b2 q2b gnd rppd w=10u l=0.5u
+XRs2c b2 q2c gnd rppd w=10u l=0.5u
+
+* Q2, 30 emitter units as three Nx=10 devices, 3.6 mA, no ballast
+* At half of lna's current gm2 is near the 0.1 S that lna's ballast set, so the ballast is left out.
+XQ2a c2 q2a gnd gnd npn13G2 Nx=10
+XQ2b c2 q2b gnd gnd npn13G2 Nx=10
+XQ2c c2 q2c gnd gnd npn13G2 Nx=10
+
+* shunt feedback, 147 ohm, with Lf2 sets Sdd22 and the 8 GHz peak
+* Without lna's ballast the stage needs the larger Rf2 to raise its output resistance to 50 ohm.
+XRf2 f2 x2 gnd rppd w=4u l=2.0u
+
+* feedback blocking, 0.93 pF
+XCf2 x2 b2 cap_cmim w=24.9u l=24.9u
+
+* output coupling, 1.75 pF
+XCout c2 co cap_cmim w=34.1u l=34.1u
+
+* output switch, on in high gain
+* 40 um at Vgs = vcc is about 15 ohm, which Rf2 absorbs in the output match; a wider switch loads outp in low gain.
+XSo co hg out gnd sg13_lv_nmos w=40u l=0.13u ng=4
+
+* switch channel held at 0 V, so that the switch sees Vgs = vcc
+XRo co gnd gnd rppd w=0.5u l=36u
+
+.ends dlna_stage2

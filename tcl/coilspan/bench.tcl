@@ -1,0 +1,61 @@
+# Command bench helpers
+
+namespace eval ::coilspan::bench {
+    namespace path ::coilspan
+
+    # Trim bits, most significant first
+    variable bits {3 2 1 0}
+}
+
+# Control lines that set the trim drivers to one code
+#
+# The lines expect the supply level in the control variable high, as the
+# benches set it from v(sup) after their first operating point.
+proc ::coilspan::bench::code_lines {code} {
+    variable bits
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        fail [list BENCH BADCODE $code] "bench::code_lines: \"$code\" is not a trim code from 0 to 15"
+    }
+    set lines {}
+    foreach bit $bits {
+        set level [expr {($code >> $bit) & 1}]
+        lappend lines "let level = $level*\$high" "alter vtrim$bit dc = \$&level"
+    }
+    return $lines
+}
+
+# Write a file through a temporary name, so that a failed write leaves none
+proc ::coilspan::bench::write_file {path lines} {
+    set part $path.part
+    set channel [open $part w]
+    puts -nonewline $channel [join $lines \n]\n
+    close $channel
+    file rename -force $part $path
+}
+
+# CPU seconds of this process and its waited-for children
+proc ::coilspan::bench::cpu_seconds {} {
+    set channel [open /proc/self/stat]
+    set text [read $channel]
+    close $channel
+    set fields [split [string trim [lindex [split $text ")"] end]] " "]
+    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
+    expr {$ticks / 100.0}
+}
+
+# Leading comment lines of a netlist, which name where it came from
+proc ::coilspan::bench::netlist_notes {path} {
+    set text [spice::read_text $path NETLIST bench::netlist_notes]
+    set notes {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string index $line 0] ne "*"} {
+            break
+        }
+        lappend notes [string trim [string range $line 1 end]]
+    }
+    return $notes
+}
