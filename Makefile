@@ -27,7 +27,7 @@ test: touchstone
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests
 
-# Write the trimmed two-port and its figures at every corner for the tests
+# Write the trimmed two-port at every corner and the differential four-port at tt for the tests
 touchstone: layout
 	rm -rf build/touchstone
 	mkdir -p build/touchstone
@@ -36,6 +36,8 @@ touchstone: layout
 		run=build/signoff/lna.sim.lna/spec/lna/$$corner; \
 		cp $$run/lna_$$corner.s2p $$run/lna_$${corner}_figures.txt build/touchstone/ || exit 1; \
 	done
+	$(SIGNOFF) sim signoff/dlna.toml dlna --corner tt --samples 0
+	cp build/signoff/dlna.sim.dlna/spec/dlna/tt/dlna_tt.s4p build/signoff/dlna.sim.dlna/spec/dlna/tt/dlna_tt_figures.txt build/touchstone/
 
 # Compile the Verilog-A model
 model: build/model/lna.osdi

@@ -315,19 +315,22 @@ set seed_note [expr {$sample eq "none" ? "no mismatch seed" : "mismatch seed $sa
 set lines [list \
     "! coil-span differential LNA four-port at trim code $chosen, corner $corner, $seed_note" \
     "! Written by the dlna bench (benches/dlna.tcl) from the ngspice .sp of its trim session on $source" \
-    "! with its twelve coils and lead inductances. Ports 1 to 4 are rfinp, rfinn, rfoutp and rfoutn." \
+    "! with its twelve coils and lead inductances. Ports 1 to 4 are rfinp, rfinn, rfoutp and rfoutn," \
+    "! and each frequency takes four lines, one row of the matrix a line." \
     "! The code is $pick_note." \
     "# GHz S RI R 50"]
 set index 0
 foreach freq [dict get $fourport frequency] {
-    set fields [list [format %.12g [expr {$freq / 1e9}]]]
+    set lead [format %.12g [expr {$freq / 1e9}]]
     foreach i {1 2 3 4} {
+        set fields [list $lead]
         foreach j {1 2 3 4} {
             lassign [lindex [dict get $fourport $i$j] $index] re im
             lappend fields [format %.10e $re] [format %.10e $im]
         }
+        lappend lines [join $fields " "]
+        set lead [string repeat " " [string length $lead]]
     }
-    lappend lines [join $fields " "]
     incr index
 }
 if {[catch {coilspan::bench::write_file $touchstone $lines} message]} {

@@ -1,0 +1,19 @@
+* Stand-in differential core of two 6 dB pads, the same in both modes
+
+.subckt dlna_core inp inn outp outn e1p e1n c1p c1n f1p f1n c2p c2n f2p f2n
++ vcc gnd iref1 iref2 trim3 trim2 trim1 trim0 lowgain
+
+* passive halves, 6 dB pads
+Rsp inp outp 37.5
+Rsn inn outn 37.5
+Rip inp gnd 150
+Rin inn gnd 150
+Rop outp gnd 150
+Ron outn gnd 150
+
+* pin loads
+Rref1 iref1 gnd 1k
+Rref2 iref2 gnd 1k
+Rmode lowgain gnd 100k
+
+.ends dlna_core
