@@ -11,7 +11,7 @@ Cpad vcc 0 0.2p
 Vrail rail 0 1.3
 XMr1 d1 d1 rail rail sg13_lv_pmos w=600u l=2u ng=60
 XMo1 o1 d1 rail rail sg13_lv_pmos w=600u l=2u ng=60
-Bref1 d1 0 I=0.68m*(temper+273.15)/300.15
+Bref1 d1 0 I=1.0m*(temper+273.15)/300.15
 Viref1 o1 iref1 0
 XMr2 d2 d2 rail rail sg13_lv_pmos w=400u l=2u ng=40
 XMo2 o2 d2 rail rail sg13_lv_pmos w=400u l=2u ng=40

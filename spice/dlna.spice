@@ -33,9 +33,9 @@ XLe1n e1nx gnd coil l=0.14n
 
 * stage one loads and feedback, 3 GHz peak
 XLd1p vcc c1px coil l=2.65n
-XLf1p c1px f1px coil l=2.4n
+XLf1p c1px f1px coil l=1.5n
 XLd1n vcc c1nx coil l=2.65n
-XLf1n c1nx f1nx coil l=2.4n
+XLf1n c1nx f1nx coil l=1.5n
 
 * stage two loads and feedback, 8 GHz peak and output match
 XLd2p vcc c2px coil l=2.8n

@@ -9,10 +9,9 @@ XRb2n iref2 b2n gnd rppd w=0.5u l=1.67u
 * replica decoupling, 2 pF
 XCr iref2 gnd cap_cmim w=36.5u l=36.5u
 
-* replica, 3 units for a ratio of 10 to each Q2, base resistor Rb2 x 10
+* replica, 2 units for a ratio of 10 to each Q2, base resistor Rb2 x 10
 XRr iref2 gr gnd rppd w=0.5u l=19.19u
 XQra iref2 gr gnd gnd npn13G2 Nx=1
 XQrb iref2 gr gnd gnd npn13G2 Nx=1
-XQrc iref2 gr gnd gnd npn13G2 Nx=1
 
 .ends dlna_mirror

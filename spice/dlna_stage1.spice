@@ -5,17 +5,16 @@
 * input coupling, 4 pF, 13 ohm at 3.1 GHz
 XCin in b1 cap_cmim w=51.6u l=51.6u
 
-* Q1, 60 emitter units as six Nx=10 devices, 2.6 mA at code 8
-* lna's device at 0.6 of its current density keeps Cpi, and with it the input match that Lb1 and Le1 tune.
+* Q1, 40 emitter units as four Nx=10 devices, 2.6 mA at code 8
+* In low gain the idle Q1 loads inp with its zero-bias junctions. Sixty units, as in lna, held
+* low-gain Sdd11 at -8 dB; forty reach -10 dB.
 XQ1a c1 b1 e1 gnd npn13G2 Nx=10
 XQ1b c1 b1 e1 gnd npn13G2 Nx=10
 XQ1c c1 b1 e1 gnd npn13G2 Nx=10
 XQ1d c1 b1 e1 gnd npn13G2 Nx=10
-XQ1e c1 b1 e1 gnd npn13G2 Nx=10
-XQ1f c1 b1 e1 gnd npn13G2 Nx=10
 
-* shunt feedback, 220 ohm, with Lf1 sets Sdd11 and the 3 GHz peak
-XRf1 f1 x1 gnd rppd w=2u l=1.43u
+* shunt feedback, 255 ohm, with Lf1 sets Sdd11 and the 3 GHz peak
+XRf1 f1 x1 gnd rppd w=2u l=1.7u
 
 * feedback blocking, 1.2 pF
 XCf1 x1 b1 cap_cmim w=28.2u l=28.2u

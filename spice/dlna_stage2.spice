@@ -8,13 +8,13 @@ XCc c1 b2 cap_cmim w=51.6u l=51.6u
 * base stoppers, 20 ohm each
 XRs2a b2 q2a gnd rppd w=10u l=0.5u
 XRs2b b2 q2b gnd rppd w=10u l=0.5u
-XRs2c b2 q2c gnd rppd w=10u l=0.5u
 
-* Q2, 30 emitter units as three Nx=10 devices, 3.6 mA, no ballast
+* Q2, 20 emitter units as two Nx=10 devices, 3.6 mA, no ballast
 * At half of lna's current gm2 is near the 0.1 S that lna's ballast set, so the ballast is left out.
+* Two devices rather than lna's three keep the current density, and fT, up at ss and 85 C, where
+* three devices lost 2.3 dB of Sdd21 from 4.6 to 10.6 GHz.
 XQ2a c2 q2a gnd gnd npn13G2 Nx=10
 XQ2b c2 q2b gnd gnd npn13G2 Nx=10
-XQ2c c2 q2c gnd gnd npn13G2 Nx=10
 
 * shunt feedback, 147 ohm, with Lf2 sets Sdd22 and the 8 GHz peak
 * Without lna's ballast the stage needs the larger Rf2 to raise its output resistance to 50 ohm.
