@@ -57,11 +57,7 @@ proc deck_head {out title} {
 
 # Write the alter lines that set the trim drivers to one code
 proc set_code {out code} {
-    foreach bit {3 2 1 0} {
-        set level [expr {($code >> $bit) & 1}]
-        puts $out "let level = $level*\$high"
-        puts $out "alter vtrim$bit dc = \$&level"
-    }
+    puts $out [join [coilspan::bench::code_lines $code] \n]
 }
 
 # Magnitude of a complex S-parameter in dB
@@ -71,15 +67,6 @@ proc magnitude_db {re im} {
         abort "touchstone: an S-parameter is exactly 0, so it has no dB value"
     }
     expr {20.0 * log10($magnitude)}
-}
-
-# Write a file through a temporary name, so that a failed write leaves none
-proc write_file {path lines} {
-    set part $path.part
-    set channel [open $part w]
-    puts -nonewline $channel [join $lines \n]\n
-    close $channel
-    file rename -force $part $path
 }
 
 # Read the environment
@@ -231,22 +218,8 @@ if {$corner eq "tt"} {
 }
 
 # Name the netlist from its leading comments
-set notes {}
-if {[catch {
-    set channel [open $::env(SIGNOFF_NETLIST) r]
-    while {[gets $channel line] >= 0} {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] ne "*"} {
-            break
-        }
-        lappend notes [string trim [string range $line 1 end]]
-    }
-    close $channel
-} message]} {
-    abort "netlist: $message"
+if {[catch {coilspan::bench::netlist_notes $::env(SIGNOFF_NETLIST)} notes]} {
+    abort "netlist: $notes"
 }
 set source "the schematic of lna_core"
 if {[string match -nocase *extracted* [join $notes]]} {
@@ -375,7 +348,7 @@ foreach point $merged {
     }
     lappend lines [join $fields " "]
 }
-if {[catch {write_file $touchstone $lines} message]} {
+if {[catch {coilspan::bench::write_file $touchstone $lines} message]} {
     abort "touchstone: $message"
 }
 say "wrote $touchstone, [llength $merged] points"
@@ -389,14 +362,11 @@ dict for {name value} $chosen_figures {
     lappend lines [figure_line $name $value]
 }
 lappend lines [figure_line average_db [dict get $row average]]
-if {[catch {write_file $figures_file $lines} message]} {
+if {[catch {coilspan::bench::write_file $figures_file $lines} message]} {
     abort "figures: $message"
 }
 say "wrote $figures_file"
 
 # Print the CPU time, ngspice included
-set stat [split [string trim [lindex [split [read [set channel [open /proc/self/stat]]] ")"] end]] " "]
-close $channel
-set ticks [expr {[lindex $stat 11] + [lindex $stat 12] + [lindex $stat 13] + [lindex $stat 14]}]
-figure cpu_s [expr {$ticks / 100.0}]
+figure cpu_s [coilspan::bench::cpu_seconds]
 say "done"

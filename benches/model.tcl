@@ -59,12 +59,7 @@ proc simulate {name lines {timeout_s 900}} {
 
 # Lines that set the trim drivers to a code at the supply level
 proc trim_lines {code} {
-    set lines [list "op" "let high = v(sup)" {set high = "$&high"}]
-    foreach bit {3 2 1 0} {
-        set level [expr {($code >> $bit) & 1}]
-        lappend lines "let level = $level*\$high" "alter vtrim$bit dc = \$&level"
-    }
-    return $lines
+    concat [list "op" "let high = v(sup)" {set high = "$&high"}] [coilspan::bench::code_lines $code]
 }
 
 # Lines of a stepped tone from a 50 ohm source into the input
@@ -395,9 +390,5 @@ foreach name {s11_max s22_max} {
 }
 
 # Print the CPU time, ngspice, OpenVAF and the fit included
-set channel [open /proc/self/stat]
-set stat [split [string trim [lindex [split [read $channel] ")"] end]] " "]
-close $channel
-set ticks [expr {[lindex $stat 11] + [lindex $stat 12] + [lindex $stat 13] + [lindex $stat 14]}]
-figure cpu_s [expr {$ticks / 100.0}]
+figure cpu_s [coilspan::bench::cpu_seconds]
 say "done"

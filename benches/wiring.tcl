@@ -66,8 +66,5 @@ dict for {net estimate} $estimates {
 close $table
 
 # Print the CPU time
-set stat [split [string trim [lindex [split [read [set channel [open /proc/self/stat]]] ")"] end]] " "]
-close $channel
-set ticks [expr {[lindex $stat 11] + [lindex $stat 12] + [lindex $stat 13] + [lindex $stat 14]}]
-figure cpu_s [expr {$ticks / 100.0}]
+figure cpu_s [coilspan::bench::cpu_seconds]
 say "done"
