@@ -10,7 +10,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all characterise check test touchstone model twotone corners signoff layout plots clean
+.PHONY: all characterise check test touchstone model twotone modetone corners signoff layout plots clean
 
 all: characterise
 
@@ -49,6 +49,21 @@ build/model/lna.osdi: model/lna.va
 # Fit the model at tt and drive two tones into the transistors beside it, about 3 minutes
 twotone: layout
 	COILSPAN_TRANSISTOR_TWO_TONE=1 $(SIGNOFF) sim signoff/lna.toml model --corner tt
+
+# Repeat the differential mode change with a -40 dBm 7 GHz tone at tt, about 3 minutes
+# The deck takes the mode bench's header and cells, since it is no bench of signoff/dlna.toml.
+MODE_RUN = build/signoff/dlna.sim.mode/spec/mode/tt
+modetone:
+	$(SIGNOFF) sim signoff/dlna.toml mode --corner tt
+	rm -rf build/modetone
+	mkdir -p build/modetone
+	cp $(MODE_RUN)/cells.spice build/signoff/dlna.sim.mode/spice/.spiceinit build/modetone/
+	{ sed -n '1,/^\.include cells.spice/p' $(MODE_RUN)/run.sp; \
+	  echo ".include $(CURDIR)/spice/dlna.spice"; \
+	  echo ".include $(CURDIR)/benches/dlna_fixture.spice"; \
+	  sed '1,/^\.include benches\/dlna_fixture.spice/d' benches/dlna_mode_tone.sp; } > build/modetone/dlna_mode_tone.sp
+	cd build/modetone && ngspice -b dlna_mode_tone.sp > ngspice.log 2>&1
+	tclsh benches/dlna_mode.tcl --tone build/modetone
 
 # Write the datasheet's corner table from the last whole run of signoff/lna.toml
 corners:

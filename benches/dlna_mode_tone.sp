@@ -17,7 +17,7 @@ Rloadn rfoutn 0 50
 * 280 ns after each edge, to keep the run short at 32 points a period.
 * The tone is -40 dBm available from the 100 ohm differential source: the balun's open-circuit
 * amplitude is sqrt(8 x 100 ohm x 0.1 uW).
-.param ramp=5n to_low=300n to_high=600n stop=900n edge=1n freq=7e9 level=-40
+.param ramp=100n to_low=300n to_high=600n stop=900n edge=1n freq=7e9 level=-40
 .param amplitude={sqrt(8*100*1e-3)*pwr(10, level/20)}
 .csparam supply={vdd} ramp={ramp} to_low={to_low} to_high={to_high} stop={stop} edge={edge}
 .csparam freq={freq} amplitude={amplitude}
