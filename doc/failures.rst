@@ -208,3 +208,78 @@ Cause: the fit scaled s by 10 GHz where it should have scaled it by
 Fix: s is scaled by 2 pi 10 GHz in both the fit and the conversion of its
 roots. The tests of ``tests/test_fit.py`` recover a known pair of pole pairs
 to 1e-4, which catches such a factor.
+
+Differential version
+--------------------
+
+The failures from here on were met while the differential ``dlna`` was sized,
+on the schematic of ``dlna_core`` with estimated wire loads, with
+``signoff sim signoff/dlna.toml`` and with scratch decks of the same circuit.
+
+Bypass and output switches spoil both matches
+---------------------------------------------
+
+With 160 um series switches in each bypass and a 96 um output switch, high-gain
+Sdd11 rose to -6.2 dB and Sdd22 to -6.6 dB at tt, and low-gain Sdd11 and Sdd22
+reached -4.3 dB at 10.6 GHz. The output switch alone cost 1.1 dB of Sdd21.
+
+Cause: the switches' junction and off capacitance sits on inp and outp in
+both modes, and lna's Rf2 of 100 ohm left stage two's output resistance under
+50 ohm once its ballast was gone.
+
+Fix: 40 um switches in the bypass and at the output, Rf2 of 147 ohm, Lf2 of
+1.5 nH, Ld2 of 2.8 nH and Lb1 of 0.45 nH. Sdd11 and Sdd22 are now -13.5 and
+-12.3 dB in high gain and -10.1 and -7.9 dB in low gain at tt. The switches
+now cost 1.6 dB of Sdd21 against the same circuit without them, against 0.3 dB
+in the plan, and the gain is bought back by Rf2.
+
+Idle Q1 loads the input in low gain
+-----------------------------------
+
+With lna's 60-unit Q1, low-gain Sdd11 was -6.7 to -6.8 dB at ss_hot and
+ss_cold, and removing stage one lifted it to -17 dB.
+
+Cause: at zero bias Q1's base-emitter junctions still load b1, and through Cin
+they load inp, which no input switch may isolate.
+
+Fix: Q1 is 40 units at a higher current density, with Le1 of 0.14 nH for the
+high-gain match at code 0. Low-gain Sdd11 is now -8.9 dB at ss_hot.
+
+Stage two falls off at ss and 85 C
+----------------------------------
+
+With a 30-unit Q2 at 3.6 mA, Sdd21 at ss_hot fell 2.3 dB from 4.6 to 10.6 GHz,
+and the trim, which raises stage one's low-frequency gain, took the ripple to
+1.50 dB at code 14.
+
+Cause: at half of lna's current density Q2's fT falls too far at the slow hot
+corner.
+
+Fix: Q2 is 20 units. The ripple is now 0.75 dB at ss_hot.
+
+Mode conversion from the kit's device mismatch
+----------------------------------------------
+
+With Q1 as four Nx=10 devices and Q2 as two, Scd21 reached -21.4 dB below
+Sdd21 in one of ten mismatch samples at tt, and Q1's current differed by 19 %
+between the halves.
+
+Cause: the kit's npn13G2 mismatch draws each instance's area with a 10 %
+sigma, whatever its Nx, so a half built from few large devices matches
+poorly.
+
+Fix: Q1 is ten Nx=4 devices and Q2 ten Nx=2 devices, each Q2 device with a
+100 ohm base stopper. The worst of the ten samples is now -30.9 dB.
+
+No nodeset command in ngspice
+-----------------------------
+
+The dlna bench's first low-gain step set its nodesets with a ``nodeset``
+control command, which ngspice does not have. It printed "no such command
+available" and ran on, and the runner did not count that line as an error.
+
+Cause: nodesets exist only as ``.nodeset`` lines in ngspice.
+
+Fix: the nodesets of 0 V stand in the netlist and serve every operating
+point. In high gain they moved the figures by parts in 1e9. The runner
+now fails on "no such command available".
