@@ -13,6 +13,12 @@ namespace eval ::p1db {
     variable nodes {b1 b2}
     variable schedule_keys {freq_hz periods lowest_dbm split_dbm highest_dbm steps}
 
+    # Column of a bias node, from its name
+    variable node_format {v(xlna.xcore.%s)}
+
+    # Columns whose mean over the last half of each step is reported, such as stage currents
+    variable means {}
+
     # Tone periods read at the end of each step
     variable tone_periods 8
 
@@ -128,14 +134,17 @@ proc ::p1db::window_mean {times values t_start t_stop} {
 
 # Measure every step in a run folder
 #
-# Returns a dict with the input and output levels in dBm and the drift of
-# each bias node in nodes in mV, one a step, as drifts_NODE. Prints a line a
-# step.
+# Returns a dict with the input and output levels in dBm, the drift of each
+# bias node in nodes in mV, one a step, as drifts_NODE, and the mean of each
+# column in means over the last half of each step, as means_COLUMN. Prints a
+# line a step.
 proc ::p1db::read_steps {folder} {
     variable wave_file
     variable schedule_file
     variable output
     variable nodes
+    variable node_format
+    variable means
     variable tone_periods
     variable load_ohm
 
@@ -156,7 +165,12 @@ proc ::p1db::read_steps {folder} {
     set step_s [expr {$periods / $freq_hz}]
     set columns [list time $output]
     foreach node $nodes {
-        lappend columns v(xlna.xcore.$node)
+        lappend columns [format $node_format $node]
+    }
+    foreach column $means {
+        if {$column ni $columns} {
+            lappend columns $column
+        }
     }
     set table [coilspan::spice::read_table [file join $folder $wave_file] $columns]
     set times [dict get $table time]
@@ -176,6 +190,10 @@ proc ::p1db::read_steps {folder} {
     foreach node $nodes {
         set drifts_$node {}
     }
+    set averages [dict create]
+    foreach column $means {
+        dict set averages $column {}
+    }
     set index 0
     foreach input $inputs {
         set t_stop [expr {($index + 1) * $step_s}]
@@ -193,24 +211,36 @@ proc ::p1db::read_steps {folder} {
         lappend outputs $level
 
         # Take the bias drift
-        set drift_text {}
+        set step_text {}
         foreach node $nodes {
-            lassign [coilspan::measure::cut $times [dict get $table v(xlna.xcore.$node)] $t_start $t_stop] \
+            lassign [coilspan::measure::cut $times [dict get $table [format $node_format $node]] $t_start $t_stop] \
                 window_times window_values
             set third [window_mean $window_times $window_values $t_start [expr {$t_start + $quarter}]]
             set fourth [window_mean $window_times $window_values [expr {$t_start + $quarter}] $t_stop]
             lappend drifts_$node [expr {1e3 * ($fourth - $third)}]
-            append drift_text [format ", drift %s %.4f mV" $node [lindex [set drifts_$node] end]]
+            append step_text [format ", drift %s %.4f mV" $node [lindex [set drifts_$node] end]]
+        }
+
+        # Take the means over the last half
+        foreach column $means {
+            lassign [coilspan::measure::cut $times [dict get $table $column] $t_start $t_stop] \
+                window_times window_values
+            set mean [window_mean $window_times $window_values $t_start $t_stop]
+            dict lappend averages $column $mean
+            append step_text [format ", mean %s %.6g" $column $mean]
         }
 
         incr index
         puts [format "step %d of %d: input %.2f dBm, output %.3f dBm, gain %.3f dB%s" \
-            $index [llength $inputs] $input $level [expr {$level - $input}] $drift_text]
+            $index [llength $inputs] $input $level [expr {$level - $input}] $step_text]
     }
 
     set result [dict create inputs $inputs outputs $outputs]
     foreach node $nodes {
         dict set result drifts_$node [set drifts_$node]
+    }
+    foreach column $means {
+        dict set result means_$column [dict get $averages $column]
     }
     return $result
 }

@@ -6,8 +6,10 @@ namespace eval ::coilspan::tones {
     # Files that the two-tone deck writes into its run folder
     variable wave_file two_tone_wave.txt
     variable schedule_file two_tone_schedule.txt
-    variable columns {time v(rfout)}
     variable schedule_keys {f1_hz f2_hz input1_dbm input2_dbm start_s stop_s}
+
+    # Column of the output wave
+    variable output v(rfout)
 
     # Load resistance in ohm
     variable load_ohm 50.0
@@ -150,7 +152,7 @@ proc ::coilspan::tones::level_dbm {amplitude} {
 proc ::coilspan::tones::measure {folder} {
     variable wave_file
     variable schedule_file
-    variable columns
+    variable output
     variable period_slack
     variable floor_db
     set caller tones::measure
@@ -161,7 +163,7 @@ proc ::coilspan::tones::measure {folder} {
 
     # Read the wave
     set path [file join $folder $wave_file]
-    if {[catch {spice::read_table $path $columns} table options]} {
+    if {[catch {spice::read_table $path [list time $output]} table options]} {
         set code [dict get $options -errorcode]
         if {[lrange $code 0 1] eq {COILSPAN TABLE}} {
             fail [list TONES WAVE {*}[lrange $code 2 end]] "$caller: $table"
@@ -169,7 +171,7 @@ proc ::coilspan::tones::measure {folder} {
         return -options $options $table
     }
     set times [dict get $table time]
-    set values [dict get $table v(rfout)]
+    set values [dict get $table $output]
 
     # Check the window against the samples
     set span [expr {$stop_s - $start_s}]
