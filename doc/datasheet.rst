@@ -271,6 +271,13 @@ the 7.5 GHz band, and the specification's power figure at code 15 with the
 reference currents (20.2 mW), which is more than the amplifier draws at
 code 8.
 
+At the trimmed code, code 8 at tt, the amplifier draws 16.1 mW with its
+reference currents: 1.2 V times 11.57 mA at vcc, 1.09 mA at iref1 and
+0.74 mA at iref2. That figure comes from the power deck with its trim
+drivers set to code 8, run once outside CI on the extracted core at tt, in a
+scratch copy of the project. With it, the figure of merit is 10.1 instead of
+8.0, above the CMOS paper's 9.2.
+
 ==================  ======================  ======================  ======================
 Figure              coil-span, extracted    two-stage CMOS          Ismail and Abidi
 ==================  ======================  ======================  ======================
@@ -283,9 +290,11 @@ Noise figure        at most 2.91 dB,        3.1 to 3.7 dB           2.5 dB
                     2.45 to 2.64 dB at tt
 IIP3                -6.9 dBm at 7 GHz       -9.5 dBm at 7 GHz       +1 dBm at 5 GHz
                     (model, tt)
-Supply and power    1.2 V, 20.2 mW          1.2 V, 14.6 mW          10 mA, supply not at hand
-FOM, Equation 9     8.0                     9.2 (the paper          not computable, the
-                                            prints 10.3)            power is not at hand
+Supply and power    1.2 V, 20.2 mW at       1.2 V, 14.6 mW          10 mA, supply not at hand
+                    code 15, 16.1 mW at
+                    code 8
+FOM, Equation 9     8.0 at code 15,         9.2 (the paper          not computable, the
+                    10.1 at code 8          prints 10.3)            power is not at hand
 ==================  ======================  ======================  ======================
 
 Both other designs are simulations or measurements in other processes, read

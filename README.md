@@ -119,7 +119,7 @@ A memoryless cubic puts IIP3 9.64 dB above P1dB at any tone spacing, while b1 an
 
 They differ by 0.07 dB, well inside 1 dB, so the model's third-order term keeps no bias-node memory. This was the one attempt, and no second model form was needed.
 
-Every row of the specification is built and met. `signoff/pending`, which CI prints, holds one 'tool:' item: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule bench of `signoff/lna_core.toml` stands in for it.
+Every row of the specification is built and met for the single-ended `lna`. `signoff/pending`, which CI prints, holds one 'tool:' item for it: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule bench of `signoff/lna_core.toml` stands in for it. The rest of the list is the differential version's: its model and model rows, its drawn core and that core's configuration, its layout and model faults, and its corner crossings, none of which is built or run yet, and a finding about scikit-rf's port order.
 
 ## Corner crossings
 
@@ -134,13 +134,176 @@ Each bench was also run once outside CI, in a scratch copy of the project whose 
 
 The power column is the supply times the three pin currents, from the extracted core. The widest spread, -0.99 dB with ss transistors and bcs passives, was trimmed to 0.08 dB at code 12. The p1db bench was also run on the extracted core at ss_cold and ff_cold, where Q2's collector sits nearest its base. It gave -16.85 and -16.61 dBm, against -17.07 and -16.91 dBm on the schematic with estimated wire loads.
 
+## Differential version
+
+`dlna` is the differential version of coil-span, for a receiver fed by a balun or a differential antenna. Each half is the single-ended circuit, resized, with its own six coils, and sees 50 ohm of the 100 ohm differential source. One trim mirror biases both Q1 bases through two equal base resistors, and one stage-two mirror both Q2 bases, so one 4-bit code trims both halves. Its switched low-gain mode is for strong nearby transmitters, another UWB node a few centimetres away or a WLAN transmitter in the band, which would drive the amplifier into compression. In low gain both replica nodes are clamped to ground, so Q1 and Q2 carry no current, output switches cut the idle amplifier from the outputs, and a passive bypass carries the signal. `dlna` is first-cut transistors on the schematic with estimated wire loads. It is not drawn yet, and it has no model yet.
+
+```
+            +------------------ bypass p: Ca, series, shunt, series, Cb ------------------+
+            |                                                                             |
+ rfinp--Lb1p--inp--Cin--b1p--Q1p--c1p--Cc--b2p--Q2p--c2p--Cout--co--So--outp--rfoutp
+                        |     |              |     |
+                        Rb1p  e1p--Le1p--gnd Rb2p  (Ld1p, Lf1p, Ld2p, Lf2p as in lna)
+                        |                    |
+  iref1--shared trim mirror (8+1+2+4+8, trim[3:0])    iref2--shared stage-two mirror
+                        |                    |
+                        Rb1n                 Rb2n
+                        |     |              |     |
+ rfinn--Lb1n--inn--Cin--b1n--Q1n--c1n--Cc--b2n--Q2n--c2n--Cout--co--So--outn--rfoutn
+            |                                                                             |
+            +------------------ bypass n: Ca, series, shunt, series, Cb ------------------+
+
+ lowgain--two inverters: hg (high in high gain) to So and the shunt switches,
+          lg (high in low gain) to the series switches and the replica clamps
+```
+
+| Block | File | Contents |
+|---|---|---|
+| stage 1 | `spice/dlna_stage1.spice` | Q1 as ten Nx=4 devices, 40 units at 2.6 mA at code 8, Rf1 255 ohm, Cf1, Cin |
+| stage 2 | `spice/dlna_stage2.spice` | Q2 as ten Nx=2 devices with 100 ohm base stoppers, 20 units at 3.6 mA and no ballast, Rf2 147 ohm, Cf2, Cc, Cout, and the 40 um output switch So |
+| trim mirror | `spice/dlna_trim_mirror.spice` | the shared 8 + 1 + 2 + 4 + 8 unit replica at a ratio of 40 units to each Q1, its switches, Rb1p and Rb1n |
+| mirror | `spice/dlna_mirror.spice` | the shared 2-unit replica at a ratio of 10 to each Q2, Rb2p and Rb2n |
+| bypass | `spice/dlna_bypass.spice` | one half's T of 40 um series switches and a 20 um shunt switch, 4 pF coupling, 18 kohm to 0 V and 9.3 kohm gate resistors |
+| mode | `spice/dlna_mode.spice` | the two sg13_lv inverters and the replica clamps |
+| core | `spice/dlna_core.spice` | both halves, shared bias, two bypasses, mode, 20 pF of decoupling with half of it behind 4.9 ohm, and the wire-load estimates |
+| top | `spice/dlna.spice` | `dlna_core`, the twelve coils and lna's drawn lead inductances |
+
+The reasons for each size stand beside the device. Every unit and half is its own instance, so each device draws its own mismatch. The kit draws each npn13G2's area with a 10 % sigma whatever its Nx, which is why Q1 and Q2 are ten small devices each. The 4.9 ohm in series with half of the decoupling damps the package's 1 nH against the plates, which otherwise resonate near 1.1 GHz in both the differential and the common-mode loop.
+
+### Ports and modes
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| rfinp, rfinn | input | 100 ohm differential | AC-coupled inside |
+| rfoutp, rfoutn | output | 100 ohm differential | AC-coupled inside |
+| vcc | supply | 1.14 to 1.26 V | 20 pF of decoupling in the core |
+| gnd | ground | 0 V | substrate |
+| iref1 | current sink | 1.0 mA at 27 C, PTAT, for both Q1s | at most 1.0 V in high gain, near 0 V in low gain |
+| iref2 | current sink | 0.36 mA, flat over temperature, for both Q2s | as iref1 |
+| trim3..trim0 | static inputs | 0 or vcc | code 15 is the highest current and gain |
+| lowgain | static input | 0 or vcc | 0 is high gain |
+
+| lowgain | Amplifier | Bypass | Use |
+|---|---|---|---|
+| 0 | on, trimmed, output switches on | series switches off, shunt switch on | normal reception |
+| vcc | off, both replica nodes clamped to gnd, output switches off | series switches on, shunt switch off | strong signals |
+
+In low gain the reference pins' current flows into the clamps. You may turn the references off there, since the power figure below counts them.
+
+### Results at tt
+
+The table holds the figures of the last whole `signoff run signoff/dlna.toml` at tt, all from the schematic of `dlna_core` with estimated wire loads, its twelve coils and the lead inductances. The run ended SIGNOFF OPEN, and every item that failed is in `signoff/pending`. The mismatch rows give the worst of ten fixed-seed samples at tt.
+
+| Row | Limit | Figure at tt | Source |
+|---|---|---|---|
+| Sdd21 at code 8, typical (function_tt) | at least 13 dB | 16.56 dB | schematic |
+| Sdd21, trimmed | at least 13 dB | 16.56 dB | schematic |
+| Sdd21 ripple, trimmed | at most 1.5 dB | 0.20 dB | schematic |
+| trim error | at most 1 dB | 0.001 dB | schematic |
+| trim error, mismatch | at most 1 dB | 0.11 dB (sample 4) | schematic |
+| Sdd21, trimmed, mismatch | at least 13 dB | 16.43 dB (sample 6) | schematic |
+| spread before trim (reported) | none | +0.001 dB | schematic |
+| spread before trim, mismatch (reported) | none | -0.33 to +0.38 dB | schematic |
+| Sdd11, trimmed | at most -7 dB | -13.50 dB | schematic |
+| Sdd22, trimmed | at most -7 dB | -12.29 dB | schematic |
+| noise figure, trimmed | at most 4.5 dB | 3.10 dB | schematic |
+| noise figure, stretch | at most 3.5 dB | 3.10 dB | schematic |
+| K, 0.1 to 40 GHz, every code and both modes | above 1 | 1.057 | schematic |
+| delta, 0.1 to 40 GHz, every code and both modes | below 1 | 0.956 | schematic |
+| power at code 15 | at most 24 mW | 21.39 mW | schematic |
+| input P1dB at 7 GHz, transistors | at least -22 dBm | -13.39 dBm | schematic |
+| input P1dB, IIP3 and band average, model | as lna | not run, no model yet | none |
+| K of the common-mode two-port (project's own) | above 1 | 1.056 | schematic |
+| Sdd12 in the band (project's own) | at most -25 dB | -31.40 dB | schematic |
+| Scd21 minus Sdd21, mismatch (project's own) | at most -25 dB | -30.93 dB (sample 9) | schematic |
+| low-gain Sdd21 (project's own) | at least -6 dB | -3.85 dB | schematic |
+| low-gain ripple (project's own) | at most 1.5 dB | 0.24 dB | schematic |
+| gain step, trimmed high gain minus low gain (project's own) | at least 15 dB | 20.49 dB | schematic |
+| low-gain Sdd11 (project's own) | at most -7 dB | -10.06 dB | schematic |
+| low-gain Sdd22 (project's own) | at most -7 dB | -7.90 dB | schematic |
+| low-gain noise figure (project's own) | at most 8 dB | 3.51 dB | schematic |
+| low-gain input P1dB at 7 GHz, transistors (project's own) | at least -3 dBm | +11.60 dBm | schematic |
+| low-gain IIP3 at 7 GHz, transistors (project's own) | at least +5 dBm | +28.60 dBm | schematic |
+| low-gain power (project's own) | at most 3 mW | 1.66 mW | schematic |
+| low-gain vcc pin current (project's own) | at most 10 uA | 0.0076 uA | schematic |
+| mode change, both edges (project's own) | at most 200 ns | 70.7 ns | schematic |
+| code-8 band average minus the trim constant (project's own) | within 0.15 dB | +0.001 dB | schematic |
+| trim reach down, code 8 to code 0 (project's own) | at least 1.5 dB | 2.01 dB | schematic |
+| trim reach up, code 8 to code 15 (project's own) | at least 1.5 dB | 2.16 dB | schematic |
+| Sdd11 at code 0 (project's own) | at most -9 dB | -9.98 dB | schematic |
+| Sdd11 at code 15 (project's own) | at most -9 dB | -16.68 dB | schematic |
+| Q1 current against the stated law (project's own) | within 5 % | +0.04 % | schematic |
+| Q2 current against the stated law (project's own) | within 5 % | +0.01 % | schematic |
+| Vcb of Q1 (project's own) | at least 0 V | 0.35 V | schematic |
+| Vcb of Q2 (project's own) | at least 0 V | 0.35 V | schematic |
+| iref1 pin (project's own) | at most 1.0 V | 0.81 V | schematic |
+| iref2 pin (project's own) | at most 1.0 V | 0.81 V | schematic |
+
+The same run also judged every row at ss_hot, ss_cold and ff_cold, and every row with a figure held there. The tightest of those are Sdd22 in high gain (-8.86 dB at ff_cold), low-gain Sdd22 (-7.43 dB at ss_hot), Q2's current against its law (-4.34 % at ss_hot), the ripple (0.75 dB at ss_hot, trimmed to code 13) and the spread before trim (-1.36 dB at ss_hot and +1.12 dB at ff_cold). The trim constant of `dlna` is 16.76 dB, the code-8 band average of the dlna bench at tt, apart from lna's 16.26 dB.
+
+### Runs outside CI
+
+Each bench ran at ss_cold and at ff_cold, on the schematic and without mismatch. The dlna, stability, p1db_low, mode and bias figures below come from the whole run above, which runs them there. The gain, power, p1db and twotone_low benches judge their rows at tt alone, so they were run at these corners once outside CI with `signoff sim`.
+
+| Bench | ss_cold | ff_cold |
+|---|---|---|
+| gain, Sdd21 minimum at code 8 | 17.28 dB | 17.48 dB |
+| dlna, trimmed code, Sdd21 minimum, low-gain Sdd11 and Sdd22 | 5, 16.66 dB, -8.84 and -7.68 dB | 4, 16.14 dB, -11.62 and -8.45 dB |
+| stability, lowest K and highest delta | 1.053, 0.955 | 1.057, 0.959 |
+| power at code 15, low-gain power | 17.51 mW, 1.32 mW | 19.82 mW, 1.47 mW |
+| p1db, input P1dB in high gain | -16.81 dBm | -11.50 dBm |
+| p1db_low, input P1dB in low gain | +12.19 dBm | +12.59 dBm |
+| twotone_low, IIP3 in low gain | +26.40 dBm | +31.99 dBm |
+| mode, settling to low gain and to high gain | 29.4 and 89.5 ns | 21.0 and 67.0 ns |
+| bias, worst law error of Q1 and Q2 | -0.54 and -0.52 % | -0.47 and +3.19 % |
+
+No row missed at either corner. The dlna and stability benches, which check for it, found no operating point that fell back to a transient one. In low gain every stage carried under 0.1 nA, and b1 and b2 sat at 28 and 23 mV at tt. P1dB in high gain is lowest at ss_cold, where the PTAT reference leaves Q1 at 2.0 mA. Above the low-gain compression point, near +12 dBm, the swing at inp starts to turn the idle Q1 on, through Cin: it carried 2.5 mA at +12 dBm at tt, and at +16 dBm the low-gain path lost about 20 dB.
+
+The bypass's cost in high gain was read from one dlna bench run at tt in a scratch copy with both bypasses left out and the output switches replaced by 1 mohm. There the code-8 band average was 18.33 dB and the noise figure at most 3.06 dB, against 16.76 dB and 3.10 dB with them, so the bypass and output switches cost 1.57 dB of Sdd21 and 0.04 dB of noise figure. Most of it is the output switch's 15 ohm, which was kept small because its capacitance loads outp in low gain. The plan's budget of 0.3 dB is a printed figure, not a row, and it is missed.
+
+`make modetone` repeats the mode change at tt with a -40 dBm 7 GHz tone at the inputs and reads the output tone, relative to its final high-gain level, in windows after each edge. Its one run, on the schematic, gave these levels.
+
+| Window after the edge | To low gain | To high gain |
+|---|---|---|
+| 0 to 5 ns | -17.81 dB | -30.29 dB |
+| 5 to 10 ns | -20.28 dB | -33.12 dB |
+| 10 to 20 ns | -20.27 dB | -33.32 dB |
+| 20 to 40 ns | -20.26 dB | -16.86 dB |
+| 40 to 80 ns | -20.26 dB | -1.37 dB |
+| 80 to 160 ns | -20.25 dB | -0.02 dB |
+| 160 to 280 ns | -20.24 dB | -0.00 dB |
+
+Sdd21 reaches its low-gain value within 5 ns. Going back to high gain, the bypass opens at once while the amplifier takes about 40 ns to wake, so the signal is 33 dB down for the first 20 ns, and Sdd21 is within 0.2 dB of its final value between 80 and 160 ns. The run took 4 min 19 s of CPU, which is why it is not part of CI.
+
+### Differential benches
+
+Every bench of `signoff/dlna.toml` uses `benches/dlna_fixture.spice`: the supply through the package, the reference mirrors on their own rail, the trim drivers and the lowgain driver through 1 kohm, and an ideal balun of controlled sources for .noise, which is test equipment outside the IP. S-parameters come from one four-port .sp, ports 1 and 2 at rfinp and rfinn and 3 and 4 at rfoutp and rfoutn, each 50 ohm, converted to mixed mode in `tcl/coilspan/mixed.tcl` with 100 ohm differential and 25 ohm common-mode references. The noise figure comes from .noise with the balun driving the inputs through the noiseless port sources, referred to 4 k 290 K 100 ohm.
+
+| Bench | Form | What it prints | CPU at tt |
+|---|---|---|---|
+| gain | deck with a Tcl post | Sdd21 minimum and band average at code 8, high gain | 2 s |
+| dlna | Tcl command | one session: high gain at codes 8, 0 to 15 and 8 with .sp and .noise, the trim, the figures at the trimmed code, and code 8's band average and noise figure; then low gain in the same draw, with the idle currents from a transient; and the four-port at the trimmed code | 8 s |
+| stability | deck with a Tcl post | K and delta of Sdd and K of Scc at every code and in low gain, where each worst lies, and the stage currents at code 8 | 7 s |
+| power | deck | power at code 15 in high gain, and power and vcc pin current in low gain, from transients | 7 s |
+| p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 217 s |
+| p1db_low | deck with the same post | the same in low gain from +4 to +15 dBm, with the drift of the bypass and output-switch nodes and the idle currents | 217 s |
+| twotone_low | deck with a Tcl post | two tones at 6.995 and 7.005 GHz in low gain, IIP3 | 130 s |
+| mode | deck with a Tcl post | a tone-free transient with the supply ramped over 100 ns, then lowgain to vcc and back: each stage current, the bias nodes and mode lines, the settling time of each change and the output's largest excursion | 5 s |
+| bias | deck | each half's I1 at codes 0, 8 and 15 and I2 against the stated law, Vcb and the iref pins | 7 s |
+
+The CPU column is ngspice's and the scripts' time, as the benches print it or as `time` read it around `signoff sim`. The longest bench is p1db_low, 216 to 254 s of CPU at each of the four corners.
+
+In low gain every HBT sits at zero current, where the kit's self-heating model can stall. So the benches give b1, b2 and the replica nodes nodesets of 0 V, which serve every operating point since ngspice has no nodeset command. The dlna bench destroys the high-gain vectors before the low-gain analyses, so a failed low-gain .sp leaves nothing to print, and it fails when an operating point fell back to a transient one or a stage carries more than 1 uA in low gain. The bench test `tests/dlna_bench.test` runs it on a stand-in core whose low-gain operating point cannot be found, and checks that it exits non-zero and prints no figure.
+
+The dlna bench also writes `dlna_tt.s4p`, which `make touchstone` copies to `build/touchstone/`. `tests/test_dlna_touchstone.py` converts it with scikit-rf's `se2gmm` in its written port order and checks the bench's figures within 0.01 dB. scikit-rf 2.3.0 pairs ports 1 and 2 and ports 3 and 4, so the order inp, outp, inn, outn would pair each input with an output, and the test checks that it gives a different Sdd21.
+
 ## Use
 
 You need the sign-off tool `signoff`, which the project does not provide, with ngspice, OpenVAF, KLayout with its Python, Tcl 8.6 with tcltest, Python 3 with numpy, and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, `make` draws the core and runs every bench at the typical corner on it. `make layout` draws the core alone into `build/gds/lna_core.gds`, and `make model` compiles `model/lna.va` into `build/model/lna.osdi`. `make check` compiles the model, writes the Touchstone files, runs the tcltest and pytest suites, and then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils, and the model's rows) and `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows). CI runs `.ci/run`, which installs numpy, scikit-rf and pytest and then calls `make check`.
+On a fresh machine, `make` draws the core and runs every bench at the typical corner on it. `make layout` draws the core alone into `build/gds/lna_core.gds`, and `make model` compiles `model/lna.va` into `build/model/lna.osdi`. `make check` compiles the model, writes the Touchstone files, runs the tcltest and pytest suites, and then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils, and the model's rows), `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows) and `signoff/dlna.toml` (kind models, every row of the differential version on the schematic of `dlna_core` with its coils). CI runs `.ci/run`, which installs numpy, scikit-rf and pytest and then calls `make check`.
 
-You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the layout picture, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
+You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_tt.s4p` with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 4 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the layout picture, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
 
 The last whole `.ci/run`, in a fresh clone with an empty HOME, took 6 min 14 s of wall time on 8 cores and ended with SIGNOFF PASS on both configurations. A whole `signoff run signoff/lna.toml`, run alone before it, took 5 min 33 s, with its two planted faults. The longest bench is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
@@ -177,6 +340,7 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | the substrate tie beside the trim switches left out of the layout | `signoff/lna_core.toml` | row latchup_tie_distance |
 | trim2 and trim3 wired to each other's unit groups in the layout | `signoff/lna_core.toml` | LVS |
 | Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
+| half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna.toml` | row function_tt (6.68 dB) |
 
 With Ld2 ten times too large, the trim still finds a code at every corner, but Q2's collector swings further for the same output, so the amplifier compresses about 6 dB earlier. On the transistors at tt, the model bench's own stepped tone gave -21.80 dBm in a run of the fault's copy outside CI, which the p1db row, judged on the transistors at tt only, would pass.
 
@@ -184,11 +348,11 @@ With Ld2 ten times too large, the trim still finds a code at every corner, but Q
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: `stage1`, `stage2`, `trim_mirror`, `mirror`, `lna_core`, `coil`, `lna` |
+| `spice/` | one block a file: `stage1`, `stage2`, `trim_mirror`, `mirror`, `lna_core`, `coil`, `lna`, and the differential `dlna_stage1`, `dlna_stage2`, `dlna_trim_mirror`, `dlna_mirror`, `dlna_bypass`, `dlna_mode`, `dlna_core`, `dlna` |
 | `layout/` | the core's layout script, the layout picture's script and the project's own rule script |
-| `benches/` | the decks, the lna, model and wiring commands and the p1db post script |
+| `benches/` | the decks, the lna, model and wiring commands and the p1db post script, and the differential fixture, decks, dlna command and post scripts |
 | `model/` | the Verilog-A model `lna.va` and its fit, `fit.py` |
-| `tcl/coilspan/` | the ngspice runner and reader, the extracted netlist's reader, band average, ripple, noise figure, tone amplitude, compression point, the two-tone intercept and the trim pick |
+| `tcl/coilspan/` | the ngspice runner and reader, the extracted netlist's reader, band average, ripple, noise figure, tone amplitude, compression point, settling time, the two-tone intercept, the trim pick with both trim constants, the four-port reader, the mixed-mode conversion with Rollett K, and the command benches' shared lines |
 | `tests/` | tcltest suites, the scikit-rf cross-check and Touchstone read-back, the fit's and the rule script's tests, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the two configurations, the locked limits and the pending list |
+| `signoff/` | the three configurations, the locked limits and the pending list |
 | `doc/` | the datasheet with its plots, its corner table and their generators, the design review table, and the design failures met on the way |
