@@ -219,3 +219,84 @@ that extracted core.
        k2 0.993.
      - lna bench row trim_target_tt and the bias rows at every corner.
        Ran.
+
+Differential version
+--------------------
+
+The plan of the differential version was reviewed before any work on it by
+one reviewer who had no part in it and read the specification, both plans,
+the locked limits of ``dlna``, the single-ended circuit with its measured
+results, and the tool notes, with no simulation. Its findings 16 to 20 stand
+here as rows 23 to 27. "Ran" means the run is part of ``make check`` and
+passed in the last whole ``signoff run signoff/dlna.toml``, on the schematic
+of ``dlna_core`` with estimated wire loads, its twelve coils and lna's drawn
+leads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Half of lna's gm in each half leaves Sdd21 near 13 dB, and the power
+       row leaves no room to buy it back, since each mA more in each Q1 at
+       code 8 costs about 4.5 mW at code 15.
+     - high
+     - The trim constant is the measured tt value, 16.76 dB. Q1 is 40
+       units at 2.6 mA at code 8 from 1.0 mA of iref1, Q2 20 units at
+       3.6 mA with no ballast. Budgets: band average at least 15.5 dB with
+       droop at most 0.8 dB, power at most 22.5 mW.
+     - function_tt at tt (16.56 dB, band average 16.76 dB, droop 0.21 dB),
+       the dlna bench with ten samples at tt (16.43 dB at worst), the power
+       bench at code 15 (21.39 mW) and the stability bench at every code.
+       Ran. The dlna bench at ss_hot ran without mismatch only, since the
+       sign-off draws samples at tt.
+   * - 24
+     - The idle amplifier loads the bypass's output by about 4 dB at
+       3.1 GHz and sets low-gain Sdd22 near -8 dB.
+     - high
+     - An sg13_lv output switch between Cout and each output pin, on in
+       high gain and off in low gain. No damping PMOS and no input switch.
+     - The dlna bench's low-gain rows at every corner (Sdd21 at least
+       -4.58 dB, Sdd22 at most -7.43 dB at ss_hot) and high-gain Sdd22 at
+       ff_cold (-8.86 dB). Ran. Scratch decks at tt with the output switches
+       or stage one left out showed that the idle stage one, not stage two,
+       now limits the low-gain match. The one-port .sp of an off half was
+       not written.
+   * - 25
+     - A reverse isolation budget of -30 dB is out of reach of two
+       shunt-feedback stages.
+     - medium
+     - Budget -27 dB, row at most -25 dB.
+     - The dlna bench, Sdd12 at the trimmed code at every corner
+       (-31.38 dB at worst, ss_hot). Ran.
+   * - 26
+     - Long transients on twice the devices, at every corner with a tone,
+       could take CI past 30 minutes.
+     - medium
+     - The mode row comes from a tone-free transient. ``make modetone``
+       repeats it with a 7 GHz tone outside CI. The planted circuit fault
+       aims at the gain bench's .sp. Every command bench prints its CPU
+       time.
+     - The whole ``signoff run signoff/dlna.toml`` took 4 min 43 s of wall
+       time on 8 cores, with p1db_low the longest bench at 216 to 254 s of
+       CPU a corner. ``make modetone`` ran once, 4 min 19 s of CPU. Ran.
+   * - 27
+     - In low gain every HBT sits at zero current, where self-heating can
+       stall, and a failed low-gain .sp after the high-gain one could print
+       high-gain figures as low-gain ones.
+     - medium
+     - Nodesets of 0 V on b1, b2 and the replica nodes, the high-gain
+       vectors destroyed before the low-gain analyses, idle currents from a
+       short transient that fail the bench above 1 uA, and a failure on an
+       operating point that fell back to a transient one. The mode bench
+       ramps the supply.
+     - The dlna bench in low gain at every corner, including ss_cold and
+       ff_cold (no fallback, idle currents under 0.1 nA), and
+       ``tests/dlna_bench.test``, whose stand-in core cannot find its
+       low-gain operating point and must make the bench exit non-zero with
+       no figure printed. Ran.
