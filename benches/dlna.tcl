@@ -220,14 +220,13 @@ set averages [dict create]
 dict for {code row} $results {
     dict set averages $code [dict get $row average]
 }
+if {[catch {coilspan::trim::nearest $averages $target} choice]} {
+    abort "trim: $choice"
+}
+lassign $choice chosen miss
 set pick_note "picked by coilspan::trim::pick"
-if {[catch {coilspan::trim::pick $averages $target} chosen options]} {
-    set reason [dict get $options -errorcode]
-    if {[lrange $reason 0 2] ne {COILSPAN TRIM NOREACH}} {
-        abort "trim: $chosen"
-    }
-    say "trim: $chosen"
-    set chosen [lindex $reason 3]
+if {$miss ne ""} {
+    say "trim: $miss"
     say "figures follow at the nearest code, $chosen"
     set pick_note "the nearest code, since no code came within the trim window"
 }

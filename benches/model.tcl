@@ -244,13 +244,12 @@ for {set code 0} {$code <= 15} {incr code} {
 }
 
 # Pick the code with the trim procedure
-if {[catch {coilspan::trim::pick $averages $coilspan::trim::target_db} code options]} {
-    set reason [dict get $options -errorcode]
-    if {[lrange $reason 0 2] ne {COILSPAN TRIM NOREACH}} {
-        abort "trim: $code"
-    }
-    say "trim: $code"
-    set code [lindex $reason 3]
+if {[catch {coilspan::trim::nearest $averages $coilspan::trim::target_db} choice]} {
+    abort "trim: $choice"
+}
+lassign $choice code miss
+if {$miss ne ""} {
+    say "trim: $miss"
     say "the model follows the nearest code, $code"
 }
 say [format "trimmed to code %d, band average %.3f dB" $code [dict get $averages $code]]

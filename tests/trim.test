@@ -95,4 +95,19 @@ test pick-4.4 {a bad target or window fails} -body {
         [errorcode {coilspan::trim::pick {7 12.0} 12.0 -1}]
 } -result {{COILSPAN TRIM BADTARGET} {COILSPAN TRIM BADTARGET} {COILSPAN TRIM BADWINDOW}}
 
+# Nearest code
+
+test nearest-1.1 {a code within the window comes back with no message} -body {
+    coilspan::trim::nearest {0 10.0 7 12.1 15 14.0} 12.0
+} -result {7 {}}
+
+test nearest-1.2 {no code within the window gives the nearest code and the message, in either order} -body {
+    list [coilspan::trim::nearest {0 8.0 15 10.5} 12.0] [coilspan::trim::nearest {15 10.5 0 8.0} 12.0]
+} -result {{15 {trim::pick: no code within 1.0 dB of target 12.0 dB, nearest is code 15 at 10.5 dB, 1.500 dB away}} {15 {trim::pick: no code within 1.0 dB of target 12.0 dB, nearest is code 15 at 10.5 dB, 1.500 dB away}}}
+
+test nearest-1.3 {a non-finite or missing band average still fails} -body {
+    list [errorcode {coilspan::trim::nearest {0 12.0 8 nan} 12.0}] \
+        [errorcode {coilspan::trim::nearest {} 12.0}]
+} -result {{COILSPAN TRIM BADVALUE 8} {COILSPAN TRIM EMPTY}}
+
 cleanupTests

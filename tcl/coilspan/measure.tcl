@@ -63,6 +63,22 @@ proc ::coilspan::measure::same_length {caller first second} {
     }
 }
 
+# Check that a list rises
+#
+# words names the values in the message, such as "times".
+proc ::coilspan::measure::rising {caller name words values} {
+    set previous [lindex $values 0]
+    set index 0
+    foreach value [lrange $values 1 end] {
+        incr index
+        if {$value <= $previous} {
+            fail [list MEASURE ORDER $name $index] \
+                "$caller: $words do not rise at element $index ($previous then $value)"
+        }
+        set previous $value
+    }
+}
+
 # Values at the band points
 #
 # Returns the values at 3.1, 6.85 and 10.6 GHz, each found once within the
@@ -193,16 +209,7 @@ proc ::coilspan::measure::tone_amplitude {times values freq t_start t_stop} {
     if {$t_stop <= $t_start} {
         fail [list MEASURE WINDOW] "$caller: window \[$t_start, $t_stop\] is empty"
     }
-    set previous [lindex $times 0]
-    set index 0
-    foreach time [lrange $times 1 end] {
-        incr index
-        if {$time <= $previous} {
-            fail [list MEASURE ORDER times $index] \
-                "$caller: times do not rise at element $index ($previous then $time)"
-        }
-        set previous $time
-    }
+    rising $caller times times $times
 
     # Check the window against the samples
     set span [expr {$t_stop - $t_start}]
@@ -299,16 +306,7 @@ proc ::coilspan::measure::compression_point {input_dbm output_dbm} {
     same_length $caller $inputs $outputs
 
     # Check the order of the inputs
-    set previous [lindex $inputs 0]
-    set index 0
-    foreach input [lrange $inputs 1 end] {
-        incr index
-        if {$input <= $previous} {
-            fail [list MEASURE ORDER input_dbm $index] \
-                "$caller: input levels do not rise at element $index ($previous then $input)"
-        }
-        set previous $input
-    }
+    rising $caller input_dbm "input levels" $inputs
 
     # Find the first gain 1 dB down
     set target [expr {[lindex $outputs 0] - [lindex $inputs 0] - 1.0}]
@@ -369,16 +367,7 @@ proc ::coilspan::measure::settling {times values t_edge t_end target band} {
     if {$t_end <= $t_edge} {
         fail [list MEASURE WINDOW] "$caller: window \[$t_edge, $t_end\] is empty"
     }
-    set previous [lindex $times 0]
-    set index 0
-    foreach time [lrange $times 1 end] {
-        incr index
-        if {$time <= $previous} {
-            fail [list MEASURE ORDER times $index] \
-                "$caller: times do not rise at element $index ($previous then $time)"
-        }
-        set previous $time
-    }
+    rising $caller times times $times
 
     # Check the window against the samples
     set slack [expr {1e-9 * ($t_end - $t_edge)}]

@@ -73,3 +73,20 @@ proc ::coilspan::trim::pick {averages target {window 1.0}} {
     }
     return $best
 }
+
+# Pick the trim code, or the nearest one when none lands in the window
+#
+# Returns a list of the code and the trim procedure's message, which is
+# empty when the code lies within the window. Every other failure of pick
+# is raised as it is, so that a bench can print its figures at the nearest
+# code and still fail on a missing or non-finite band average.
+proc ::coilspan::trim::nearest {averages target {window 1.0}} {
+    if {[catch {pick $averages $target $window} code options]} {
+        set reason [dict get $options -errorcode]
+        if {[lrange $reason 0 2] ne {COILSPAN TRIM NOREACH}} {
+            return -options $options $code
+        }
+        return [list [lindex $reason 3] $code]
+    }
+    return [list $code ""]
+}
