@@ -241,6 +241,8 @@ The table holds the figures of the last whole `signoff run signoff/dlna.toml` at
 
 The same run also judged every row at ss_hot, ss_cold and ff_cold, and every row with a figure held there. The tightest of those are Sdd22 in high gain (-8.86 dB at ff_cold), low-gain Sdd22 (-7.43 dB at ss_hot), Q2's current against its law (-4.34 % at ss_hot), the ripple (0.75 dB at ss_hot, trimmed to code 13) and the spread before trim (-1.36 dB at ss_hot and +1.12 dB at ff_cold). The trim constant of `dlna` is 16.76 dB, the code-8 band average of the dlna bench at tt, apart from lna's 16.26 dB.
 
+Every row is met, but four of the plan's design budgets, which are targets and not rows, are missed. Low-gain Sdd22 is -7.90 dB at tt against a budget of -10 dB, because the idle stage one loads inp and the low-gain path carries that reflection through to the output. The lowest K of the differential two-port is 1.05 in low gain near 0.1 GHz, against a budget of 1.1, where the passive bypass's 4 pF coupling capacitors reflect nearly all of the signal. The highest delta is 0.959 at code 15 and 0.1 GHz against 0.95, for the same reason at the coupling capacitors of the amplifier. The bypass and output switches cost 1.57 dB of Sdd21 against a budget of 0.3 dB, as the runs below show.
+
 ### Runs outside CI
 
 Each bench ran at ss_cold and at ff_cold, on the schematic and without mismatch. The dlna, stability, p1db_low, mode and bias figures below come from the whole run above, which runs them there. The gain, power, p1db and twotone_low benches judge their rows at tt alone, so they were run at these corners once outside CI with `signoff sim`.
