@@ -38,22 +38,8 @@ foreach i {1 2 3 4} {
     }
 }
 
-proc say {text} {
-    puts stderr "dlna: $text"
-}
-
-proc figure_line {name value} {
-    format "%s = %.6g" $name $value
-}
-
-proc figure {name value} {
-    puts [figure_line $name $value]
-}
-
-proc abort {text} {
-    say "FAILED: $text"
-    exit 1
-}
+set coilspan::bench::name dlna
+namespace import ::coilspan::bench::*
 
 # Control lines of one high-gain or low-gain step
 proc step_lines {name} {
@@ -113,11 +99,7 @@ proc step_figures {folder name} {
 }
 
 # Read the environment
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        abort "$name is not set"
-    }
-}
+coilspan::bench::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
 set folder $::env(SIGNOFF_DIR)
 set corner $::env(SIGNOFF_CORNER)
 set sample none

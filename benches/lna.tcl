@@ -19,22 +19,8 @@ set wide_stop 40e9
 # Largest change of S in dB between the trim session and the Touchstone session
 set repeat_limit_db 1e-3
 
-proc say {text} {
-    puts stderr "lna: $text"
-}
-
-proc figure_line {name value} {
-    format "%s = %.6g" $name $value
-}
-
-proc figure {name value} {
-    puts [figure_line $name $value]
-}
-
-proc abort {text} {
-    say "FAILED: $text"
-    exit 1
-}
+set coilspan::bench::name lna
+namespace import ::coilspan::bench::*
 
 # Write the head of a deck, from its title to the supply level in high
 proc deck_head {out title} {
@@ -70,11 +56,7 @@ proc magnitude_db {re im} {
 }
 
 # Read the environment
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        abort "$name is not set"
-    }
-}
+coilspan::bench::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
 set folder $::env(SIGNOFF_DIR)
 set corner $::env(SIGNOFF_CORNER)
 set sample none

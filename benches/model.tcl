@@ -28,18 +28,8 @@ set beat_window_s 200e-9
 set model_settle_s 5e-9
 set transistor_settle_s 100e-9
 
-proc say {text} {
-    puts stderr "model: $text"
-}
-
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
-proc abort {text} {
-    say "FAILED: $text"
-    exit 1
-}
+set coilspan::bench::name model
+namespace import ::coilspan::bench::*
 
 # Run one deck in its own folder and stop on any failure
 proc simulate {name lines {timeout_s 900}} {
@@ -191,11 +181,7 @@ proc small_signal_control {} {
 }
 
 # Read the environment
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        abort "$name is not set"
-    }
-}
+coilspan::bench::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
 set folder [file normalize $::env(SIGNOFF_DIR)]
 set corner $::env(SIGNOFF_CORNER)
 set transistor_two_tone [expr {[info exists ::env(COILSPAN_TRANSISTOR_TWO_TONE)] && $::env(COILSPAN_TRANSISTOR_TWO_TONE) eq "1"}]

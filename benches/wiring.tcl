@@ -18,25 +18,11 @@ set estimates {
     out 20
 }
 
-proc say {text} {
-    puts stderr "wiring: $text"
-}
-
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
-proc abort {text} {
-    say "FAILED: $text"
-    exit 1
-}
+set coilspan::bench::name wiring
+namespace import ::coilspan::bench::*
 
 # Read the environment
-foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        abort "$name is not set"
-    }
-}
+coilspan::bench::require {SIGNOFF_NETLIST SIGNOFF_DIR}
 set netlist $::env(SIGNOFF_NETLIST)
 set folder $::env(SIGNOFF_DIR)
 if {![file isdirectory $folder]} {

@@ -2,9 +2,44 @@
 
 namespace eval ::coilspan::bench {
     namespace path ::coilspan
+    namespace export say figure figure_line abort require
 
     # Trim bits, most significant first
     variable bits {3 2 1 0}
+
+    # Name that a bench's progress lines start with
+    variable name bench
+}
+
+# Report progress on standard error
+proc ::coilspan::bench::say {text} {
+    variable name
+    puts stderr "$name: $text"
+}
+
+# Format a figure as signoff reads it
+proc ::coilspan::bench::figure_line {figure value} {
+    format "%s = %.6g" $figure $value
+}
+
+# Print a figure
+proc ::coilspan::bench::figure {figure value} {
+    puts [figure_line $figure $value]
+}
+
+# Stop the bench with a failure
+proc ::coilspan::bench::abort {text} {
+    say "FAILED: $text"
+    exit 1
+}
+
+# Stop the bench unless each environment variable is set
+proc ::coilspan::bench::require {names} {
+    foreach variable $names {
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            abort "$variable is not set"
+        }
+    }
 }
 
 # Control lines that set the trim drivers to one code
