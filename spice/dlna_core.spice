@@ -26,7 +26,8 @@ Xmirror iref2 b2p b2n gnd dlna_mirror
 Xmode lowgain hg lg iref1 iref2 vcc gnd dlna_mode
 
 * supply decoupling, 20 pF in four plates
-* Two plates sit behind 5 ohm, which damps the package's 1 nH against the plates near 1.1 GHz.
+* Two plates sit behind 4.9 ohm, which damps the package's 1 nH against the plates near 1.1 GHz.
+* Undamped, that resonance has a Q near 70, and it sits in both the differential and the common-mode loop.
 XCd0 vcc gnd cap_cmim w=57.7u l=57.7u
 XCd1 vcc gnd cap_cmim w=57.7u l=57.7u
 XCd2 vcc dmp cap_cmim w=57.7u l=57.7u

@@ -3,6 +3,7 @@
 .subckt dlna_mode lowgain hg lg iref1 iref2 vcc gnd
 
 * high-gain line, on at lowgain = 0
+* 8 and 4 um charge the output switches' gates and the gate resistors' far ends within a few ns.
 XPh hg lowgain vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2
 XNh hg lowgain gnd gnd sg13_lv_nmos w=4u l=0.13u
 

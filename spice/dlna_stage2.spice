@@ -44,10 +44,13 @@ XCf2 x2 b2 cap_cmim w=24.9u l=24.9u
 XCout c2 co cap_cmim w=34.1u l=34.1u
 
 * output switch, on in high gain
-* 40 um at Vgs = vcc is about 15 ohm, which Rf2 absorbs in the output match; a wider switch loads outp in low gain.
-XSo co hg out gnd sg13_lv_nmos w=40u l=0.13u ng=4
+* 32 um at Vgs = vcc is about 19 ohm, which Rf2 absorbs in the output match; a wider switch loads outp in low gain.
+XSo co hg out gnd sg13_lv_nmos w=32u l=0.13u ng=4
 
 * switch channel held at 0 V, so that the switch sees Vgs = vcc
 XRo co gnd gnd rppd w=0.5u l=36u
+
+* wire load, estimated
+XWco co gnd cparasitic c=10f
 
 .ends dlna_stage2

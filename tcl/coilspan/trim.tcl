@@ -11,7 +11,7 @@ namespace eval ::coilspan::trim {
     variable target_db 16.26
 
     # Typical mid-code band-average Sdd21 of dlna in dB, from the dlna bench at tt on the schematic
-    variable differential_target_db 16.76
+    variable differential_target_db 16.40
 }
 
 # Pick the trim code nearest a target band-average S21
