@@ -246,12 +246,12 @@ leads.
        row leaves no room to buy it back, since each mA more in each Q1 at
        code 8 costs about 4.5 mW at code 15.
      - high
-     - The trim constant is the measured tt value, 16.76 dB. Q1 is 40
+     - The trim constant is the measured tt value, 16.40 dB. Q1 is 40
        units at 2.6 mA at code 8 from 1.0 mA of iref1, Q2 20 units at
        3.6 mA with no ballast. Budgets: band average at least 15.5 dB with
        droop at most 0.8 dB, power at most 22.5 mW.
-     - function_tt at tt (16.56 dB, band average 16.76 dB, droop 0.21 dB),
-       the dlna bench with ten samples at tt (16.43 dB at worst), the power
+     - function_tt at tt (16.23 dB, band average 16.40 dB, droop 0.17 dB),
+       the dlna bench with ten samples at tt (16.10 dB at worst), the power
        bench at code 15 (21.39 mW) and the stability bench at every code.
        Ran. The dlna bench at ss_hot ran without mismatch only, since the
        sign-off draws samples at tt.
@@ -262,8 +262,8 @@ leads.
      - An sg13_lv output switch between Cout and each output pin, on in
        high gain and off in low gain. No damping PMOS and no input switch.
      - The dlna bench's low-gain rows at every corner (Sdd21 at least
-       -4.58 dB, Sdd22 at most -7.43 dB at ss_hot) and high-gain Sdd22 at
-       ff_cold (-8.86 dB). Ran. Scratch decks at tt with the output switches
+       -5.03 dB, Sdd22 at most -7.27 dB at ss_hot) and high-gain Sdd22 at
+       ff_cold (-9.36 dB). Ran. Scratch decks at tt with the output switches
        or stage one left out showed that the idle stage one, not stage two,
        now limits the low-gain match. The one-port .sp of an off half was
        not written.
@@ -273,7 +273,7 @@ leads.
      - medium
      - Budget -27 dB, row at most -25 dB.
      - The dlna bench, Sdd12 at the trimmed code at every corner
-       (-31.38 dB at worst, ss_hot). Ran.
+       (-31.79 dB at worst, ss_hot). Ran.
    * - 26
      - Long transients on twice the devices, at every corner with a tone,
        could take CI past 30 minutes.
@@ -282,9 +282,10 @@ leads.
        repeats it with a 7 GHz tone outside CI. The planted circuit fault
        aims at the gain bench's .sp. Every command bench prints its CPU
        time.
-     - The whole ``signoff run signoff/dlna.toml`` took 4 min 43 s of wall
-       time on 8 cores, with p1db_low the longest bench at 216 to 254 s of
-       CPU a corner. ``make modetone`` ran once, 4 min 19 s of CPU. Ran.
+     - The whole ``signoff run signoff/dlna.toml`` took 4 min 42 s of wall
+       time on 8 cores, with p1db_low the longest bench at 218 to 247 s of
+       CPU a corner. ``make modetone`` took 4 min 19 s of CPU in its first
+       run. Ran.
    * - 27
      - In low gain every HBT sits at zero current, where self-heating can
        stall, and a failed low-gain .sp after the high-gain one could print

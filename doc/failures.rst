@@ -228,10 +228,9 @@ both modes, and lna's Rf2 of 100 ohm left stage two's output resistance under
 50 ohm once its ballast was gone.
 
 Fix: 40 um switches in the bypass and at the output, Rf2 of 147 ohm, Lf2 of
-1.5 nH, Ld2 of 2.8 nH and Lb1 of 0.45 nH. Sdd11 and Sdd22 are now -13.5 and
--12.3 dB in high gain and -10.1 and -7.9 dB in low gain at tt. The switches
-now cost 1.6 dB of Sdd21 against the same circuit without them, against 0.3 dB
-in the plan, and the gain is bought back by Rf2.
+1.5 nH, Ld2 of 2.8 nH and Lb1 of 0.45 nH. With them Sdd11 and Sdd22 were
+-13.5 and -12.3 dB in high gain and -10.1 and -7.9 dB in low gain at tt, and
+the gain lost to the switches is bought back by Rf2.
 
 Idle Q1 loads the input in low gain
 -----------------------------------
@@ -243,7 +242,8 @@ Cause: at zero bias Q1's base-emitter junctions still load b1, and through Cin
 they load inp, which no input switch may isolate.
 
 Fix: Q1 is 40 units at a higher current density, with Le1 of 0.14 nH for the
-high-gain match at code 0. Low-gain Sdd11 is now -8.9 dB at ss_hot.
+high-gain match at code 0. Low-gain Sdd11 was then -8.9 dB at ss_hot. It is
+-8.1 dB since the bypass's wire loads were added, as a later section tells.
 
 Stage two falls off at ss and 85 C
 ----------------------------------
@@ -255,7 +255,7 @@ and the trim, which raises stage one's low-frequency gain, took the ripple to
 Cause: at half of lna's current density Q2's fT falls too far at the slow hot
 corner.
 
-Fix: Q2 is 20 units. The ripple is now 0.75 dB at ss_hot.
+Fix: Q2 is 20 units. The ripple is now 0.74 dB at ss_hot.
 
 Mode conversion from the kit's device mismatch
 ----------------------------------------------
@@ -269,7 +269,24 @@ sigma, whatever its Nx, so a half built from few large devices matches
 poorly.
 
 Fix: Q1 is ten Nx=4 devices and Q2 ten Nx=2 devices, each Q2 device with a
-100 ohm base stopper. The worst of the ten samples is now -30.9 dB.
+100 ohm base stopper. The worst of the ten samples is now -31.1 dB.
+
+Bypass wire loads take the low-gain match to its limit
+------------------------------------------------------
+
+Estimated wire loads of 10 fF on the bypass's three channel nodes and on the
+output switch's inner node took low-gain Sdd22 from -7.43 to -7.02 dB at
+ss_hot, 0.02 dB inside its row.
+
+Cause: outp has no coil to tune out its capacitance, and at ss_hot the series
+switches' resistance adds its own mismatch. Wider switches lower the
+resistance but add more capacitance, and made it worse.
+
+Fix: the output switch and the bypass's output-side series switch are 32 um
+and the shunt switch 10 um. Low-gain Sdd22 is now -7.27 dB at ss_hot, and
+high-gain Sdd21 fell by 0.3 dB. The bypass and output switches cost 1.9 dB of
+Sdd21 at tt against the same circuit without them, against 0.3 dB in the
+plan.
 
 No nodeset command in ngspice
 -----------------------------

@@ -160,10 +160,10 @@ The power column is the supply times the three pin currents, from the extracted 
 | Block | File | Contents |
 |---|---|---|
 | stage 1 | `spice/dlna_stage1.spice` | Q1 as ten Nx=4 devices, 40 units at 2.6 mA at code 8, Rf1 255 ohm, Cf1, Cin |
-| stage 2 | `spice/dlna_stage2.spice` | Q2 as ten Nx=2 devices with 100 ohm base stoppers, 20 units at 3.6 mA and no ballast, Rf2 147 ohm, Cf2, Cc, Cout, and the 40 um output switch So |
+| stage 2 | `spice/dlna_stage2.spice` | Q2 as ten Nx=2 devices with 100 ohm base stoppers, 20 units at 3.6 mA and no ballast, Rf2 147 ohm, Cf2, Cc, Cout, and the 32 um output switch So |
 | trim mirror | `spice/dlna_trim_mirror.spice` | the shared 8 + 1 + 2 + 4 + 8 unit replica at a ratio of 40 units to each Q1, its switches, Rb1p and Rb1n |
 | mirror | `spice/dlna_mirror.spice` | the shared 2-unit replica at a ratio of 10 to each Q2, Rb2p and Rb2n |
-| bypass | `spice/dlna_bypass.spice` | one half's T of 40 um series switches and a 20 um shunt switch, 4 pF coupling, 18 kohm to 0 V and 9.3 kohm gate resistors |
+| bypass | `spice/dlna_bypass.spice` | one half's T of a 40 um series switch on the input side, a 32 um one on the output side and a 10 um shunt switch, 4 pF coupling, 18 kohm to 0 V, 9.3 kohm gate resistors and the wire-load estimates of its channel |
 | mode | `spice/dlna_mode.spice` | the two sg13_lv inverters and the replica clamps |
 | core | `spice/dlna_core.spice` | both halves, shared bias, two bypasses, mode, 20 pF of decoupling with half of it behind 4.9 ohm, and the wire-load estimates |
 | top | `spice/dlna.spice` | `dlna_core`, the twelve coils and lna's drawn lead inductances |
@@ -196,42 +196,42 @@ The table holds the figures of the last whole `signoff run signoff/dlna.toml` at
 
 | Row | Limit | Figure at tt | Source |
 |---|---|---|---|
-| Sdd21 at code 8, typical (function_tt) | at least 13 dB | 16.56 dB | schematic |
-| Sdd21, trimmed | at least 13 dB | 16.56 dB | schematic |
-| Sdd21 ripple, trimmed | at most 1.5 dB | 0.20 dB | schematic |
-| trim error | at most 1 dB | 0.001 dB | schematic |
-| trim error, mismatch | at most 1 dB | 0.11 dB (sample 4) | schematic |
-| Sdd21, trimmed, mismatch | at least 13 dB | 16.43 dB (sample 6) | schematic |
-| spread before trim (reported) | none | +0.001 dB | schematic |
+| Sdd21 at code 8, typical (function_tt) | at least 13 dB | 16.23 dB | schematic |
+| Sdd21, trimmed | at least 13 dB | 16.23 dB | schematic |
+| Sdd21 ripple, trimmed | at most 1.5 dB | 0.18 dB | schematic |
+| trim error | at most 1 dB | 0.003 dB | schematic |
+| trim error, mismatch | at most 1 dB | 0.12 dB (sample 4) | schematic |
+| Sdd21, trimmed, mismatch | at least 13 dB | 16.10 dB (sample 6) | schematic |
+| spread before trim (reported) | none | +0.003 dB | schematic |
 | spread before trim, mismatch (reported) | none | -0.33 to +0.38 dB | schematic |
-| Sdd11, trimmed | at most -7 dB | -13.50 dB | schematic |
-| Sdd22, trimmed | at most -7 dB | -12.29 dB | schematic |
-| noise figure, trimmed | at most 4.5 dB | 3.10 dB | schematic |
-| noise figure, stretch | at most 3.5 dB | 3.10 dB | schematic |
-| K, 0.1 to 40 GHz, every code and both modes | above 1 | 1.057 | schematic |
+| Sdd11, trimmed | at most -7 dB | -13.37 dB | schematic |
+| Sdd22, trimmed | at most -7 dB | -12.60 dB | schematic |
+| noise figure, trimmed | at most 4.5 dB | 3.11 dB | schematic |
+| noise figure, stretch | at most 3.5 dB | 3.11 dB | schematic |
+| K, 0.1 to 40 GHz, every code and both modes | above 1 | 1.061 | schematic |
 | delta, 0.1 to 40 GHz, every code and both modes | below 1 | 0.956 | schematic |
 | power at code 15 | at most 24 mW | 21.39 mW | schematic |
-| input P1dB at 7 GHz, transistors | at least -22 dBm | -13.39 dBm | schematic |
+| input P1dB at 7 GHz, transistors | at least -22 dBm | -13.92 dBm | schematic |
 | input P1dB, IIP3 and band average, model | as lna | not run, no model yet | none |
-| K of the common-mode two-port (project's own) | above 1 | 1.056 | schematic |
-| Sdd12 in the band (project's own) | at most -25 dB | -31.40 dB | schematic |
-| Scd21 minus Sdd21, mismatch (project's own) | at most -25 dB | -30.93 dB (sample 9) | schematic |
-| low-gain Sdd21 (project's own) | at least -6 dB | -3.85 dB | schematic |
-| low-gain ripple (project's own) | at most 1.5 dB | 0.24 dB | schematic |
-| gain step, trimmed high gain minus low gain (project's own) | at least 15 dB | 20.49 dB | schematic |
-| low-gain Sdd11 (project's own) | at most -7 dB | -10.06 dB | schematic |
-| low-gain Sdd22 (project's own) | at most -7 dB | -7.90 dB | schematic |
-| low-gain noise figure (project's own) | at most 8 dB | 3.51 dB | schematic |
-| low-gain input P1dB at 7 GHz, transistors (project's own) | at least -3 dBm | +11.60 dBm | schematic |
-| low-gain IIP3 at 7 GHz, transistors (project's own) | at least +5 dBm | +28.60 dBm | schematic |
+| K of the common-mode two-port (project's own) | above 1 | 1.060 | schematic |
+| Sdd12 in the band (project's own) | at most -25 dB | -31.82 dB | schematic |
+| Scd21 minus Sdd21, mismatch (project's own) | at most -25 dB | -31.06 dB (sample 9) | schematic |
+| low-gain Sdd21 (project's own) | at least -6 dB | -4.21 dB | schematic |
+| low-gain ripple (project's own) | at most 1.5 dB | 0.27 dB | schematic |
+| gain step, trimmed high gain minus low gain (project's own) | at least 15 dB | 20.45 dB | schematic |
+| low-gain Sdd11 (project's own) | at most -7 dB | -9.47 dB | schematic |
+| low-gain Sdd22 (project's own) | at most -7 dB | -7.70 dB | schematic |
+| low-gain noise figure (project's own) | at most 8 dB | 3.76 dB | schematic |
+| low-gain input P1dB at 7 GHz, transistors (project's own) | at least -3 dBm | +11.42 dBm | schematic |
+| low-gain IIP3 at 7 GHz, transistors (project's own) | at least +5 dBm | +27.59 dBm | schematic |
 | low-gain power (project's own) | at most 3 mW | 1.66 mW | schematic |
-| low-gain vcc pin current (project's own) | at most 10 uA | 0.0076 uA | schematic |
+| low-gain vcc pin current (project's own) | at most 10 uA | 0.0070 uA | schematic |
 | mode change, both edges (project's own) | at most 200 ns | 70.7 ns | schematic |
-| code-8 band average minus the trim constant (project's own) | within 0.15 dB | +0.001 dB | schematic |
-| trim reach down, code 8 to code 0 (project's own) | at least 1.5 dB | 2.01 dB | schematic |
-| trim reach up, code 8 to code 15 (project's own) | at least 1.5 dB | 2.16 dB | schematic |
-| Sdd11 at code 0 (project's own) | at most -9 dB | -9.98 dB | schematic |
-| Sdd11 at code 15 (project's own) | at most -9 dB | -16.68 dB | schematic |
+| code-8 band average minus the trim constant (project's own) | within 0.15 dB | +0.003 dB | schematic |
+| trim reach down, code 8 to code 0 (project's own) | at least 1.5 dB | 2.03 dB | schematic |
+| trim reach up, code 8 to code 15 (project's own) | at least 1.5 dB | 2.18 dB | schematic |
+| Sdd11 at code 0 (project's own) | at most -9 dB | -9.91 dB | schematic |
+| Sdd11 at code 15 (project's own) | at most -9 dB | -16.69 dB | schematic |
 | Q1 current against the stated law (project's own) | within 5 % | +0.04 % | schematic |
 | Q2 current against the stated law (project's own) | within 5 % | +0.01 % | schematic |
 | Vcb of Q1 (project's own) | at least 0 V | 0.35 V | schematic |
@@ -239,9 +239,9 @@ The table holds the figures of the last whole `signoff run signoff/dlna.toml` at
 | iref1 pin (project's own) | at most 1.0 V | 0.81 V | schematic |
 | iref2 pin (project's own) | at most 1.0 V | 0.81 V | schematic |
 
-The same run also judged every row at ss_hot, ss_cold and ff_cold, and every row with a figure held there. The tightest of those are Sdd22 in high gain (-8.86 dB at ff_cold), low-gain Sdd22 (-7.43 dB at ss_hot), Q2's current against its law (-4.34 % at ss_hot), the ripple (0.75 dB at ss_hot, trimmed to code 13) and the spread before trim (-1.36 dB at ss_hot and +1.12 dB at ff_cold). The trim constant of `dlna` is 16.76 dB, the code-8 band average of the dlna bench at tt, apart from lna's 16.26 dB.
+The same run also judged every row at ss_hot, ss_cold and ff_cold, and every row with a figure held there. The tightest of those are Sdd22 in high gain (-9.36 dB at ff_cold), low-gain Sdd22 (-7.27 dB at ss_hot), Q2's current against its law (-4.34 % at ss_hot), the ripple (0.74 dB at ss_hot, trimmed to code 14) and the spread before trim (-1.41 dB at ss_hot and +1.16 dB at ff_cold). The trim constant of `dlna` is 16.40 dB, the code-8 band average of the dlna bench at tt, apart from lna's 16.26 dB.
 
-Every row is met, but four of the plan's design budgets, which are targets and not rows, are missed. Low-gain Sdd22 is -7.90 dB at tt against a budget of -10 dB, because the idle stage one loads inp and the low-gain path carries that reflection through to the output. The lowest K of the differential two-port is 1.05 in low gain near 0.1 GHz, against a budget of 1.1, where the passive bypass's 4 pF coupling capacitors reflect nearly all of the signal. The highest delta is 0.959 at code 15 and 0.1 GHz against 0.95, for the same reason at the coupling capacitors of the amplifier. The bypass and output switches cost 1.57 dB of Sdd21 against a budget of 0.3 dB, as the runs below show.
+Every row is met, but four of the plan's design budgets, which are targets and not rows, are missed. Low-gain Sdd22 is -7.70 dB at tt against a budget of -10 dB, because outp has no coil to tune out the capacitance of the switches and wiring there, and the idle stage one's reflection at inp comes through the low-gain path. The lowest K of the differential two-port is 1.06 in low gain near 0.1 GHz, against a budget of 1.1, where the passive bypass's 4 pF coupling capacitors reflect nearly all of the signal. The highest delta is 0.959 at code 15 and 0.1 GHz against 0.95, for the same reason at the amplifier's coupling capacitors. The bypass and output switches cost 1.92 dB of Sdd21 against a budget of 0.3 dB, as the runs below show.
 
 ### Runs outside CI
 
@@ -249,33 +249,33 @@ Each bench ran at ss_cold and at ff_cold, on the schematic and without mismatch.
 
 | Bench | ss_cold | ff_cold |
 |---|---|---|
-| gain, Sdd21 minimum at code 8 | 17.28 dB | 17.48 dB |
-| dlna, trimmed code, Sdd21 minimum, low-gain Sdd11 and Sdd22 | 5, 16.66 dB, -8.84 and -7.68 dB | 4, 16.14 dB, -11.62 and -8.45 dB |
-| stability, lowest K and highest delta | 1.053, 0.955 | 1.057, 0.959 |
+| gain, Sdd21 minimum at code 8 | 16.88 dB | 17.18 dB |
+| dlna, trimmed code, Sdd21 minimum, low-gain Sdd11 and Sdd22 | 6, 16.24 dB, -8.28 and -7.51 dB | 5, 15.83 dB, -11.05 and -8.20 dB |
+| stability, lowest K and highest delta | 1.056, 0.954 | 1.061, 0.959 |
 | power at code 15, low-gain power | 17.51 mW, 1.32 mW | 19.82 mW, 1.47 mW |
-| p1db, input P1dB in high gain | -16.81 dBm | -11.50 dBm |
-| p1db_low, input P1dB in low gain | +12.19 dBm | +12.59 dBm |
-| twotone_low, IIP3 in low gain | +26.40 dBm | +31.99 dBm |
+| p1db, input P1dB in high gain | -17.28 dBm | -12.07 dBm |
+| p1db_low, input P1dB in low gain | +12.00 dBm | +12.46 dBm |
+| twotone_low, IIP3 in low gain | +25.16 dBm | +31.14 dBm |
 | mode, settling to low gain and to high gain | 29.4 and 89.5 ns | 21.0 and 67.0 ns |
 | bias, worst law error of Q1 and Q2 | -0.54 and -0.52 % | -0.47 and +3.19 % |
 
-No row missed at either corner. The dlna and stability benches, which check for it, found no operating point that fell back to a transient one. In low gain every stage carried under 0.1 nA, and b1 and b2 sat at 28 and 23 mV at tt. P1dB in high gain is lowest at ss_cold, where the PTAT reference leaves Q1 at 2.0 mA. Above the low-gain compression point, near +12 dBm, the swing at inp starts to turn the idle Q1 on, through Cin: it carried 2.5 mA at +12 dBm at tt, and at +16 dBm the low-gain path lost about 20 dB.
+No row missed at either corner. The dlna and stability benches, which check for it, found no operating point that fell back to a transient one. In low gain every stage carried under 0.1 nA, and the mode bench put b1 and b2 at 32 and 23 mV at tt. P1dB in high gain is lowest at ss_cold, where the PTAT reference leaves Q1 at 2.0 mA, and it is 0.7 dB above the plan's budget of -18 dBm there. Near the low-gain compression point the swing at inp starts to turn the idle Q1 on through Cin, which is what compresses the low-gain path. In the p1db_low run of the whole run at tt, each Q1 carried 3.5 uA at +8 dBm, 0.36 mA at +10 dBm, 2.7 mA at +12 dBm and 6.8 mA at +15 dBm, where the low-gain path had lost 9.6 dB against 3.8 dB at +4 dBm.
 
-The bypass's cost in high gain was read from one dlna bench run at tt in a scratch copy with both bypasses left out and the output switches replaced by 1 mohm. There the code-8 band average was 18.33 dB and the noise figure at most 3.06 dB, against 16.76 dB and 3.10 dB with them, so the bypass and output switches cost 1.57 dB of Sdd21 and 0.04 dB of noise figure. Most of it is the output switch's 15 ohm, which was kept small because its capacitance loads outp in low gain. The plan's budget of 0.3 dB is a printed figure, not a row, and it is missed.
+The bypass's cost in high gain was read from one dlna bench run at tt in a scratch copy with both bypasses left out and the output switches replaced by 1 mohm. There the code-8 band average was 18.32 dB and the noise figure at most 3.06 dB, against 16.40 dB and 3.11 dB with them, so the bypass and output switches cost 1.92 dB of Sdd21 and 0.05 dB of noise figure. Most of it is the output switch's 19 ohm, which was kept small because its capacitance loads outp in low gain. The plan's budget of 0.3 dB is a printed figure, not a row, and it is missed.
 
 `make modetone` repeats the mode change at tt with a -40 dBm 7 GHz tone at the inputs and reads the output tone, relative to its final high-gain level, in windows after each edge. Its one run, on the schematic, gave these levels.
 
 | Window after the edge | To low gain | To high gain |
 |---|---|---|
-| 0 to 5 ns | -17.81 dB | -30.29 dB |
-| 5 to 10 ns | -20.28 dB | -33.12 dB |
-| 10 to 20 ns | -20.27 dB | -33.32 dB |
-| 20 to 40 ns | -20.26 dB | -16.86 dB |
-| 40 to 80 ns | -20.26 dB | -1.37 dB |
-| 80 to 160 ns | -20.25 dB | -0.02 dB |
-| 160 to 280 ns | -20.24 dB | -0.00 dB |
+| 0 to 5 ns | -18.05 dB | -30.31 dB |
+| 5 to 10 ns | -20.20 dB | -32.91 dB |
+| 10 to 20 ns | -20.19 dB | -33.12 dB |
+| 20 to 40 ns | -20.19 dB | -16.81 dB |
+| 40 to 80 ns | -20.18 dB | -1.37 dB |
+| 80 to 160 ns | -20.17 dB | -0.02 dB |
+| 160 to 280 ns | -20.16 dB | -0.00 dB |
 
-Sdd21 reaches its low-gain value within 5 ns. Going back to high gain, the bypass opens at once while the amplifier takes about 40 ns to wake, so the signal is 33 dB down for the first 20 ns, and Sdd21 is within 0.2 dB of its final value between 80 and 160 ns. The run took 4 min 19 s of CPU, which is why it is not part of CI.
+Sdd21 reaches its low-gain value within 5 ns. Going back to high gain, the bypass opens at once while the amplifier takes about 40 ns to wake, so the signal is 33 dB down for the first 20 ns, and Sdd21 is within 0.2 dB of its final value between 80 and 160 ns. An earlier run of it took 4 min 19 s of CPU, which is why it is not part of CI.
 
 ### Differential benches
 
@@ -287,13 +287,13 @@ Every bench of `signoff/dlna.toml` uses `benches/dlna_fixture.spice`: the supply
 | dlna | Tcl command | one session: high gain at codes 8, 0 to 15 and 8 with .sp and .noise, the trim, the figures at the trimmed code, and code 8's band average and noise figure; then low gain in the same draw, with the idle currents from a transient; and the four-port at the trimmed code | 8 s |
 | stability | deck with a Tcl post | K and delta of Sdd and K of Scc at every code and in low gain, where each worst lies, and the stage currents at code 8 | 7 s |
 | power | deck | power at code 15 in high gain, and power and vcc pin current in low gain, from transients | 7 s |
-| p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 217 s |
-| p1db_low | deck with the same post | the same in low gain from +4 to +15 dBm, with the drift of the bypass and output-switch nodes and the idle currents | 217 s |
-| twotone_low | deck with a Tcl post | two tones at 6.995 and 7.005 GHz in low gain, IIP3 | 130 s |
+| p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 202 s |
+| p1db_low | deck with the same post | the same in low gain from +4 to +15 dBm, with the drift of the bypass and output-switch nodes and the idle currents | 218 s |
+| twotone_low | deck with a Tcl post | two tones at 6.995 and 7.005 GHz in low gain, IIP3 | 121 s |
 | mode | deck with a Tcl post | a tone-free transient with the supply ramped over 100 ns, then lowgain to vcc and back: each stage current, the bias nodes and mode lines, the settling time of each change and the output's largest excursion | 5 s |
 | bias | deck | each half's I1 at codes 0, 8 and 15 and I2 against the stated law, Vcb and the iref pins | 7 s |
 
-The CPU column is ngspice's and the scripts' time, as the benches print it or as `time` read it around `signoff sim`. The longest bench is p1db_low, 216 to 254 s of CPU at each of the four corners.
+The CPU column is ngspice's and the scripts' time, as the benches print it or as `time` read it around `signoff sim`. The longest bench is p1db_low, 218 to 247 s of CPU at each of the four corners.
 
 In low gain every HBT sits at zero current, where the kit's self-heating model can stall. So the benches give b1, b2 and the replica nodes nodesets of 0 V, which serve every operating point since ngspice has no nodeset command. The dlna bench destroys the high-gain vectors before the low-gain analyses, so a failed low-gain .sp leaves nothing to print, and it fails when an operating point fell back to a transient one or a stage carries more than 1 uA in low gain. The bench test `tests/dlna_bench.test` runs it on a stand-in core whose low-gain operating point cannot be found, and checks that it exits non-zero and prints no figure.
 
@@ -307,7 +307,7 @@ On a fresh machine, `make` draws the core and runs every bench at the typical co
 
 You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_tt.s4p` with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 4 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the layout picture, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 12 min 36 s of wall time on 8 cores. Its tcltest suites passed 196 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 166, and the sign-off ended SIGNOFF PASS on `signoff/lna.toml` and `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/dlna.toml`, whose open items are all in `signoff/pending`. A whole `signoff run signoff/dlna.toml`, run alone before it, took 4 min 43 s with its planted fault, and one of `signoff/lna.toml` took 5 min 33 s in an earlier run with its two planted faults. The longest bench of `dlna` is p1db_low, 216 to 254 s of CPU a corner. The longest of `lna` is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
+The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 12 min 36 s of wall time on 8 cores. Its tcltest suites passed 196 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 166, and the sign-off ended SIGNOFF PASS on `signoff/lna.toml` and `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/dlna.toml`, whose open items are all in `signoff/pending`. A whole `signoff run signoff/dlna.toml`, run alone before it, took 4 min 42 s with its planted fault, and one of `signoff/lna.toml` took 5 min 33 s in an earlier run with its two planted faults. The longest bench of `dlna` is p1db_low, 218 to 247 s of CPU a corner. The longest of `lna` is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
@@ -342,7 +342,7 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | the substrate tie beside the trim switches left out of the layout | `signoff/lna_core.toml` | row latchup_tie_distance |
 | trim2 and trim3 wired to each other's unit groups in the layout | `signoff/lna_core.toml` | LVS |
 | Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
-| half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna.toml` | row function_tt (6.68 dB) |
+| half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna.toml` | row function_tt (4.71 dB) |
 
 With Ld2 ten times too large, the trim still finds a code at every corner, but Q2's collector swings further for the same output, so the amplifier compresses about 6 dB earlier. On the transistors at tt, the model bench's own stepped tone gave -21.80 dBm in a run of the fault's copy outside CI, which the p1db row, judged on the transistors at tt only, would pass.
 
