@@ -183,13 +183,8 @@ proc ::dlna_mode::slowest {times} {
     if {[dict size $times] == 0} {
         throw {DLNA_MODE EMPTY} "no stage times to compare"
     }
-    set worst {}
-    dict for {stage time} $times {
-        if {$worst eq "" || $time > [lindex $worst 1]} {
-            set worst [list $stage $time]
-        }
-    }
-    return $worst
+    set worst [coilspan::measure::worst_max [dict values $times]]
+    list [lindex [dict keys $times] [dict get $worst index]] [dict get $worst value]
 }
 
 # Largest excursion of the output after t_start

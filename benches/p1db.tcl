@@ -108,16 +108,7 @@ proc ::p1db::window_mean {times values t_start t_stop} {
     }
 
     # Collect the samples in the window
-    set window_times [list $t_start]
-    set window_values [list [coilspan::measure::interpolate $times $values $t_start]]
-    foreach time $times value $values {
-        if {$time > $t_start && $time < $t_stop} {
-            lappend window_times $time
-            lappend window_values $value
-        }
-    }
-    lappend window_times $t_stop
-    lappend window_values [coilspan::measure::interpolate $times $values $t_stop]
+    lassign [coilspan::measure::window $times $values $t_start $t_stop] window_times window_values
 
     # Integrate
     set sum 0.0

@@ -213,11 +213,7 @@ proc ::coilspan::measure::tone_amplitude {times values freq t_start t_stop} {
 
     # Check the window against the samples
     set span [expr {$t_stop - $t_start}]
-    set slack [expr {1e-9 * $span}]
-    if {$t_start < [lindex $times 0] - $slack || $t_stop > [lindex $times end] + $slack} {
-        fail [list MEASURE WINDOW] \
-            "$caller: window \[$t_start, $t_stop\] is not covered by samples from [lindex $times 0] to [lindex $times end]"
-    }
+    covered $caller $times $t_start $t_stop
 
     # Check for whole periods
     set cycles [expr {$span * $freq}]
@@ -228,16 +224,7 @@ proc ::coilspan::measure::tone_amplitude {times values freq t_start t_stop} {
     }
 
     # Collect the samples in the window
-    set window_times [list $t_start]
-    set window_values [list [interpolate $times $values $t_start]]
-    foreach time $times value $values {
-        if {$time > $t_start && $time < $t_stop} {
-            lappend window_times $time
-            lappend window_values $value
-        }
-    }
-    lappend window_times $t_stop
-    lappend window_values [interpolate $times $values $t_stop]
+    lassign [window $times $values $t_start $t_stop] window_times window_values
     set inside [expr {[llength $window_times] - 2}]
     if {$inside < $samples_per_period * $whole} {
         fail [list MEASURE SAMPLING] \
@@ -324,6 +311,35 @@ proc ::coilspan::measure::compression_point {input_dbm output_dbm} {
         "$caller: gain stays within 1 dB of [format %.3f [expr {$target + 1.0}]] dB up to [lindex $inputs end] dBm"
 }
 
+# Check that samples cover a window
+#
+# Allows the window ends a slack of 1e-9 of its span.
+proc ::coilspan::measure::covered {caller times t_start t_stop} {
+    set slack [expr {1e-9 * ($t_stop - $t_start)}]
+    if {$t_start < [lindex $times 0] - $slack || $t_stop > [lindex $times end] + $slack} {
+        fail [list MEASURE WINDOW] \
+            "$caller: window \[$t_start, $t_stop\] is not covered by samples from [lindex $times 0] to [lindex $times end]"
+    }
+}
+
+# Samples of a window with its ends interpolated
+#
+# Returns the times and values from t_start to t_stop, with the samples
+# strictly inside and a point at each end.
+proc ::coilspan::measure::window {times values t_start t_stop} {
+    set window_times [list $t_start]
+    set window_values [list [interpolate $times $values $t_start]]
+    foreach time $times value $values {
+        if {$time > $t_start && $time < $t_stop} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    lappend window_times $t_stop
+    lappend window_values [interpolate $times $values $t_stop]
+    list $window_times $window_values
+}
+
 # Cut the samples that cover a window
 #
 # Keeps the last sample at or before t_start and the first at or after
@@ -370,26 +386,12 @@ proc ::coilspan::measure::settling {times values t_edge t_end target band} {
     rising $caller times times $times
 
     # Check the window against the samples
-    set slack [expr {1e-9 * ($t_end - $t_edge)}]
-    if {$t_edge < [lindex $times 0] - $slack || $t_end > [lindex $times end] + $slack} {
-        fail [list MEASURE WINDOW] \
-            "$caller: window \[$t_edge, $t_end\] is not covered by samples from [lindex $times 0] to [lindex $times end]"
-    }
+    covered $caller $times $t_edge $t_end
 
     # Collect the samples in the window
     set low [expr {$target - $band}]
     set high [expr {$target + $band}]
-    set window_times [list $t_edge]
-    set window_values [list [interpolate $times $values $t_edge]]
-    lassign [cut $times $values $t_edge $t_end] cut_times cut_values
-    foreach time $cut_times value $cut_values {
-        if {$time > $t_edge && $time < $t_end} {
-            lappend window_times $time
-            lappend window_values $value
-        }
-    }
-    lappend window_times $t_end
-    lappend window_values [interpolate $times $values $t_end]
+    lassign [window {*}[cut $times $values $t_edge $t_end] $t_edge $t_end] window_times window_values
     set last [lindex $window_values end]
     if {$last < $low || $last > $high} {
         fail [list MEASURE NOSETTLE] \
