@@ -307,7 +307,7 @@ On a fresh machine, `make` draws the core and runs every bench at the typical co
 
 You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_tt.s4p` with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 4 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the layout picture, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 13 min 48 s of wall time on 8 cores. Its tcltest suites passed 196 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 166, and the sign-off ended SIGNOFF PASS on `signoff/lna.toml` and `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/dlna.toml`, whose open items are all in `signoff/pending`. A whole `signoff run signoff/dlna.toml`, run alone before it, took 4 min 42 s with its planted fault, and one of `signoff/lna.toml` took 5 min 33 s in an earlier run with its two planted faults. The longest bench of `dlna` is p1db_low, 218 to 247 s of CPU a corner. The longest of `lna` is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
+The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 14 min 14 s of wall time on 8 cores. Its tcltest suites passed 196 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 166, and the sign-off ended SIGNOFF PASS on `signoff/lna.toml` and `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/dlna.toml`, whose open items are all in `signoff/pending`. A whole `signoff run signoff/dlna.toml`, run alone before it, took 4 min 42 s with its planted fault, and one of `signoff/lna.toml` took 5 min 33 s in an earlier run with its two planted faults. The longest bench of `dlna` is p1db_low, 218 to 247 s of CPU a corner. The longest of `lna` is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
