@@ -76,11 +76,14 @@ signoff: layout
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# Draw the core from the kit's cells
-layout: build/gds/lna_core.gds
+# Draw the cores from the kit's cells
+layout: build/gds/lna_core.gds build/gds/dlna_core.gds
 
-build/gds/lna_core.gds: layout/lna_core.py
+build/gds/lna_core.gds: layout/lna_core.py layout/draw.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/lna_core.py
+
+build/gds/dlna_core.gds: layout/dlna_core.py layout/draw.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/dlna_core.py
 
 # Remake the datasheet plots from the lna, stability and model benches at tt, and the layout picture
 plots: layout

@@ -1,104 +1,14 @@
 # LNA core layout
 
 import os
-import pya
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import *  # noqa: E402,F401,F403
 
 OUTPUT = os.environ.get("LNA_CORE_GDS", "build/gds/lna_core.gds")
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("lna_core")
-
-NUMBERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-LAYER = {name: layout.layer(*pair) for name, pair in NUMBERS.items()}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-
-# via above each metal: size, space, enclosure below, enclosure above
-VIAS = {
-    "Metal1": ("Via1", 0.19, 0.29, 0.05, 0.05),
-    "Metal2": ("Via2", 0.19, 0.29, 0.05, 0.05),
-    "Metal3": ("Via3", 0.19, 0.29, 0.05, 0.05),
-    "Metal4": ("Via4", 0.19, 0.29, 0.05, 0.05),
-    "Metal5": ("TopVia1", 0.42, 0.42, 0.1, 0.42),
-    "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5, 0.5),
-}
-
-# terminals of the kit's devices in their own coordinates
-NPN10 = {"C": ("Metal1", -0.925, 1.02, 17.575, 1.46), "B": ("Metal1", -0.975, -1.26, 17.625, -1.02),
-         "E": ("Metal2", -0.925, -0.785, 17.575, 0.77)}
-
-variants = {}
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(LAYER[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def device(name, params, x, y, rotation=0):
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        variants[key] = layout.create_cell(name, "SG13_dev", params)
-    transform = pya.DCplxTrans(1, rotation, False, x, y)
-    top.insert(pya.DCellInstArray(variants[key].cell_index(), transform))
-    return transform
-
-
-def at(transform, x0, y0, x1, y1):
-    box = pya.DBox(x0, y0, x1, y1).transformed(transform)
-    return box.left, box.bottom, box.right, box.top
-
-
-def terminal(transform, table, name):
-    layer, *box = table[name]
-    return at(transform, *box)
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def vias(x0, y0, x1, y1, bottom, upper):
-    x0, x1 = min(x0, x1), max(x0, x1)
-    y0, y1 = min(y0, y1), max(y0, y1)
-    levels = METALS[METALS.index(bottom):METALS.index(upper) + 1]
-    for metal in levels:
-        rect(metal, x0, y0, x1, y1)
-    for metal in levels[:-1]:
-        via, size, space, below, above = VIAS[metal]
-        margin = max(below, above)
-        count_x = max(1, int((x1 - x0 - 2 * margin + space + 1e-6) // (size + space)))
-        count_y = max(1, int((y1 - y0 - 2 * margin + space + 1e-6) // (size + space)))
-        start_x = snap(((x0 + x1) - count_x * size - (count_x - 1) * space) / 2)
-        start_y = snap(((y0 + y1) - count_y * size - (count_y - 1) * space) / 2)
-        for i in range(count_x):
-            for j in range(count_y):
-                vx = start_x + i * (size + space)
-                vy = start_y + j * (size + space)
-                rect(via, vx, vy, vx + size, vy + size)
-
-
-def pin(name, layer, x0, y0, x1, y1):
-    rect(layer, x0, y0, x1, y1)
-    index = layout.layer(NUMBERS[layer][0], 2)
-    top.shapes(index).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-    top.shapes(index).insert(pya.DText(name, (x0 + x1) / 2, (y0 + y1) / 2))
-
-
-def resistor(w, l, x, y, rotation=0):
-    """An rppd with its two contact strips, bottom and top in its own frame."""
-    transform = device("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y, rotation)
-    return transform, at(transform, 0.02, -0.43, w - 0.02, -0.13), at(transform, 0.02, l + 0.13, w - 0.02, l + 0.43)
-
-
-def capacitor(side, x, y):
-    """A cap_cmim whose MIM sits at x, y."""
-    device("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+top = cell("lna_core")
 
 
 def feedback(w, l, x, name, upper_metal):
@@ -111,11 +21,6 @@ def feedback(w, l, x, name, upper_metal):
     pin(name, "TopMetal2", middle - 2, 0, middle + 2, 2)
     rect("Metal1", upper[0], upper[1], upper[2], 11.5)
     vias(middle - 2, 11.5, middle + 2, 15.5, "Metal1", upper_metal)
-
-
-def grow(box, margin):
-    x0, y0, x1, y1 = box
-    return x0 - margin, y0 - margin, x1 + margin, y1 + margin
 
 
 # Stage one
@@ -470,5 +375,4 @@ rect("Metal5", 165, 126, 175, 131.4)
 vias(165, 126, 175, 130, "Metal2", "Metal5")
 rect("Metal2", 166, 71, 169, 130)
 
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
+write(OUTPUT)

@@ -1,20 +1,21 @@
 * Low-gain bypass, one half
 
-.subckt dlna_bypass in out lg hg gnd
+.subckt dlna_bypass in ma mb out lg hg gnd
 
-* coupling, 4 pF on each side, 13 ohm at 3.1 GHz
+* input coupling, 4 pF, 13 ohm at 3.1 GHz
+* The output side has no coupling capacitor: out sits at 0 V through Rb and the output switch's channel,
+* so the series switch joins it directly and the output coil sees no plate's bottom capacitance.
 XCa in a cap_cmim w=51.6u l=51.6u
-XCb b out cap_cmim w=51.6u l=51.6u
 
 * series switches, on in low gain
-* 40 um at Vgs = vcc is about 15 ohm; wider switches load inp and outp and spoil both matches in both
-* modes. The output side's switch is 32 um, since outp has no coil to tune out its capacitance.
-XSa a ga m gnd sg13_lv_nmos w=40u l=0.13u ng=4
-XSb m gb b gnd sg13_lv_nmos w=32u l=0.13u ng=4
+* 40 um at Vgs = vcc is about 15 ohm; a wider switch loads inp and spoils both input matches.
+* The output side's switch is 64 um, about 10 ohm, since the output coil tunes out its capacitance at outp.
+XSa a ga ma gnd sg13_lv_nmos w=40u l=0.13u ng=4
+XSb mb gb out gnd sg13_lv_nmos w=64u l=0.13u ng=8
 
 * shunt switch, on in high gain, grounds the middle so that the off series switches do not couple
 * 10 um, about 60 ohm, is enough against the off series switches' few tens of fF, and loads m little in low gain.
-XSh m gh gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2
+XSh ma gh gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2
 
 * gate resistors, 9.3 kohm, so that the gates follow the channel's swing
 XRga lg ga gnd rppd w=0.5u l=18u
@@ -23,12 +24,12 @@ XRgh hg gh gnd rppd w=0.5u l=18u
 
 * channel held at 0 V through 18 kohm, so that an on switch sees Vgs = vcc
 XRa a gnd gnd rppd w=0.5u l=36u
-XRm m gnd gnd rppd w=0.5u l=36u
-XRb b gnd gnd rppd w=0.5u l=36u
+XRm ma gnd gnd rppd w=0.5u l=36u
+XRb out gnd gnd rppd w=0.5u l=36u
 
-* wire loads, estimated for a bypass drawn beside the in and out pins
+* wire loads, estimated for a bypass drawn in two parts beside the in and out pins
 XWa a gnd cparasitic c=10f
-XWm m gnd cparasitic c=10f
-XWb b gnd cparasitic c=10f
+XWma ma gnd cparasitic c=5f
+XWmb mb gnd cparasitic c=5f
 
 .ends dlna_bypass

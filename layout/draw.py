@@ -1,0 +1,128 @@
+# Layout drawing helpers
+
+import pya
+
+NUMBERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# via above each metal: size, space, enclosure below, enclosure above
+VIAS = {
+    "Metal1": ("Via1", 0.19, 0.29, 0.05, 0.05),
+    "Metal2": ("Via2", 0.19, 0.29, 0.05, 0.05),
+    "Metal3": ("Via3", 0.19, 0.29, 0.05, 0.05),
+    "Metal4": ("Via4", 0.19, 0.29, 0.05, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.1, 0.42),
+    "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5, 0.5),
+}
+
+# terminals of the kit's devices in their own coordinates
+NPN10 = {"C": ("Metal1", -0.925, 1.02, 17.575, 1.46), "B": ("Metal1", -0.975, -1.26, 17.625, -1.02),
+         "E": ("Metal2", -0.925, -0.785, 17.575, 0.77)}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+LAYER = {name: layout.layer(*pair) for name, pair in NUMBERS.items()}
+
+# cell that the helpers draw into, and the kit's cells made so far
+target = {"cell": None}
+variants = {}
+
+
+def cell(name):
+    """Make a cell and draw into it from here on."""
+    made = layout.create_cell(name)
+    target["cell"] = made
+    return made
+
+
+def draw_into(made):
+    target["cell"] = made
+
+
+def rect(layer, x0, y0, x1, y1):
+    target["cell"].shapes(LAYER[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def device(name, params, x, y, rotation=0, mirror=False):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", params)
+    transform = pya.DCplxTrans(1, rotation, mirror, x, y)
+    target["cell"].insert(pya.DCellInstArray(variants[key].cell_index(), transform))
+    return transform
+
+
+def place(made, x, y, rotation=0, mirror=False):
+    """Place a cell of this layout, mirrored about the x axis before the rotation when asked."""
+    transform = pya.DCplxTrans(1, rotation, mirror, x, y)
+    target["cell"].insert(pya.DCellInstArray(made.cell_index(), transform))
+    return transform
+
+
+def at(transform, x0, y0, x1, y1):
+    box = pya.DBox(x0, y0, x1, y1).transformed(transform)
+    return box.left, box.bottom, box.right, box.top
+
+
+def terminal(transform, table, name):
+    layer, *box = table[name]
+    return at(transform, *box)
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def vias(x0, y0, x1, y1, bottom, upper):
+    x0, x1 = min(x0, x1), max(x0, x1)
+    y0, y1 = min(y0, y1), max(y0, y1)
+    levels = METALS[METALS.index(bottom):METALS.index(upper) + 1]
+    for metal in levels:
+        rect(metal, x0, y0, x1, y1)
+    for metal in levels[:-1]:
+        via, size, space, below, above = VIAS[metal]
+        margin = max(below, above)
+        count_x = max(1, int((x1 - x0 - 2 * margin + space + 1e-6) // (size + space)))
+        count_y = max(1, int((y1 - y0 - 2 * margin + space + 1e-6) // (size + space)))
+        start_x = snap(((x0 + x1) - count_x * size - (count_x - 1) * space) / 2)
+        start_y = snap(((y0 + y1) - count_y * size - (count_y - 1) * space) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                vx = start_x + i * (size + space)
+                vy = start_y + j * (size + space)
+                rect(via, vx, vy, vx + size, vy + size)
+
+
+def pin(name, layer, x0, y0, x1, y1):
+    rect(layer, x0, y0, x1, y1)
+    index = layout.layer(NUMBERS[layer][0], 2)
+    target["cell"].shapes(index).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    target["cell"].shapes(index).insert(pya.DText(name, (x0 + x1) / 2, (y0 + y1) / 2))
+
+
+def resistor(w, l, x, y, rotation=0):
+    """An rppd with its two contact strips, bottom and top in its own frame."""
+    transform = device("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y, rotation)
+    return transform, at(transform, 0.02, -0.43, w - 0.02, -0.13), at(transform, 0.02, l + 0.13, w - 0.02, l + 0.43)
+
+
+def capacitor(side, x, y):
+    """A cap_cmim whose MIM sits at x, y."""
+    device("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+
+
+def grow(box, margin):
+    x0, y0, x1, y1 = box
+    return x0 - margin, y0 - margin, x1 + margin, y1 + margin
+
+
+def write(path):
+    import os
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
