@@ -23,11 +23,12 @@ save xdlna.xcore.b1p xdlna.xcore.b1n xdlna.xcore.b2p xdlna.xcore.b2n
 * stated law, I1 = k1 Iref1 units1/(23 - code) for each Q1 and I2 = k2 10 Iref2 for each Q2
 * One replica array mirrors into both Q1s, a half's ratio units1 over the units on, and one
 * replica into both Q2s at a ratio of 10. units1 is Q1's emitter units in dlna_stage1.spice, 40.
-* k1 and k2 come from the bias run at tt on the schematic of dlna_core, the mean of the two
-* halves, k2 at code 8. Le1's series resistance degenerates each Q1 and not the replica, so k1
-* moves with Le1 (0.14 nH here): renew them when it or a unit count changes.
+* k1 and k2 come from the bias run at tt on the extracted dlna_core, the mean of the two halves,
+* k2 at code 8. Le1's series resistance degenerates each Q1 and not the replica, so k1 moves with
+* Le1 (0.14 nH here), and k2 with the emitter returns entered in dlna.spice: renew them when one
+* of these or a unit count changes.
 set units1 = 40
-set k2 = 0.996
+set k2 = 0.971
 
 * take each code from a short transient, since a failed operating point would pass silently
 foreach code 0 8 15
@@ -42,13 +43,13 @@ foreach code 0 8 15
   tran 0.1n 200n
 
   if $code = 0
-    set k1 = 0.985
+    set k1 = 0.983
   end
   if $code = 8
-    set k1 = 0.968
+    set k1 = 0.966
   end
   if $code = 15
-    set k1 = 0.939
+    set k1 = 0.935
   end
 
   * average over the last 50 ns

@@ -8,14 +8,14 @@ source [file join $root benches p1db.tcl]
 
 namespace eval ::dlna_p1db {
     # Bias nodes under xdlna.xcore, with the name that each drift figure takes
-    # The bypass's middle node and the output switch's channel are the slow nodes in low gain.
+    # The bypass's input-side channel node, behind 4 pF and 18 kohm, and the output switch's channel are the slow nodes in low gain.
     variable nodes {
         b1p b1p
         b1n b1n
         b2p b2p
         b2n b2n
-        xbypassp.m bypassp
-        xbypassn.m bypassn
+        xbypassp.a bypassp
+        xbypassn.a bypassn
         xstage2p.co switchp
         xstage2n.co switchn
     }

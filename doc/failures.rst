@@ -300,3 +300,62 @@ Cause: nodesets exist only as ``.nodeset`` lines in ngspice.
 Fix: the nodesets of 0 V stand in the netlist and serve every operating
 point. In high gain they moved the figures by parts in 1e9. The runner
 now fails on "no such command available".
+
+Low-gain input match at ss_hot after the output coils
+-----------------------------------------------------
+
+The failures from here on were met while the differential core was prepared
+for drawing. With the output coils of 0.4 nH, the output switch at 64 um, the
+bypass's output plate removed and its line entered as 0.21 nH, low-gain Sdd11
+was -8.85 dB at ss_hot, worst at 10.6 GHz, against the -9 dB that the core
+had to hold on its schematic before it was drawn.
+
+Cause: at ss_hot the series switches' resistance is highest, and the idle
+stage one's capacitance at inp is not tuned out at the top of the band.
+
+Fix: the bypass's output-side series switch is 64 um and Lb1 is 0.5 nH. Runs
+of the dlna bench at the four corners with other sizes gave:
+
+==========================================  ========================
+Change                                      Low-gain Sdd11 at ss_hot
+==========================================  ========================
+none                                        -8.85 dB
+output-side switch 48 um                    -9.24 dB
+output-side switch 64 um                    -9.38 dB
+input-side switch 30 um                     -8.87 dB
+both series switches 48 um                  -9.18 dB
+output-side switch 48 um, line 0.15 nH      -9.01 dB
+output-side switch 48 um, Lb1 0.40 nH       -8.87 dB
+output-side switch 64 um, Lb1 0.50 nH       -9.62 dB
+output-side switch 64 um, Lb1 0.55 nH       -9.74 dB
+==========================================  ========================
+
+Lb1 of 0.55 nH raised the noise figure at ss_hot from 3.55 to 3.60 dB for
+0.12 dB of match, so 0.5 nH was kept.
+
+Mode conversion in the mismatch tail
+------------------------------------
+
+A run of the dlna bench with 40 mismatch samples at tt gave a worst mode
+conversion of -25.48 dB, although its ten samples showed -31.06 dB.
+
+Cause: each npn13G2 instance draws its area with a 10 % sigma whatever its
+Nx, and each Q was ten instances, so one half's Q1 ran 10 % above the
+other's in the worst samples.
+
+Fix: Q1 is forty Nx=1 devices and Q2 twenty, each Q2 unit with a 200 ohm base
+stopper. Over 40 samples at tt on the schematic the worst mode conversion is
+now -29.72 dB, and the mode conversion row runs 40 samples.
+
+Bypass probe lost with the renamed node
+---------------------------------------
+
+Once the bypass's middle node was split into its two ends, ma and mb, the
+p1db and p1db_low decks stopped with "no such vector xdlna.xcore.xbypassp.m".
+
+Cause: the decks save the bypass's middle node by its schematic name, and
+ma, now a port of the bypass, takes the name of the core's terminal.
+
+Fix: the decks and their post script read the bypass's node a, between Ca and
+the input-side series switch. It sits behind 4 pF and 18 kohm, so it is the
+slowest node of the bypass.

@@ -7,36 +7,42 @@ Xcore inp inn outp outn e1p e1n c1p c1n f1p f1n c2p c2n f2p f2n e2p e2n e2r
 + map mbp man mbn vcc gnd iref1 iref2 trim3 trim2 trim1 trim0 lowgain dlna_core
 
 * leads from the core's devices to its coil terminals and RF pins
-* These are lna's drawn leads by Grover's formula for a bar, until the core is drawn.
-Linp_lead inpx inp 2.4p
-Le1p_lead e1p e1px 2.8p
-Lc1p_lead c1p c1px 40.6p
-Lf1p_lead f1p f1px 2.1p
-Lc2p_lead c2p c2px 32.1p
-Lf2p_lead f2p f2px 2.1p
-Loutp_lead outp outpx 1.9p
-Linn_lead innx inn 2.4p
-Le1n_lead e1n e1nx 2.8p
-Lc1n_lead c1n c1nx 40.6p
-Lf1n_lead f1n f1nx 2.1p
-Lc2n_lead c2n c2nx 32.1p
-Lf2n_lead f2n f2nx 2.1p
-Loutn_lead outn outnx 1.9p
+* Each is the drawn lead of dlna_core by Grover's formula for a bar, since the extraction holds
+* capacitance only. Half n is half p mirrored, so its leads are the same.
+Linp_lead inpx inp 13.1p
+Le1p_lead e1p e1px 8.0p
+Lc1p_lead c1p c1px 18.0p
+Lf1p_lead f1p f1px 3.3p
+Lc2p_lead c2p c2px 16.5p
+Lf2p_lead f2p f2px 2.2p
+Loutp_lead outp outpx 1.6p
+Linn_lead innx inn 13.1p
+Le1n_lead e1n e1nx 8.0p
+Lc1n_lead c1n c1nx 18.0p
+Lf1n_lead f1n f1nx 3.3p
+Lc2n_lead c2n c2nx 16.5p
+Lf2n_lead f2n f2nx 2.2p
+Loutn_lead outn outnx 1.6p
 
 * stage-two emitter returns, which meet the replica's at one ground point
-Le2p_lead e2p e2px 5p
-Re2p_lead e2px gnd 0.1
-Le2n_lead e2n e2nx 5p
-Re2n_lead e2nx gnd 0.1
-Re2r_lead e2r gnd 0.2
+* The resistances are the drawn returns' vias and sheets: twenty unit stacks and the TopMetal2
+* sheet of each Q2, and the replica's bus to e2r.
+Le2p_lead e2p e2px 9.9p
+Re2p_lead e2px gnd 0.24
+Le2n_lead e2n e2nx 9.9p
+Re2n_lead e2nx gnd 0.24
+Re2r_lead e2r gnd 0.15
 
-* bypass line from m's input end to its output end, outside the core, as a pi of its L and C
-Cmap_line map gnd 12f
-Lmp_line map mbp 0.21n
-Cmbp_line mbp gnd 12f
-Cman_line man gnd 12f
-Lmn_line man mbn 0.21n
-Cmbn_line mbn gnd 12f
+* bypass line from m's input end to its output end, outside the core along its outer edge
+* 313 um of 10 um TopMetal2 with the drawn leads of both ends, as a pi of its L, R and C.
+Cmap_line map gnd 15f
+Lmp_line map mpx 0.29n
+Rmp_line mpx mbp 0.34
+Cmbp_line mbp gnd 15f
+Cman_line man gnd 15f
+Lmn_line man mnx 0.29n
+Rmn_line mnx mbn 0.34
+Cmbn_line mbn gnd 15f
 
 * series base and emitter degeneration, input match
 * Lb1 tunes out the capacitance that the off bypass adds at inp, and with the bypass line it sets the

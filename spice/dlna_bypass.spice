@@ -27,9 +27,4 @@ XRa a gnd gnd rppd w=0.5u l=36u
 XRm ma gnd gnd rppd w=0.5u l=36u
 XRb out gnd gnd rppd w=0.5u l=36u
 
-* wire loads, estimated for a bypass drawn in two parts beside the in and out pins
-XWa a gnd cparasitic c=10f
-XWma ma gnd cparasitic c=5f
-XWmb mb gnd cparasitic c=5f
-
 .ends dlna_bypass

@@ -36,24 +36,4 @@ XCdn0 vcc gnd cap_cmim w=57.7u l=57.7u
 XCdn1 vcc dmpn cap_cmim w=57.7u l=57.7u
 XRdn dmpn gnd gnd rppd w=20u l=0.5u
 
-* wire loads, estimated from the drawn lna core
-XWinp inp gnd cparasitic c=15f
-XWb1p b1p gnd cparasitic c=75f
-XWe1p e1p gnd cparasitic c=57f
-XWc1p c1p gnd cparasitic c=62f
-XWf1p f1p gnd cparasitic c=5f
-XWb2p b2p gnd cparasitic c=53f
-XWc2p c2p gnd cparasitic c=41f
-XWf2p f2p gnd cparasitic c=5f
-XWoutp outp gnd cparasitic c=20f
-XWinn inn gnd cparasitic c=15f
-XWb1n b1n gnd cparasitic c=75f
-XWe1n e1n gnd cparasitic c=57f
-XWc1n c1n gnd cparasitic c=62f
-XWf1n f1n gnd cparasitic c=5f
-XWb2n b2n gnd cparasitic c=53f
-XWc2n c2n gnd cparasitic c=41f
-XWf2n f2n gnd cparasitic c=5f
-XWoutn outn gnd cparasitic c=20f
-
 .ends dlna_core

@@ -71,7 +71,4 @@ XSo co hg out gnd sg13_lv_nmos w=64u l=0.13u ng=8
 * switch channel held at 0 V, so that the switch sees Vgs = vcc
 XRo co gnd gnd rppd w=0.5u l=36u
 
-* wire load, estimated
-XWco co gnd cparasitic c=10f
-
 .ends dlna_stage2

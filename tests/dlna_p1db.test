@@ -222,7 +222,7 @@ test dlna_p1db-3.1 {a wave without a stage current fails, and lna's default asks
 
 test dlna_p1db-4.1 {the largest drift is taken by size, whichever sign and order} -body {
     set result {p1db_dbm -12.5}
-    foreach node {b1p b1n b2p b2n xbypassp.m xbypassn.m xstage2p.co xstage2n.co} {
+    foreach node {b1p b1n b2p b2n xbypassp.a xbypassn.a xstage2p.co xstage2n.co} {
         dict set result drifts_$node {0.1 0.2}
     }
     dict set result drifts_b1p {-3.0 2.0}
@@ -239,7 +239,7 @@ test dlna_p1db-4.1 {the largest drift is taken by size, whichever sign and order
 
 test dlna_p1db-4.2 {the highest stage current is taken in uA, whichever order} -body {
     set result {p1db_dbm 11.8}
-    foreach node {b1p b1n b2p b2n xbypassp.m xbypassn.m xstage2p.co xstage2n.co} {
+    foreach node {b1p b1n b2p b2n xbypassp.a xbypassn.a xstage2p.co xstage2n.co} {
         dict set result drifts_$node {0.0}
     }
     dict set result means_i1p {5e-9 2.2e-3}
@@ -254,7 +254,7 @@ test dlna_p1db-4.2 {the highest stage current is taken in uA, whichever order} -
 
 test dlna_p1db-4.3 {a missing drift or current fails} -body {
     set result {p1db_dbm -12.5}
-    foreach node {b1p b1n b2p b2n xbypassp.m xbypassn.m xstage2p.co} {
+    foreach node {b1p b1n b2p b2n xbypassp.a xbypassn.a xstage2p.co} {
         dict set result drifts_$node {0.0}
     }
     foreach column {i1p i1n i2p i2n} {

@@ -29,8 +29,8 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 # Mixed-mode ports after se2gmm with p = 2: differential 0 and 1, then common 0 and 1
 DIFFERENTIAL_IN, DIFFERENTIAL_OUT, COMMON_IN, COMMON_OUT = 0, 1, 2, 3
 
-# Order that the kit and tool notes give for se2gmm: inp, outp, inn, outn
-NOTES_ORDER = [0, 2, 1, 3]
+# Crossed order inp, outp, inn, outn, which se2gmm would pair as input with output
+CROSSED_ORDER = [0, 2, 1, 3]
 
 
 def read_fourport(path):
@@ -145,12 +145,12 @@ def test_bench_matches_scikit_rf(bench, name):
     assert converted[name] == pytest.approx(figures[name], abs=FIGURE_TOLERANCE_DB)
 
 
-def test_notes_order_differs(bench):
-    # scikit-rf 2.3 pairs ports 1 with 2 and 3 with 4, so the order that the
-    # kit and tool notes give pairs each input with an output.
+def test_crossed_order_differs(bench):
+    # scikit-rf 2.3 pairs ports 1 with 2 and 3 with 4, so the crossed order
+    # pairs each input with an output.
     network, figures = bench
-    converted = mixed_figures(network, NOTES_ORDER)
-    print(f"Sdd21 min in the notes' order: {converted['sdd21_min_db']:.3f} dB, bench {figures['sdd21_min_db']:.3f} dB")
+    converted = mixed_figures(network, CROSSED_ORDER)
+    print(f"Sdd21 min in the crossed order: {converted['sdd21_min_db']:.3f} dB, bench {figures['sdd21_min_db']:.3f} dB")
     assert abs(converted["sdd21_min_db"] - figures["sdd21_min_db"]) > 1.0
 
 

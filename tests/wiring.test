@@ -39,7 +39,7 @@ proc wiring {name nets {cell ""}} {
 # Run the bench with the given SIGNOFF variables
 #
 # Returns a dict of exit, figures and log.
-proc run_bench {variables} {
+proc run_bench {variables {arguments {}}} {
     set log_file [file join $::scratch bench_stderr.txt]
     set saved {}
     foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -51,7 +51,7 @@ proc run_bench {variables} {
     dict for {name value} $variables {
         set ::env($name) $value
     }
-    set status [catch {exec $::shell $::bench 2> $log_file} output options]
+    set status [catch {exec $::shell $::bench {*}$arguments 2> $log_file} output options]
     foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
         unset -nocomplain ::env($name)
     }
@@ -249,6 +249,25 @@ test bench-1.4 {the bench exits 1 without SIGNOFF_NETLIST or with a missing netl
     set missing [run_bench [list SIGNOFF_NETLIST [file join $cases wiring_none.spice] SIGNOFF_DIR $folder]]
     list [dict get $unset exit] [string match {*SIGNOFF_NETLIST is not set*} [dict get $unset log]] \
         [dict get $missing exit] [dict size [dict get $missing figures]]
+} -result {1 1 1 0}
+
+test bench-1.5 {the differential core's nets read their excess, above it in half p and below it in half n} -body {
+    set folder [file join $scratch bench_dlna]
+    file mkdir $folder
+    set run [run_bench [list SIGNOFF_NETLIST [file join $cases wiring_dlna.spice] SIGNOFF_DIR $folder] dlna_core]
+    set figures [dict get $run figures]
+    list [dict get $run exit] [dict size $figures] \
+        [dict get $figures inp_excess_ff] [dict get $figures xstage2p_co_excess_ff] \
+        [dict get $figures inn_excess_ff] [dict get $figures xstage2n_co_excess_ff] [dict get $figures b1n_ff]
+} -result {0 53 1 13 -0.25 -3.25 74.5}
+
+test bench-1.6 {a core with no estimates, or lna_core's netlist read as dlna_core, makes the bench exit 1} -body {
+    set folder [file join $scratch bench_nokit]
+    file mkdir $folder
+    set unknown [run_bench [list SIGNOFF_NETLIST [file join $cases wiring_dlna.spice] SIGNOFF_DIR $folder] other_core]
+    set swapped [run_bench [list SIGNOFF_NETLIST [file join $cases wiring_rf.spice] SIGNOFF_DIR $folder] dlna_core]
+    list [dict get $unknown exit] [string match {*no estimates for the core other_core*} [dict get $unknown log]] \
+        [dict get $swapped exit] [dict size [dict get $swapped figures]]
 } -result {1 1 1 0}
 
 # Clean up

@@ -10,8 +10,8 @@ namespace eval ::coilspan::trim {
     # Typical mid-code band-average S21 in dB, from the lna bench at tt on the extracted core
     variable target_db 16.26
 
-    # Typical mid-code band-average Sdd21 of dlna in dB, from the dlna bench at tt on the schematic
-    variable differential_target_db 16.40
+    # Typical mid-code band-average Sdd21 of dlna in dB, from the dlna bench at tt on the extracted core
+    variable differential_target_db 16.53
 }
 
 # Pick the trim code nearest a target band-average S21

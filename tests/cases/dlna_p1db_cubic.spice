@@ -16,7 +16,7 @@ Rout drive out 50
 
 * channel node of a switch, held at 0 V
 .subckt dlna_cubic_channel gnd
-Vhold m gnd 0
+Vhold a gnd 0
 Vco co gnd 0
 .ends dlna_cubic_channel
 

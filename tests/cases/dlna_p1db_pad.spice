@@ -12,7 +12,7 @@ R3 mid out {pad_series}
 
 * channel node of a switch, held at 0 V
 .subckt dlna_pad_channel gnd
-Vhold m gnd 0
+Vhold a gnd 0
 Vco co gnd 0
 .ends dlna_pad_channel
 
