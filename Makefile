@@ -85,7 +85,7 @@ build/gds/lna_core.gds: layout/lna_core.py layout/draw.py
 build/gds/dlna_core.gds: layout/dlna_core.py layout/draw.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/dlna_core.py
 
-# Remake the datasheet plots from the lna, stability and model benches at tt, and the layout picture
+# Remake the datasheet plots from the lna, stability and model benches at tt, and the layout pictures
 plots: layout
 	$(SIGNOFF) sim signoff/lna.toml lna --corner tt --samples 0
 	$(SIGNOFF) sim signoff/lna.toml stability --corner tt
@@ -93,6 +93,8 @@ plots: layout
 	$(PYTHON) doc/plots.py build/signoff/lna.sim.lna/spec/lna/tt build/signoff/lna.sim.stability/spec/stability/tt doc \
 		build/signoff/lna.sim.lna/spec/lna/tt/lna_tt.s2p build/signoff/lna.sim.model/spec/model/tt
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
+	CORE_GDS=build/gds/dlna_core.gds CORE_PNG=doc/dlna_layout.png CORE_PNG_WIDTH=640 CORE_PNG_HEIGHT=680 \
+		KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
 
 clean:
 	rm -rf build spec

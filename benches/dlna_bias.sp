@@ -28,7 +28,7 @@ save xdlna.xcore.b1p xdlna.xcore.b1n xdlna.xcore.b2p xdlna.xcore.b2n
 * Le1 (0.14 nH here), and k2 with the emitter returns entered in dlna.spice: renew them when one
 * of these or a unit count changes.
 set units1 = 40
-set k2 = 0.971
+set k2 = 0.972
 
 * take each code from a short transient, since a failed operating point would pass silently
 foreach code 0 8 15

@@ -38,7 +38,7 @@ set num_threads=1
 let tmax = 1/(32*freq)
 let duration = steps*step + 4*tmax
 save v(rfoutp) v(rfoutn) v(xdlna.xcore.b1p) v(xdlna.xcore.b1n) v(xdlna.xcore.b2p) v(xdlna.xcore.b2n)
-+ v(xdlna.xcore.xbypassp.a) v(xdlna.xcore.xbypassn.a) v(xdlna.xcore.xstage2p.co) v(xdlna.xcore.xstage2n.co)
++ v(xdlna.map) v(xdlna.man)
 + i(l.xdlna.xld1p.l1) i(l.xdlna.xld1n.l1) i(l.xdlna.xld2p.l1) i(l.xdlna.xld2n.l1)
 tran $&tmax $&duration 0 $&tmax
 rusage time
@@ -52,7 +52,7 @@ let i2n = i(l.xdlna.xld2n.l1)
 set wr_singlescale
 set wr_vecnames
 wrdata p1db_wave.txt vout v(xdlna.xcore.b1p) v(xdlna.xcore.b1n) v(xdlna.xcore.b2p) v(xdlna.xcore.b2n)
-+ v(xdlna.xcore.xbypassp.a) v(xdlna.xcore.xbypassn.a) v(xdlna.xcore.xstage2p.co) v(xdlna.xcore.xstage2n.co)
++ v(xdlna.map) v(xdlna.man)
 + i1p i1n i2p i2n
 
 * write the schedule for the post script

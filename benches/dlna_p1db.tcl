@@ -7,17 +7,17 @@ package require coilspan 0.1
 source [file join $root benches p1db.tcl]
 
 namespace eval ::dlna_p1db {
-    # Bias nodes under xdlna.xcore, with the name that each drift figure takes
-    # The bypass's input-side channel node, behind 4 pF and 18 kohm, and the output switch's channel are the slow nodes in low gain.
+    # Bias nodes under xdlna, with the name that each drift figure takes
+    # The bypass's channel, read at the core terminal of m's input end, is the slowest node in low
+    # gain. The output switch's channel co lies inside the drawn half, where the extracted netlist
+    # gives it no name that a deck can reach, so it is not read.
     variable nodes {
-        b1p b1p
-        b1n b1n
-        b2p b2p
-        b2n b2n
-        xbypassp.a bypassp
-        xbypassn.a bypassn
-        xstage2p.co switchp
-        xstage2n.co switchn
+        xcore.b1p b1p
+        xcore.b1n b1n
+        xcore.b2p b2p
+        xcore.b2n b2n
+        map bypassp
+        man bypassn
     }
 
     # Stage current columns, with the name that each idle figure takes
@@ -42,7 +42,7 @@ proc ::dlna_p1db::setup {} {
     variable stages
     set ::p1db::output vout
     set ::p1db::load_ohm 100.0
-    set ::p1db::node_format {v(xdlna.xcore.%s)}
+    set ::p1db::node_format {v(xdlna.%s)}
     set ::p1db::nodes [dict keys $nodes]
     set ::p1db::means [dict keys $stages]
 }

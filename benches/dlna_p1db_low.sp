@@ -6,12 +6,11 @@ coil-span differential input 1 dB compression at 7 GHz, code 8, low gain
 * A step is 300 periods (42.9 ns), three times the slowest HBT bias node at the slowest corner. In
 * low gain that node is again the common mode of b1p and b1n, whose corner a 1 A AC current probe
 * put at 14.0 MHz (11.3 ns) at tt and 11.8 MHz (13.5 ns) at ss_cold. It matters once the swing
-* turns Q1 on, near +10 dBm. The slower nodes are the bypass's channel, where a, m and b join
-* through the on series switches and Ra, Rm and Rb hold them at 0 V against Ca and Cb (50.5 ns at
-* tt, 60.3 ns at ss_cold, 40.8 ns at ff_cold), and the output switch's channel co behind Cout
-* (32.8, 39.2 and 26.4 ns). Three of the bypass's time constants would make each step 1280 periods
-* and the run about four times longer. The post prints their drift instead: a node still moving
-* by d over a quarter step q sits about d tau / q, five times d here, from where it settles.
+* turns Q1 on, near +10 dBm. The slower node is the bypass's channel, where a, ma, mb and out join
+* through the on series switches and Ra, Rm and Rb, 6 kohm together, hold them at 0 V against Ca's
+* 4 pF (about 24 ns). Three of its time constants would make each step about 500 periods and the
+* run nearly twice as long. The post prints its drift at map and man instead: a node still moving
+* by d over a quarter step q sits about d tau / q, twice d here, from where it settles.
 * Compression comes where the swing turns the off Q1 on, and b1 drifts under 0.2 mV a step up to
 * there at tt. The run starts at +4 dBm and steps to +15 dBm, since the low-gain path compresses
 * near +11.6 dBm at tt and +12.6 dBm at ff_cold.
@@ -50,7 +49,7 @@ alter vlowgain dc=$&supply
 let tmax = 1/(32*freq)
 let duration = steps*step + 4*tmax
 save v(rfoutp) v(rfoutn) v(xdlna.xcore.b1p) v(xdlna.xcore.b1n) v(xdlna.xcore.b2p) v(xdlna.xcore.b2n)
-+ v(xdlna.xcore.xbypassp.a) v(xdlna.xcore.xbypassn.a) v(xdlna.xcore.xstage2p.co) v(xdlna.xcore.xstage2n.co)
++ v(xdlna.map) v(xdlna.man)
 + i(l.xdlna.xld1p.l1) i(l.xdlna.xld1n.l1) i(l.xdlna.xld2p.l1) i(l.xdlna.xld2n.l1)
 tran $&tmax $&duration 0 $&tmax
 rusage time
@@ -64,7 +63,7 @@ let i2n = i(l.xdlna.xld2n.l1)
 set wr_singlescale
 set wr_vecnames
 wrdata p1db_wave.txt vout v(xdlna.xcore.b1p) v(xdlna.xcore.b1n) v(xdlna.xcore.b2p) v(xdlna.xcore.b2n)
-+ v(xdlna.xcore.xbypassp.a) v(xdlna.xcore.xbypassn.a) v(xdlna.xcore.xstage2p.co) v(xdlna.xcore.xstage2n.co)
++ v(xdlna.map) v(xdlna.man)
 + i1p i1n i2p i2n
 
 * write the schedule for the post script

@@ -113,7 +113,10 @@ def resistor(w, l, x, y, rotation=0):
 
 
 def capacitor(side, x, y):
-    """A cap_cmim whose MIM sits at x, y."""
+    """A cap_cmim whose MIM sits at x, y.
+
+    The PCell insets its top plate by an amount that depends on the side (0.03 um at 51.6 um,
+    0.5 um at 57.7 um), so reach the top plate inside its drawn edge."""
     device("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
 
 

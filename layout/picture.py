@@ -3,8 +3,10 @@
 import os
 import pya
 
-SOURCE = os.environ.get("LNA_CORE_GDS", "build/gds/lna_core.gds")
-TARGET = os.environ.get("LNA_CORE_PNG", "doc/layout.png")
+SOURCE = os.environ.get("CORE_GDS", "build/gds/lna_core.gds")
+TARGET = os.environ.get("CORE_PNG", "doc/layout.png")
+WIDTH = int(os.environ.get("CORE_PNG_WIDTH", "900"))
+HEIGHT = int(os.environ.get("CORE_PNG_HEIGHT", "620"))
 
 # load the core with the kit's layer colours
 print(f"picture: reading {SOURCE}")
@@ -15,5 +17,5 @@ view.max_hier()
 view.zoom_fit()
 
 # write a small picture for the datasheet
-view.save_image(TARGET, 900, 620)
+view.save_image(TARGET, WIDTH, HEIGHT)
 print(f"picture: wrote {TARGET}")

@@ -13,25 +13,26 @@ Linp_lead inpx inp 13.1p
 Le1p_lead e1p e1px 8.0p
 Lc1p_lead c1p c1px 18.0p
 Lf1p_lead f1p f1px 3.3p
-Lc2p_lead c2p c2px 16.5p
+Lc2p_lead c2p c2px 15.8p
 Lf2p_lead f2p f2px 2.2p
 Loutp_lead outp outpx 1.6p
 Linn_lead innx inn 13.1p
 Le1n_lead e1n e1nx 8.0p
 Lc1n_lead c1n c1nx 18.0p
 Lf1n_lead f1n f1nx 3.3p
-Lc2n_lead c2n c2nx 16.5p
+Lc2n_lead c2n c2nx 15.8p
 Lf2n_lead f2n f2nx 2.2p
 Loutn_lead outn outnx 1.6p
 
 * stage-two emitter returns, which meet the replica's at one ground point
-* The resistances are the drawn returns' vias and sheets: twenty unit stacks and the TopMetal2
-* sheet of each Q2, and the replica's bus to e2r.
-Le2p_lead e2p e2px 9.9p
-Re2p_lead e2px gnd 0.24
-Le2n_lead e2n e2nx 9.9p
-Re2n_lead e2nx gnd 0.24
-Re2r_lead e2r gnd 0.15
+* The resistances are the drawn returns' vias and sheets at the kit's typical values: twenty unit
+* stacks and the TopMetal2 sheet of each Q2, and the replica's bus to e2r, each with the Via1 inside
+* the npn13G2 cell (1.1 ohm a unit).
+Le2p_lead e2p e2px 9.4p
+Re2p_lead e2px gnd 0.29
+Le2n_lead e2n e2nx 9.4p
+Re2n_lead e2nx gnd 0.29
+Re2r_lead e2r gnd 0.70
 
 * bypass line from m's input end to its output end, outside the core along its outer edge
 * 313 um of 10 um TopMetal2 with the drawn leads of both ends, as a pi of its L, R and C.

@@ -113,10 +113,10 @@ test dlna_p1db-1.2 {the pad's b1p ramp reads +1 mV for each ns of a quarter step
     set steps [p1db::read_steps [file join $scratch pad]]
     set ramp_worst 0.0
     set still_worst 0.0
-    foreach b1p [dict get $steps drifts_b1p] b2n [dict get $steps drifts_b2n] \
-            switchp [dict get $steps drifts_xstage2p.co] {
+    foreach b1p [dict get $steps drifts_xcore.b1p] b2n [dict get $steps drifts_xcore.b2n] \
+            bypassp [dict get $steps drifts_map] {
         set ramp_worst [expr {max($ramp_worst, abs($b1p - $quarter_ns))}]
-        set still_worst [expr {max($still_worst, abs($b2n), abs($switchp))}]
+        set still_worst [expr {max($still_worst, abs($b2n), abs($bypassp))}]
     }
     set currents {}
     foreach column {i1p i1n i2p i2n} {
@@ -212,7 +212,7 @@ test dlna_p1db-3.1 {a wave without a stage current fails, and lna's default asks
     file copy -force [file join $cases dlna_p1db_wave_no_current.txt] [file join $folder p1db_wave.txt]
     set lna [errorcode {p1db::read_steps $folder}]
     dlna_p1db::setup
-    set ::p1db::nodes {b1p}
+    set ::p1db::nodes {xcore.b1p}
     list $lna [errorcode {p1db::read_steps $folder}]
 } -cleanup {
     lna_defaults
@@ -222,12 +222,12 @@ test dlna_p1db-3.1 {a wave without a stage current fails, and lna's default asks
 
 test dlna_p1db-4.1 {the largest drift is taken by size, whichever sign and order} -body {
     set result {p1db_dbm -12.5}
-    foreach node {b1p b1n b2p b2n xbypassp.a xbypassn.a xstage2p.co xstage2n.co} {
+    foreach node {xcore.b1p xcore.b1n xcore.b2p xcore.b2n map man} {
         dict set result drifts_$node {0.1 0.2}
     }
-    dict set result drifts_b1p {-3.0 2.0}
-    dict set result drifts_b1n {2.0 -3.0}
-    dict set result drifts_b2p {2.0 0.5}
+    dict set result drifts_xcore.b1p {-3.0 2.0}
+    dict set result drifts_xcore.b1n {2.0 -3.0}
+    dict set result drifts_xcore.b2p {2.0 0.5}
     foreach column {i1p i1n i2p i2n} {
         dict set result means_$column {1e-3 1e-3}
     }
@@ -239,7 +239,7 @@ test dlna_p1db-4.1 {the largest drift is taken by size, whichever sign and order
 
 test dlna_p1db-4.2 {the highest stage current is taken in uA, whichever order} -body {
     set result {p1db_dbm 11.8}
-    foreach node {b1p b1n b2p b2n xbypassp.a xbypassn.a xstage2p.co xstage2n.co} {
+    foreach node {xcore.b1p xcore.b1n xcore.b2p xcore.b2n map man} {
         dict set result drifts_$node {0.0}
     }
     dict set result means_i1p {5e-9 2.2e-3}
@@ -254,14 +254,14 @@ test dlna_p1db-4.2 {the highest stage current is taken in uA, whichever order} -
 
 test dlna_p1db-4.3 {a missing drift or current fails} -body {
     set result {p1db_dbm -12.5}
-    foreach node {b1p b1n b2p b2n xbypassp.a xbypassn.a xstage2p.co} {
+    foreach node {xcore.b1p xcore.b1n xcore.b2p xcore.b2n map} {
         dict set result drifts_$node {0.0}
     }
     foreach column {i1p i1n i2p i2n} {
         dict set result means_$column {1e-3}
     }
     set first [catch {printed {dlna_p1db::report $result}}]
-    dict set result drifts_xstage2n.co {0.0}
+    dict set result drifts_man {0.0}
     dict unset result means_i2n
     list $first [catch {printed {dlna_p1db::report $result}}]
 } -result {1 1}

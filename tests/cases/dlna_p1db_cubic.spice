@@ -14,12 +14,6 @@ Bdrive drive gnd V={2*cubic_a1}*v(in) + {2*cubic_a3}*v(in)*v(in)*v(in)
 Rout drive out 50
 .ends dlna_cubic_half
 
-* channel node of a switch, held at 0 V
-.subckt dlna_cubic_channel gnd
-Vhold a gnd 0
-Vco co gnd 0
-.ends dlna_cubic_channel
-
 * bias nodes copy the inputs, so none drifts
 .subckt dlna_cubic_core inp inn outp outn gnd
 Xhalfp inp outp gnd dlna_cubic_half
@@ -28,10 +22,6 @@ Bb1p b1p gnd V=v(inp)
 Bb1n b1n gnd V=v(inn)
 Bb2p b2p gnd V=v(inp)
 Bb2n b2n gnd V=v(inn)
-Xbypassp gnd dlna_cubic_channel
-Xbypassn gnd dlna_cubic_channel
-Xstage2p gnd dlna_cubic_channel
-Xstage2n gnd dlna_cubic_channel
 .ends dlna_cubic_core
 
 * collector coil
@@ -41,6 +31,8 @@ L1 a b 1n
 
 * stage currents of 1 mA
 .subckt dlna rfinp rfinn rfoutp rfoutn vcc gnd iref1 iref2 trim3 trim2 trim1 trim0 lowgain
+Vmap map gnd 0
+Vman man gnd 0
 Xcore rfinp rfinn rfoutp rfoutn gnd dlna_cubic_core
 XLd1p vcc c1p dlna_cubic_coil
 XLd1n vcc c1n dlna_cubic_coil

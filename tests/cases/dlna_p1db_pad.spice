@@ -10,12 +10,6 @@ R2 mid gnd {pad_shunt}
 R3 mid out {pad_series}
 .ends dlna_pad_half
 
-* channel node of a switch, held at 0 V
-.subckt dlna_pad_channel gnd
-Vhold a gnd 0
-Vco co gnd 0
-.ends dlna_pad_channel
-
 * b1p rises 1 mV/ns, so its drift is 1 mV for each ns of a quarter step; the other nodes hold still
 .subckt dlna_pad_core inp inn outp outn gnd
 Xhalfp inp outp gnd dlna_pad_half
@@ -24,10 +18,6 @@ Bb1p b1p gnd V=0.8 + 1e6*time
 Vb1n b1n gnd 0.8
 Vb2p b2p gnd 0.8
 Vb2n b2n gnd 0.8
-Xbypassp gnd dlna_pad_channel
-Xbypassn gnd dlna_pad_channel
-Xstage2p gnd dlna_pad_channel
-Xstage2n gnd dlna_pad_channel
 .ends dlna_pad_core
 
 * collector coil
@@ -37,6 +27,8 @@ L1 a b 1n
 
 * stage currents of 1, 2, 3 and 4 mA in high gain, twice that with lowgain at vdd
 .subckt dlna rfinp rfinn rfoutp rfoutn vcc gnd iref1 iref2 trim3 trim2 trim1 trim0 lowgain
+Vmap map gnd 0
+Vman man gnd 0
 Xcore rfinp rfinn rfoutp rfoutn gnd dlna_pad_core
 XLd1p vcc c1p dlna_pad_coil
 XLd1n vcc c1n dlna_pad_coil

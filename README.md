@@ -136,22 +136,23 @@ The power column is the supply times the three pin currents, from the extracted 
 
 ## Differential version
 
-`dlna` is the differential version of coil-span, for a receiver fed by a balun or a differential antenna. Each half is the single-ended circuit, resized, with its own six coils, and sees 50 ohm of the 100 ohm differential source. One trim mirror biases both Q1 bases through two equal base resistors, and one stage-two mirror both Q2 bases, so one 4-bit code trims both halves. Its switched low-gain mode is for strong nearby transmitters, another UWB node a few centimetres away or a WLAN transmitter in the band, which would drive the amplifier into compression. In low gain both replica nodes are clamped to ground, so Q1 and Q2 carry no current, output switches cut the idle amplifier from the outputs, and a passive bypass carries the signal. `dlna` is first-cut transistors on the schematic with estimated wire loads. It is not drawn yet, and it has no model yet.
+`dlna` is the differential version of coil-span, for a receiver fed by a balun or a differential antenna. Each half is the single-ended circuit, resized, with its own six coils and an output coil, and sees 50 ohm of the 100 ohm differential source. One trim mirror biases both Q1 bases through two equal base resistors, and one stage-two mirror both Q2 bases, so one 4-bit code trims both halves. Its switched low-gain mode is for strong nearby transmitters, another UWB node a few centimetres away or a WLAN transmitter in the band, which would drive the amplifier into compression. In low gain both replica nodes are clamped to ground, so Q1 and Q2 carry no current, output switches cut the idle amplifier from the outputs, and a passive bypass carries the signal. `dlna_core` is drawn, and every `dlna` row runs on its extracted netlist. `dlna` has no model yet.
 
 ```
-            +------------------ bypass p: Ca, series, shunt, series, Cb ------------------+
-            |                                                                             |
- rfinp--Lb1p--inp--Cin--b1p--Q1p--c1p--Cc--b2p--Q2p--c2p--Cout--co--So--outp--rfoutp
+            +--Ca--Sa--ma======= bypass line, outside the core =======mb--Sb--+
+            |           |                                                     |
+            |          Sh                                                     |
+ rfinp--Lb1p--inp--Cin--b1p--Q1p--c1p--Cc--b2p--Q2p--c2p--Cout--co--So--outp--Lop--rfoutp
                         |     |              |     |
-                        Rb1p  e1p--Le1p--gnd Rb2p  (Ld1p, Lf1p, Ld2p, Lf2p as in lna)
-                        |                    |
-  iref1--shared trim mirror (8+1+2+4+8, trim[3:0])    iref2--shared stage-two mirror
-                        |                    |
-                        Rb1n                 Rb2n
+                        Rb1p  e1p--Le1p--gnd Rb2p  e2p--gnd    (Ld1p, Lf1p, Ld2p, Lf2p as in lna)
+                        |                    |                  |
+  iref1--shared trim mirror (8+1+2+4+8, trim[3:0])    iref2--shared stage-two mirror, e2r--gnd
+                        |                    |                  |
+                        Rb1n                 Rb2n  e2n--gnd
                         |     |              |     |
- rfinn--Lb1n--inn--Cin--b1n--Q1n--c1n--Cc--b2n--Q2n--c2n--Cout--co--So--outn--rfoutn
-            |                                                                             |
-            +------------------ bypass n: Ca, series, shunt, series, Cb ------------------+
+ rfinn--Lb1n--inn--Cin--b1n--Q1n--c1n--Cc--b2n--Q2n--c2n--Cout--co--So--outn--Lon--rfoutn
+            |                                                                     |
+            +--Ca--Sa--ma======= bypass line, outside the core =======mb--Sb--+
 
  lowgain--two inverters: hg (high in high gain) to So and the shunt switches,
           lg (high in low gain) to the series switches and the replica clamps
@@ -159,16 +160,18 @@ The power column is the supply times the three pin currents, from the extracted 
 
 | Block | File | Contents |
 |---|---|---|
-| stage 1 | `spice/dlna_stage1.spice` | Q1 as ten Nx=4 devices, 40 units at 2.6 mA at code 8, Rf1 255 ohm, Cf1, Cin |
-| stage 2 | `spice/dlna_stage2.spice` | Q2 as ten Nx=2 devices with 100 ohm base stoppers, 20 units at 3.6 mA and no ballast, Rf2 147 ohm, Cf2, Cc, Cout, and the 32 um output switch So |
+| stage 1 | `spice/dlna_stage1.spice` | Q1 as forty Nx=1 devices, 40 units at 2.6 mA at code 8, Rf1 255 ohm, Cf1, Cin |
+| stage 2 | `spice/dlna_stage2.spice` | Q2 as twenty Nx=1 devices with 200 ohm base stoppers, 20 units at 3.6 mA and no ballast, emitters on their own terminal e2, Rf2 147 ohm, Cf2, Cc, Cout, and the 64 um output switch So |
 | trim mirror | `spice/dlna_trim_mirror.spice` | the shared 8 + 1 + 2 + 4 + 8 unit replica at a ratio of 40 units to each Q1, its switches, Rb1p and Rb1n |
-| mirror | `spice/dlna_mirror.spice` | the shared 2-unit replica at a ratio of 10 to each Q2, Rb2p and Rb2n |
-| bypass | `spice/dlna_bypass.spice` | one half's T of a 40 um series switch on the input side, a 32 um one on the output side and a 10 um shunt switch, 4 pF coupling, 18 kohm to 0 V, 9.3 kohm gate resistors and the wire-load estimates of its channel |
+| mirror | `spice/dlna_mirror.spice` | the shared 2-unit replica at a ratio of 10 to each Q2 with its emitters on e2r, Rb2p and Rb2n |
+| bypass | `spice/dlna_bypass.spice` | one half's input part (4 pF coupling Ca, a 40 um series switch Sa, a 10 um shunt switch Sh) and output part (a 64 um series switch Sb straight onto out), 18 kohm to 0 V and 9.3 kohm gate resistors |
 | mode | `spice/dlna_mode.spice` | the two sg13_lv inverters and the replica clamps |
-| core | `spice/dlna_core.spice` | both halves, shared bias, two bypasses, mode, 20 pF of decoupling with half of it behind 4.9 ohm, and the wire-load estimates |
-| top | `spice/dlna.spice` | `dlna_core`, the twelve coils and lna's drawn lead inductances |
+| core | `spice/dlna_core.spice` | both halves, shared bias, two bypasses, mode, and 20 pF of decoupling in two banks, one plate of each behind 10 ohm |
+| top | `spice/dlna.spice` | `dlna_core`, the fourteen coils, the drawn leads, the emitter returns and the bypass lines |
 
-The reasons for each size stand beside the device. Every unit and half is its own instance, so each device draws its own mismatch. The kit draws each npn13G2's area with a 10 % sigma whatever its Nx, which is why Q1 and Q2 are ten small devices each. The 4.9 ohm in series with half of the decoupling damps the package's 1 nH against the plates, which otherwise resonate near 1.1 GHz in both the differential and the common-mode loop.
+The reasons for each size stand beside the device. Every unit and half is its own instance, so each device draws its own mismatch. The kit draws each npn13G2's area with a 10 % sigma whatever its Nx, so every emitter unit of Q1 and Q2 is a device of its own, which holds mode conversion under mismatch. The 10 ohm in series with one plate of each bank damps the package's 1 nH against the plates, which otherwise resonate near 1.1 GHz in both the differential and the common-mode loop.
+
+The output coil Lop (0.4 nH, the same Q of 10 as every coil) tunes out the capacitance of the output switch So and the bypass switch Sb at outp, which sets the low-gain output match. The bypass has no coupling plate at its output, so Sb joins outp directly, and Rb and So's channel hold outp at 0 V. The bypass is drawn in two parts, one beside inp and one beside outp, and the line between its ends ma and mb runs outside the core along its outer edge. `spice/dlna.spice` enters that line as a pi of 0.29 nH, 0.34 ohm and 2 x 15 fF (313 um of 10 um TopMetal2 with the drawn ends).
 
 ### Ports and modes
 
@@ -189,6 +192,54 @@ The reasons for each size stand beside the device. Every unit and half is its ow
 | vcc | off, both replica nodes clamped to gnd, output switches off | series switches on, shunt switch off | strong signals |
 
 In low gain the reference pins' current flows into the clamps. You may turn the references off there, since the power figure below counts them.
+
+The core adds the terminals of each half's coils and leads (inp, e1p, c1p, f1p, c2p, f2p, e2p, outp, and the same with the suffix n), the bypass line's ends (map, mbp, man, mbn) and the stage-two replica's emitter return e2r. Tie e2p, e2n and e2r to one ground point that carries no other current, since the stage-two mirror's ratio holds only while the three returns meet there.
+
+### Layout
+
+`layout/dlna_core.py` draws the core with KLayout's Python from the kit's PCells, placed and wired by coordinates, and writes `build/gds/dlna_core.gds`. It shares the drawing helpers of `layout/draw.py` with `layout/lna_core.py`, whose GDS they leave unchanged. The core is 340 by 362 um, 123,080 um2.
+
+![Differential core layout](doc/dlna_layout.png)
+
+Half p is one cell, `dlna_half`, 340 by 136 um, placed once as drawn above a 90 um centre band and once mirrored below it, so that the halves extract alike and mode conversion comes from mismatch alone. Each half runs left to right from inp on the left edge through Cin, with the bypass's input part beside it, Q1, Cc, Q2 and Cout to the output switch and outp on the right edge. Its coil terminals and the bypass line's ends lie on the core's outer edge. Q1's forty units sit in six rows under a TopMetal2 emitter sheet that runs out to the e1 terminal, and Q2's twenty units in five rows under a sheet of their own that runs out to e2 and touches no other ground. Each half's decoupling bank, two plates and the damper between them, sits between stage one and stage two beside the c1 terminal, and takes vcc from the centre line, so each half closes its RF loop locally and alike.
+
+The centre band holds the shared bias. The trim replica's 23 units sit in a 5 by 7 common-centroid array with dummies, centred on the centre line, with its switches, clamps and base resistor bank to the left. The stage-two replica sits at the right end between dummies, its emitters on a bus of their own to e2r. Rb1p and Rb1n, and Rb2p and Rb2n, are mirrored pairs that leave the replica nodes on the centre line and run equal lengths to each half's base. vcc and gnd enter on the left edge at the centre line, and the mode block beside them drives hg and lg to both ends of both halves.
+
+Each drawn lead from a device to a coil terminal, RF pin or e2 terminal is entered in `spice/dlna.spice` as a series inductance by Grover's formula for a bar, since the extraction holds capacitance only. The emitter returns are entered as resistances, computed from the drawn vias and sheets with the kit's sheet and via resistances.
+
+| Lead | Drawn | Entered |
+|---|---|---|
+| inp | 28.5 um of 10 um TopMetal2 to a bar over Cin's and Ca's top plates | 13.1 pH |
+| e1 | the emitter sheet, 31.7 um from its current-weighted mean row to the edge, 46.9 um wide | 8.0 pH |
+| c1 | 21.5 um of 3 um Metal5 and 12.4 um of 4 um TopMetal2 | 18.0 pH |
+| f1 | 2.4 um of Metal1 and 8 um of 4 um TopMetal2 | 3.3 pH |
+| c2 | 21.5 um of 4 um Metal5 and 11.5 um of 4 um TopMetal2 | 16.5 pH |
+| f2 | 2.1 um of Metal1 and 6 um of 4 um TopMetal2 | 2.2 pH |
+| e2 | the emitter sheet, 31 um from its mean row to the edge, 25.2 um wide | 9.9 pH and 0.24 ohm |
+| e2r | the replica's emitter bus, 7 by 28 um from Metal2 to TopMetal2 | 0.15 ohm |
+| outp | the switches' Metal1 drain bars to the edge pad | 1.6 pH |
+
+Q2's return is twenty unit stacks of 12 Via2, 12 Via3, 12 Via4, two TopVia1 and one TopVia2 each (about 4.5 ohm a unit at the kit's 9, 2.2 and 1.1 ohm a via) in parallel, with 1.2 squares of TopMetal2 sheet. The replica's 0.15 ohm was solved on a 0.05 um grid of its bus and vias. The wire between Q1's collector bus and Cc's top plate, about 68 pH across the gap beside the bank, is inside the core and is not entered.
+
+The extracted capacitance of each RF net, printed by the wiring bench of `signoff/dlna_core.toml`, against the estimate that the schematic carried before the core was drawn. Half n's nets extract exactly as half p's.
+
+| Net | Extracted, fF | Estimate, fF |
+|---|---|---|
+| inp | 34.9 | 15 |
+| b1p | 97.0 | 75 |
+| e1p | 58.5 | 57 |
+| c1p | 72.1 | 62 |
+| f1p | 4.5 | 5 |
+| b2p | 67.4 | 53 |
+| c2p | 37.2 | 41 |
+| f2p | 4.5 | 5 |
+| outp | 22.7 | 20 |
+| a, between Ca and Sa | 37.9 | 10 |
+| map | 10.6 | 5 |
+| mbp | 11.8 | 5 |
+| co, So's channel | 29.4 | 10 |
+
+a and co hold the bottom plates of Ca and Cout to substrate, which the estimates left out, and inp holds its wide lead over both top plates. Wire resistance is not extracted.
 
 ### Results at tt
 
