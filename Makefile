@@ -5,7 +5,6 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt ss_hot ss_cold ff_cold
 BENCHES = gain lna stability power p1db bias model
-CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -70,8 +69,20 @@ corners:
 	$(PYTHON) doc/corners.py signoff/lna.toml build/signoff/lna/spec/values.csv doc/corners.rst
 
 # Run the whole sign-off on every configuration
+# The two configurations of kind models run side by side, since each is held up by a few long
+# transients; the drawn cores follow one at a time, because their layout faults rebuild the GDS
+# and the kit's PCells share a file under /tmp.
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@echo "== $(SIGNOFF) run signoff/dlna.toml, beside signoff/lna.toml (its log follows)"
+	@{ $(SIGNOFF) run -j 6 signoff/dlna.toml > build/signoff_dlna.log 2>&1; echo $$? > build/signoff_dlna.status; } & \
+	echo "== $(SIGNOFF) run signoff/lna.toml"; \
+	$(SIGNOFF) run -j 3 signoff/lna.toml; status=$$?; \
+	wait; \
+	echo "== $(SIGNOFF) run signoff/dlna.toml"; \
+	cat build/signoff_dlna.log; \
+	[ $$status -eq 0 ] && [ "$$(cat build/signoff_dlna.status)" = 0 ]
+	@for config in signoff/lna_core.toml signoff/dlna_core.toml; do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
