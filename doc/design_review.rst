@@ -227,10 +227,15 @@ The plan of the differential version was reviewed before any work on it by
 one reviewer who had no part in it and read the specification, both plans,
 the locked limits of ``dlna``, the single-ended circuit with its measured
 results, and the tool notes, with no simulation. Its findings 16 to 20 stand
-here as rows 23 to 27. "Ran" means the run is part of ``make check`` and
-passed in the last whole ``signoff run signoff/dlna.toml``, on the schematic
-of ``dlna_core`` with estimated wire loads, its twelve coils and lna's drawn
-leads.
+here as rows 23 to 27. Once the first cut was signed on its schematic, the
+floor plan of its drawn core was reviewed by one reviewer in the same way,
+who read the netlists, the measured results and the single-ended layout, and
+checked two findings by scratch runs. Its findings 21 to 24 stand here as
+rows 28 to 31. "Ran" means the run is part of ``make check`` and passed in
+the last whole ``signoff run signoff/dlna.toml``, now on the extracted
+``dlna_core`` with its fourteen coils, drawn leads and emitter returns. The
+figures quoted in rows 23 to 27 come from the earlier run on the schematic
+with estimated wire loads. The README gives the extracted ones.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +251,8 @@ leads.
        row leaves no room to buy it back, since each mA more in each Q1 at
        code 8 costs about 4.5 mW at code 15.
      - high
-     - The trim constant is the measured tt value, 16.40 dB. Q1 is 40
+     - The trim constant is the measured tt value, now 16.53 dB on the
+       extracted core (16.40 dB on the schematic). Q1 is 40
        units at 2.6 mA at code 8 from 1.0 mA of iref1, Q2 20 units at
        3.6 mA with no ballast. Budgets: band average at least 15.5 dB with
        droop at most 0.8 dB, power at most 22.5 mW.
@@ -301,3 +307,58 @@ leads.
        ``tests/dlna_bench.test``, whose stand-in core cannot find its
        low-gain operating point and must make the bench exit non-zero with
        no figure printed. Ran.
+   * - 28
+     - Drawing adds 45 to 60 fF on the low-gain output side, where low-gain
+       Sdd22 had 0.27 dB left at ss_hot (-7.27 dB), and the bypass and
+       output switches cost 1.92 dB of high-gain Sdd21.
+     - high
+     - A 0.4 nH output coil in series with each output, the output switch
+       and the bypass's output-side series switch at 64 um, the bypass's
+       output plate removed with Rb holding outp at 0 V, and Lb1 raised to
+       0.5 nH for the low-gain input match. The bypass is drawn in two parts
+       and the line between m's ends runs outside the core, entered in
+       ``spice/dlna.spice`` as a pi of L, R and C. Budget on the schematic
+       before drawing: low-gain Sdd11 and Sdd22 at most -9 dB at every
+       corner.
+     - The dlna bench at the four corners on the schematic before drawing
+       (low-gain Sdd11 -9.62 dB and Sdd22 -13.95 dB at worst, ss_hot), and
+       on the extracted core in the whole sign-off (see the README). The
+       wiring bench of ``signoff/dlna_core.toml`` prints a, ma, mb and co
+       against their estimates. A scratch run at tt without the bypasses
+       and with 1 mohm for the output switches put their high-gain cost at
+       0.89 dB of Sdd21 and 0.04 dB of noise figure. Ran.
+   * - 29
+     - Each half's RF current may close through core wiring that nothing
+       models, adding to Le1 and to unballasted Q2's emitter in one half
+       more than the other, and mode conversion had 6 dB left.
+     - high
+     - Half p is one cell placed once as drawn and once mirrored. Each half
+       has its own decoupling bank with its damper beside its coil
+       terminals, and vcc and gnd enter on the centre line. Q2's emitters
+       of each half leave the core on a TopMetal2 sheet to their own
+       terminal (e2p, e2n), entered with its drawn lead.
+     - The dlna bench with 40 mismatch samples at tt on the extracted core
+       in the whole sign-off, and once outside CI at ss_hot, where the
+       worst mode conversion was -31.78 dB. The wiring bench shows half n's
+       nets equal to half p's. Ran, apart from the ss_hot samples, which ran
+       once outside CI.
+   * - 30
+     - Q2's emitter wiring resistance moves its bias law unseen, since Q2 is
+       unballasted and the extraction holds capacitance only.
+     - medium
+     - Q2's emitters and the stage-two replica's leave on terminals of their
+       own (e2p, e2n, e2r), to meet at one ground point outside the core.
+       Their drawn resistances, 0.29 ohm for each Q2 and 0.70 ohm for the
+       replica, computed from the vias and sheets with the kit's typical
+       values, are entered in ``spice/dlna.spice``, and the stated law is
+       renewed from the extracted run at tt.
+     - The bias bench at every corner on the extracted core (Q2's law
+       within 5 %). Ran. The entered resistances are typical values only.
+   * - 31
+     - The supply damper, rppd 0.3 um long, cannot be drawn as netlisted,
+       since the kit's least rppd length is 0.5 um.
+     - medium
+     - Two dampers of rppd w=20u l=0.5u, one in each bank in series with one
+       of its two plates.
+     - DRC and LVS of the drawn core in ``signoff/dlna_core.toml``, and its
+       stability row at every code in both modes. Ran.

@@ -497,24 +497,7 @@ for group in GROUPS:
 # Draw each base resistor as an odd number of straight segments, so that its group end is at the bottom.
 # bit 0 155.56 um, bit 1 77.64 um, bit 2 38.68 um, bit 3 and the fixed group 19.2 um
 BANK = [("A", 7, 22.225), ("B", 3, 25.88), ("C", 3, 12.895), ("D", 1, 19.2), ("F", 1, 19.2)]
-switch_end = {}
-segment = 0
-for group, count, length in BANK:
-    ends = []
-    for _ in range(count):
-        x = 25 + 1.6 * segment
-        _, bottom, upper = resistor(0.5, length, x, -24.4)
-        ends.append((bottom, upper))
-        segment += 1
-    for index in range(count - 1):
-        joint = 1 if index % 2 else 0
-        left, right = ends[index][joint], ends[index + 1][joint]
-        rect("Metal1", left[0], left[1], right[2], left[3])
-    bottom = ends[-1][0]
-    rect("Metal1", bottom[0] + 0.05, line_y[group] - 0.2, bottom[2] - 0.05, bottom[3])
-    vias(bottom[0] - 0.02, line_y[group] - 0.2, bottom[2] + 0.02, line_y[group] + 0.2, "Metal1", "Metal4")
-    rect("Metal4", bottom[0] - 0.02, line_y[group] - 0.2, group_x[group], line_y[group] + 0.2)
-    switch_end[group] = ends[0][1]
+switch_end = resistor_bank(BANK, 25, -24.4, line_y, group_x)
 
 # place the switches
 for bit, group in enumerate("ABCD"):

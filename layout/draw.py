@@ -120,6 +120,31 @@ def capacitor(side, x, y):
     device("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
 
 
+def resistor_bank(bank, x, y, line_y, group_x):
+    """A replica array's base resistors as straight rppd segments in series, 1.6 um apart from x.
+
+    Each group's count is odd, so that its end joins its group line below on Metal4. Returns the
+    top end of each group's first segment, where its switch or feed joins."""
+    ends_top = {}
+    segment = 0
+    for group, count, length in bank:
+        ends = []
+        for _ in range(count):
+            _, bottom, upper = resistor(0.5, length, x + 1.6 * segment, y)
+            ends.append((bottom, upper))
+            segment += 1
+        for index in range(count - 1):
+            joint = 1 if index % 2 else 0
+            left, right = ends[index][joint], ends[index + 1][joint]
+            rect("Metal1", left[0], left[1], right[2], left[3])
+        bottom = ends[-1][0]
+        rect("Metal1", bottom[0] + 0.05, line_y[group] - 0.2, bottom[2] - 0.05, bottom[3])
+        vias(bottom[0] - 0.02, line_y[group] - 0.2, bottom[2] + 0.02, line_y[group] + 0.2, "Metal1", "Metal4")
+        rect("Metal4", bottom[0] - 0.02, line_y[group] - 0.2, group_x[group], line_y[group] + 0.2)
+        ends_top[group] = ends[0][1]
+    return ends_top
+
+
 def grow(box, margin):
     x0, y0, x1, y1 = box
     return x0 - margin, y0 - margin, x1 + margin, y1 + margin

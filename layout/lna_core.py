@@ -229,24 +229,7 @@ for group in GROUPS:
 # base resistors in straight segments of one bank, odd counts so that the group end is at the bottom
 # bit 0 233.27 um, bit 1 116.5 um, bit 2 58.11 um, bit 3 and the fixed group 28.92 um
 BANK = [("A", 9, 25.92), ("B", 5, 23.3), ("C", 3, 19.37), ("D", 1, 28.92), ("F", 1, 28.92)]
-switch_end = {}
-segment = 0
-for group, count, length in BANK:
-    ends = []
-    for _ in range(count):
-        x = 27 + 1.6 * segment
-        _, bottom, upper = resistor(0.5, length, x, 80)
-        ends.append((bottom, upper))
-        segment += 1
-    for index in range(count - 1):
-        joint = 1 if index % 2 else 0
-        left, right = ends[index][joint], ends[index + 1][joint]
-        rect("Metal1", left[0], left[1], right[2], left[3])
-    bottom = ends[-1][0]
-    rect("Metal1", bottom[0] + 0.05, line_y[group] - 0.2, bottom[2] - 0.05, bottom[3])
-    vias(bottom[0] - 0.02, line_y[group] - 0.2, bottom[2] + 0.02, line_y[group] + 0.2, "Metal1", "Metal4")
-    rect("Metal4", bottom[0] - 0.02, line_y[group] - 0.2, group_x[group], line_y[group] + 0.2)
-    switch_end[group] = ends[0][1]
+switch_end = resistor_bank(BANK, 27, 80, line_y, group_x)
 
 # switches, PMOS pass devices in one well, NMOS clamps below
 for bit, group in enumerate("ABCD"):
