@@ -359,3 +359,75 @@ ma, now a port of the bypass, takes the name of the core's terminal.
 Fix: the decks and their post script read the bypass's node a, between Ca and
 the input-side series switch. It sits behind 4 pF and 18 kohm, so it is the
 slowest node of the bypass.
+
+Open feedback nodes and top-metal rules in the first drawn half
+---------------------------------------------------------------
+
+The failures from here on were met while ``dlna_core`` was drawn. LVS of an
+early whole core found x1 and x2, the nodes between each feedback resistor
+and its blocking capacitor, open, and DRC flagged the TopMetal1 and TopMetal2
+slit rules and the TopMetal1 space.
+
+Cause: the cmim PCell insets its top plate by an amount that depends on its
+side (0.03 um at 51.6 um, 0.48 um at 24.9 um, 0.5 um at 57.7 um), so a strap
+drawn to the nominal edge missed it. The kit's deck asks for a slit in any top
+metal wider than 30 um outside a capacitor (Slt.c), which Q1's emitter sheet
+was.
+
+Fix: every top plate is reached inside its drawn edge, and Q1's emitter sheet
+is split between its fourth and fifth columns.
+
+A false NBL.a error at the mode block's well tie
+------------------------------------------------
+
+DRC flagged an NBL.a width error at the ntap1 in the mode block's NWell.
+
+Cause: the kit's deck builds its own nBuLay from the NWell shrunk by 1 um,
+merged with the ntap1's, and an ntap1 at the corner of the shrunk region
+leaves a sliver.
+
+Fix: the ntap1 sits at least 1.24 um inside the drawn NWell.
+
+A Q2 row out of reach of a drawn tie
+------------------------------------
+
+With ties only below and above Q2's rows, one row of Q2 lay about 23 um from
+the nearest ptap1, while the rule script reported the core within 20 um.
+
+Cause: the rule script, as the kit's LU.b rule does, counts the npn13G2 cell's
+own substrate ring as a tie, and that ring has no contact of its own.
+
+Fix: a ptap1 strip lies between Q2's second and third rows. The largest
+distance from N+ to a ptap1 alone is now 19.52 um. Whether the ring may count
+is listed as open.
+
+The mode fault no longer reached the rows
+-----------------------------------------
+
+Once ``dlna_core`` had its layout key, the planted fault that swaps half p's
+bypass gates in ``spice/dlna_core.spice`` could no longer move a row of
+``signoff/dlna.toml``.
+
+Cause: every row now runs on the netlist extracted from the GDS, which a
+slip in the core's schematic does not touch.
+
+Fix: the slip is judged where it now shows, by LVS of ``signoff/dlna_core.toml``,
+and ``signoff/dlna.toml`` plants a slip in the top netlist instead, half p's
+output coil typed ten times too large.
+
+Compression transients on the extracted core
+--------------------------------------------
+
+The p1db and p1db_low decks took 830 to 900 s of analysis each on the
+extracted core, against about 200 s on the first cut's schematic, and the
+whole ``signoff run signoff/dlna.toml`` took 17 min 35 s, which would have
+taken CI past 30 minutes with the other configurations after it.
+
+Cause: each Q is now forty or twenty devices rather than ten, and the
+extracted core adds about 900 capacitors. A run at 16 points a period in
+place of 32 was not faster under the same load and gave too few samples for
+the tone reader.
+
+Fix: the two configurations of kind models run side by side in ``make
+signoff``, so the single-ended sign-off fills the cores that the long
+transients leave idle.

@@ -119,7 +119,7 @@ A memoryless cubic puts IIP3 9.64 dB above P1dB at any tone spacing, while b1 an
 
 They differ by 0.07 dB, well inside 1 dB, so the model's third-order term keeps no bias-node memory. This was the one attempt, and no second model form was needed.
 
-Every row of the specification is built and met for the single-ended `lna`. `signoff/pending`, which CI prints, holds one 'tool:' item for it: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule bench of `signoff/lna_core.toml` stands in for it. The rest of the list is the differential version's: its model and model rows, its drawn core and that core's configuration, its layout and model faults, and its corner crossings, none of which is built or run yet, and a finding about scikit-rf's port order.
+Every row of the specification is built and met for the single-ended `lna`. `signoff/pending`, which CI prints, holds one 'tool:' item for both cores: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule benches of `signoff/lna_core.toml` and `signoff/dlna_core.toml` stand in for it. The rest of the list is the differential version's model, its model rows and its model fault, none of which is built yet, and finds met while `dlna_core` was drawn: the rule script's count of the npn13G2 ring as a tie, and three kit traps that the kit and tool notes do not give.
 
 ## Corner crossings
 
@@ -213,13 +213,13 @@ Each drawn lead from a device to a coil terminal, RF pin or e2 terminal is enter
 | e1 | the emitter sheet, 31.7 um from its current-weighted mean row to the edge, 46.9 um wide | 8.0 pH |
 | c1 | 21.5 um of 3 um Metal5 and 12.4 um of 4 um TopMetal2 | 18.0 pH |
 | f1 | 2.4 um of Metal1 and 8 um of 4 um TopMetal2 | 3.3 pH |
-| c2 | 21.5 um of 4 um Metal5 and 11.5 um of 4 um TopMetal2 | 16.5 pH |
+| c2 | 20.5 um of 4 um Metal5 and 11.5 um of 4 um TopMetal2 | 15.8 pH |
 | f2 | 2.1 um of Metal1 and 6 um of 4 um TopMetal2 | 2.2 pH |
-| e2 | the emitter sheet, 31 um from its mean row to the edge, 25.2 um wide | 9.9 pH and 0.24 ohm |
-| e2r | the replica's emitter bus, 7 by 28 um from Metal2 to TopMetal2 | 0.15 ohm |
+| e2 | the emitter sheet, 30 um from its current-weighted mean row to the edge, 25.2 um wide | 9.4 pH and 0.29 ohm |
+| e2r | the replica's emitter bus, 7 by 28 um from Metal2 to TopMetal2 | 0.70 ohm |
 | outp | the switches' Metal1 drain bars to the edge pad | 1.6 pH |
 
-Q2's return is twenty unit stacks of 12 Via2, 12 Via3, 12 Via4, two TopVia1 and one TopVia2 each (about 4.5 ohm a unit at the kit's 9, 2.2 and 1.1 ohm a via) in parallel, with 1.2 squares of TopMetal2 sheet. The replica's 0.15 ohm was solved on a 0.05 um grid of its bus and vias. The wire between Q1's collector bus and Cc's top plate, about 68 pH across the gap beside the bank, is inside the core and is not entered.
+Q2's return is twenty unit stacks of 12 Via2, 12 Via3, 12 Via4, two TopVia1 and one TopVia2 each (about 4.5 ohm a unit at the kit's typical 9, 2.2 and 1.1 ohm a via) in parallel, with 1.1 squares of TopMetal2 sheet, 0.235 ohm, and the Via1 inside each npn13G2 cell (1.1 ohm a unit), 0.056 ohm more. The replica's bus, 0.153 ohm, was solved on a 0.05 um grid of its sheets and vias, and its two cells' Via1 add 0.55 ohm. At the kit's high via resistance Q2's return would be about twice as large. These are typical values, and no corner changes them. The wire between Q1's collector bus and Cc's top plate, about 111 um and 68 pH across the gap beside the bank, is inside the core and is not entered. Entered by hand in a scratch copy of the schematic, it moved the dlna bench's code-8 band average at tt by -0.02 dB, Sdd11 at ss_hot from -14.03 to -13.79 dB and the noise figure by under 0.01 dB.
 
 The extracted capacitance of each RF net, printed by the wiring bench of `signoff/dlna_core.toml`, against the estimate that the schematic carried before the core was drawn. Half n's nets extract exactly as half p's.
 
@@ -241,80 +241,86 @@ The extracted capacitance of each RF net, printed by the wiring bench of `signof
 
 a and co hold the bottom plates of Ca and Cout to substrate, which the estimates left out, and inp holds its wide lead over both top plates. Wire resistance is not extracted.
 
-### Results at tt
+### Results
 
-The table holds the figures of the last whole `signoff run signoff/dlna.toml` at tt, all from the schematic of `dlna_core` with estimated wire loads, its twelve coils and the lead inductances. The run ended SIGNOFF OPEN, and every item that failed is in `signoff/pending`. The mismatch rows give the worst of ten fixed-seed samples at tt.
+The table holds the figures of the last whole `signoff run signoff/dlna.toml`, in the `.ci/run` recorded under Use, on the extracted `dlna_core` (Magic, capacitance only) with its fourteen coils, the drawn leads, the emitter returns and the bypass lines. The worst figure over the four corners is given, or over 40 fixed-seed mismatch samples at tt where the row says so. The run ended SIGNOFF OPEN, and the only items that failed are the three model rows, which are in `signoff/pending`.
 
-| Row | Limit | Figure at tt | Source |
+| Row | Limit | Extracted | Where |
 |---|---|---|---|
-| Sdd21 at code 8, typical (function_tt) | at least 13 dB | 16.23 dB | schematic |
-| Sdd21, trimmed | at least 13 dB | 16.23 dB | schematic |
-| Sdd21 ripple, trimmed | at most 1.5 dB | 0.18 dB | schematic |
-| trim error | at most 1 dB | 0.003 dB | schematic |
-| trim error, mismatch | at most 1 dB | 0.12 dB (sample 4) | schematic |
-| Sdd21, trimmed, mismatch | at least 13 dB | 16.10 dB (sample 6) | schematic |
-| spread before trim (reported) | none | +0.003 dB | schematic |
-| spread before trim, mismatch (reported) | none | -0.33 to +0.38 dB | schematic |
-| Sdd11, trimmed | at most -7 dB | -13.37 dB | schematic |
-| Sdd22, trimmed | at most -7 dB | -12.60 dB | schematic |
-| noise figure, trimmed | at most 4.5 dB | 3.11 dB | schematic |
-| noise figure, stretch | at most 3.5 dB | 3.11 dB | schematic |
-| K, 0.1 to 40 GHz, every code and both modes | above 1 | 1.061 | schematic |
-| delta, 0.1 to 40 GHz, every code and both modes | below 1 | 0.956 | schematic |
-| power at code 15 | at most 24 mW | 21.39 mW | schematic |
-| input P1dB at 7 GHz, transistors | at least -22 dBm | -13.92 dBm | schematic |
-| input P1dB, IIP3 and band average, model | as lna | not run, no model yet | none |
-| K of the common-mode two-port (project's own) | above 1 | 1.060 | schematic |
-| Sdd12 in the band (project's own) | at most -25 dB | -31.82 dB | schematic |
-| Scd21 minus Sdd21, mismatch (project's own) | at most -25 dB | -31.06 dB (sample 9) | schematic |
-| low-gain Sdd21 (project's own) | at least -6 dB | -4.21 dB | schematic |
-| low-gain ripple (project's own) | at most 1.5 dB | 0.27 dB | schematic |
-| gain step, trimmed high gain minus low gain (project's own) | at least 15 dB | 20.45 dB | schematic |
-| low-gain Sdd11 (project's own) | at most -7 dB | -9.47 dB | schematic |
-| low-gain Sdd22 (project's own) | at most -7 dB | -7.70 dB | schematic |
-| low-gain noise figure (project's own) | at most 8 dB | 3.76 dB | schematic |
-| low-gain input P1dB at 7 GHz, transistors (project's own) | at least -3 dBm | +11.42 dBm | schematic |
-| low-gain IIP3 at 7 GHz, transistors (project's own) | at least +5 dBm | +27.59 dBm | schematic |
-| low-gain power (project's own) | at most 3 mW | 1.66 mW | schematic |
-| low-gain vcc pin current (project's own) | at most 10 uA | 0.0070 uA | schematic |
-| mode change, both edges (project's own) | at most 200 ns | 70.7 ns | schematic |
-| code-8 band average minus the trim constant (project's own) | within 0.15 dB | +0.003 dB | schematic |
-| trim reach down, code 8 to code 0 (project's own) | at least 1.5 dB | 2.03 dB | schematic |
-| trim reach up, code 8 to code 15 (project's own) | at least 1.5 dB | 2.18 dB | schematic |
-| Sdd11 at code 0 (project's own) | at most -9 dB | -9.91 dB | schematic |
-| Sdd11 at code 15 (project's own) | at most -9 dB | -16.69 dB | schematic |
-| Q1 current against the stated law (project's own) | within 5 % | +0.04 % | schematic |
-| Q2 current against the stated law (project's own) | within 5 % | +0.01 % | schematic |
-| Vcb of Q1 (project's own) | at least 0 V | 0.35 V | schematic |
-| Vcb of Q2 (project's own) | at least 0 V | 0.35 V | schematic |
-| iref1 pin (project's own) | at most 1.0 V | 0.81 V | schematic |
-| iref2 pin (project's own) | at most 1.0 V | 0.81 V | schematic |
+| Sdd21 at code 8, typical (function_tt) | at least 13 dB | 16.47 dB | tt |
+| Sdd21, trimmed | at least 13 dB | 15.71 dB | ss_hot |
+| Sdd21 ripple, trimmed | at most 1.5 dB | 0.77 dB | ss_hot |
+| trim error | at most 1 dB | 0.12 dB | ff_cold |
+| trim error, mismatch | at most 1 dB | 0.14 dB | tt sample 9 |
+| Sdd21, trimmed, mismatch | at least 13 dB | 16.40 dB | tt sample 6 |
+| spread before trim (reported) | none | -1.20 to +0.98 dB | ss_hot, ff_cold |
+| spread before trim, mismatch (reported) | none | -0.23 to +0.51 dB | tt samples |
+| Sdd11, trimmed | at most -7 dB | -9.56 dB | ss_cold |
+| Sdd22, trimmed | at most -7 dB | -10.26 dB | ff_cold |
+| noise figure, trimmed | at most 4.5 dB | 3.54 dB | ss_hot |
+| noise figure, stretch, typical | at most 3.5 dB | 3.20 dB | tt |
+| K, 0.1 to 40 GHz, every code and both modes | above 1 | 1.051 | ss_cold |
+| delta, 0.1 to 40 GHz, every code and both modes | below 1 | 0.959 | ff_cold |
+| power at code 15 | at most 24 mW | 21.13 mW | tt |
+| input P1dB at 7 GHz, transistors | at least -22 dBm | -12.00 dBm | tt |
+| input P1dB, IIP3 and band average, model | as lna | not run, no model yet | |
+| K of the common-mode two-port (project's own) | above 1 | 1.050 | ss_cold |
+| Sdd12 in the band (project's own) | at most -25 dB | -31.24 dB | ss_hot |
+| Scd21 minus Sdd21, mismatch (project's own) | at most -25 dB | -30.46 dB | tt sample 22 |
+| low-gain Sdd21 (project's own) | at least -6 dB | -4.06 dB | ss_hot |
+| low-gain ripple (project's own) | at most 1.5 dB | 0.38 dB | ss_hot |
+| gain step, trimmed high gain minus low gain (project's own) | at least 15 dB | 19.61 dB | ff_cold |
+| low-gain Sdd11 (project's own) | at most -7 dB | -8.14 dB | ss_hot |
+| low-gain Sdd22 (project's own) | at most -7 dB | -14.07 dB | ss_hot |
+| low-gain noise figure (project's own) | at most 8 dB | 4.66 dB | ss_hot |
+| low-gain input P1dB at 7 GHz, transistors (project's own) | at least -3 dBm | +10.55 dBm | ss_hot |
+| low-gain IIP3 at 7 GHz, transistors (project's own) | at least +5 dBm | +28.62 dBm | tt |
+| low-gain power (project's own) | at most 3 mW | 1.66 mW | tt |
+| low-gain vcc pin current (project's own) | at most 10 uA | 0.0094 uA | tt |
+| mode change, both edges (project's own) | at most 200 ns | 90.2 ns | ss_cold |
+| code-8 band average minus the trim constant (project's own) | within 0.15 dB | -0.02 dB | tt |
+| trim reach down, code 8 to code 0 (project's own) | at least 1.5 dB | 2.03 dB | tt |
+| trim reach up, code 8 to code 15 (project's own) | at least 1.5 dB | 2.20 dB | tt |
+| Sdd11 at code 0 (project's own) | at most -9 dB | -9.64 dB | tt |
+| Sdd11 at code 15 (project's own) | at most -9 dB | -14.34 dB | tt |
+| Q1 current against the stated law (project's own) | within 5 % | +1.42 % | ss_hot |
+| Q2 current against the stated law (project's own) | within 5 % | -3.56 % | ss_hot |
+| Vcb of Q1 (project's own) | at least 0 V | 0.24 V | ss_cold |
+| Vcb of Q2 (project's own) | at least 0 V | 0.22 V | ss_cold |
+| iref1 pin (project's own) | at most 1.0 V | 0.87 V | ss_cold |
+| iref2 pin (project's own) | at most 1.0 V | 0.88 V | ss_cold |
 
-The same run also judged every row at ss_hot, ss_cold and ff_cold, and every row with a figure held there. The tightest of those are Sdd22 in high gain (-9.36 dB at ff_cold), low-gain Sdd22 (-7.27 dB at ss_hot), Q2's current against its law (-4.34 % at ss_hot), the ripple (0.74 dB at ss_hot, trimmed to code 14) and the spread before trim (-1.41 dB at ss_hot and +1.16 dB at ff_cold). The trim constant of `dlna` is 16.40 dB, the code-8 band average of the dlna bench at tt, apart from lna's 16.26 dB.
+The trim constant of `dlna` is 16.53 dB, the code-8 band average of the dlna bench at tt on the extracted core, apart from lna's 16.26 dB. It was read before the emitter returns took the cells' own vias, which moved the band average by 0.02 dB. The stated bias law comes from the bias bench at tt on the extracted core.
 
-Every row is met, but four of the plan's design budgets, which are targets and not rows, are missed. Low-gain Sdd22 is -7.70 dB at tt against a budget of -10 dB, because outp has no coil to tune out the capacitance of the switches and wiring there, and the idle stage one's reflection at inp comes through the low-gain path. The lowest K of the differential two-port is 1.06 in low gain near 0.1 GHz, against a budget of 1.1, where the passive bypass's 4 pF coupling capacitors reflect nearly all of the signal. The highest delta is 0.959 at code 15 and 0.1 GHz against 0.95, for the same reason at the amplifier's coupling capacitors. The bypass and output switches cost 1.92 dB of Sdd21 against a budget of 0.3 dB, as the runs below show.
+`signoff run signoff/dlna_core.toml`, in the same `.ci/run`, ended SIGNOFF PASS: DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction, both planted faults, and these rows.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| K of the extracted core with its coils, 0.1 to 40 GHz, every code and both modes | above 1 | 1.050 | ss_cold |
+| core area (project's own) | at most 160,000 um2 | 123,080 um2 | |
+| LU.b, largest distance from N+ outside a well to a tie (project's own) | at most 20 um | 15.34 um | |
+| wide-line spaces under their rule (project's own) | none | 0 | |
+
+Three of the plan's design budgets, which are targets and not rows, are missed on the extracted core. The lowest K is 1.05 against a budget of 1.1, in low gain near 0.1 GHz, where the coupling capacitors reflect nearly all of the signal. The highest delta is 0.959 against 0.95, at code 15 and 0.1 GHz, for the same reason at the amplifier's coupling capacitors. Low-gain Sdd11 is -8.14 dB at ss_hot against the -9 dB that the core held on its schematic before it was drawn (-9.62 dB), because the drawn inp and a carry 20 and 28 fF more than their estimates, most of it the bottom plate of Ca and the wide lead over both top plates. Low-gain Sdd22 is now -14.07 dB at worst, against -7.27 dB before the output coils.
+
+The bypass's cost in high gain was read from one dlna bench run at tt in a scratch copy with both bypasses left out and the output switches replaced by 1 mohm, on the extracted netlist of the first whole drawn core. There the code-8 band average was 17.85 dB and the noise figure at most 3.06 dB, against 16.95 dB and 3.11 dB with them. So the bypass and output switches cost 0.89 dB of Sdd21 and 0.04 dB of noise figure, against 1.92 dB before the output coils and the wider switches, and against a budget of 0.3 dB, which stays missed.
 
 ### Runs outside CI
 
-Each bench ran at ss_cold and at ff_cold, on the schematic and without mismatch. The dlna, stability, p1db_low, mode and bias figures below come from the whole run above, which runs them there. The gain, power, p1db and twotone_low benches judge their rows at tt alone, so they were run at these corners once outside CI with `signoff sim`.
+Each short bench (gain, dlna, stability, power, mode and bias) ran once on the extracted core, without mismatch, at four crossings of the specification's ranges, in a scratch copy whose corner list held them: ff at 85 C and 1.14 V with bcs passives and HBT, ff transistors with wcs passives at 27 C and 1.2 V, ss transistors with bcs passives at 27 C and 1.2 V, and ss at -40 C and 1.26 V. Every row that is held at every corner held at every crossing.
 
-| Bench | ss_cold | ff_cold |
-|---|---|---|
-| gain, Sdd21 minimum at code 8 | 16.88 dB | 17.18 dB |
-| dlna, trimmed code, Sdd21 minimum, low-gain Sdd11 and Sdd22 | 6, 16.24 dB, -8.28 and -7.51 dB | 5, 15.83 dB, -11.05 and -8.20 dB |
-| stability, lowest K and highest delta | 1.056, 0.954 | 1.061, 0.959 |
-| power at code 15, low-gain power | 17.51 mW, 1.32 mW | 19.82 mW, 1.47 mW |
-| p1db, input P1dB in high gain | -17.28 dBm | -12.07 dBm |
-| p1db_low, input P1dB in low gain | +12.00 dBm | +12.46 dBm |
-| twotone_low, IIP3 in low gain | +25.16 dBm | +31.14 dBm |
-| mode, settling to low gain and to high gain | 29.4 and 89.5 ns | 21.0 and 67.0 ns |
-| bias, worst law error of Q1 and Q2 | -0.54 and -0.52 % | -0.47 and +3.19 % |
+| Crossing | Spread before trim | Trimmed code | Sdd21 trimmed, minimum | Sdd11 | Low-gain Sdd11 | Lowest K | Power at code 15 |
+|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.14 V, bcs | -1.09 dB | 12 | 16.35 dB | -14.89 dB | -10.41 dB | 1.066 | 22.46 mW |
+| ff, wcs passives, 27 C | +1.29 dB | 3 | 16.34 dB | -10.81 dB | -10.59 dB | 1.051 | 21.32 mW |
+| ss, bcs passives, 27 C | -1.47 dB | 13 | 16.44 dB | -12.47 dB | -8.72 dB | 1.060 | 20.82 mW |
+| ss, -40 C, 1.26 V | +1.01 dB | 4 | 16.09 dB | -9.37 dB | -8.84 dB | 1.046 | 19.21 mW |
 
-No row missed at either corner. The dlna and stability benches, which check for it, found no operating point that fell back to a transient one. In low gain every stage carried under 0.1 nA, and the mode bench put b1 and b2 at 32 and 23 mV at tt. P1dB in high gain is lowest at ss_cold, where the PTAT reference leaves Q1 at 2.0 mA, and it is 0.7 dB above the plan's budget of -18 dBm there. Near the low-gain compression point the swing at inp starts to turn the idle Q1 on through Cin, which is what compresses the low-gain path. In the p1db_low run of the whole run at tt, each Q1 carried 3.5 uA at +8 dBm, 0.36 mA at +10 dBm, 2.7 mA at +12 dBm and 6.8 mA at +15 dBm, where the low-gain path had lost 9.6 dB against 3.8 dB at +4 dBm.
+The mode change took 90.4 ns at most and Q2's current stayed within 2.4 % of its law. The rows that the sign-off holds at tt alone print there too. Among them, Sdd11 at code 0 reached -8.61 dB at ss, -40 C and 1.26 V, against its budget of -9 dB at tt, while the specification's Sdd11 row held there at -9.37 dB. The p1db, p1db_low and twotone_low benches were not run at the crossings on the extracted core, since each takes about 15 minutes.
 
-The bypass's cost in high gain was read from one dlna bench run at tt in a scratch copy with both bypasses left out and the output switches replaced by 1 mohm. There the code-8 band average was 18.32 dB and the noise figure at most 3.06 dB, against 16.40 dB and 3.11 dB with them, so the bypass and output switches cost 1.92 dB of Sdd21 and 0.05 dB of noise figure. Most of it is the output switch's 19 ohm, which was kept small because its capacitance loads outp in low gain. The plan's budget of 0.3 dB is a printed figure, not a row, and it is missed.
+The dlna bench also ran once with 40 mismatch samples at ss_hot on the extracted core. Its worst mode conversion was -31.78 dB, its worst trim error 0.18 dB and its lowest trimmed Sdd21 15.61 dB.
 
-`make modetone` repeats the mode change at tt with a -40 dBm 7 GHz tone at the inputs and reads the output tone, relative to its final high-gain level, in windows after each edge. Its one run, on the schematic, gave these levels.
+`make modetone` repeats the mode change at tt with a -40 dBm 7 GHz tone at the inputs and reads the output tone, relative to its final high-gain level, in windows after each edge. Its one run, on the first cut's schematic before the output coils and the drawn core, and not repeated since, gave these levels.
 
 | Window after the edge | To low gain | To high gain |
 |---|---|---|
@@ -334,17 +340,17 @@ Every bench of `signoff/dlna.toml` uses `benches/dlna_fixture.spice`: the supply
 
 | Bench | Form | What it prints | CPU at tt |
 |---|---|---|---|
-| gain | deck with a Tcl post | Sdd21 minimum and band average at code 8, high gain | 2 s |
-| dlna | Tcl command | one session: high gain at codes 8, 0 to 15 and 8 with .sp and .noise, the trim, the figures at the trimmed code, and code 8's band average and noise figure; then low gain in the same draw, with the idle currents from a transient; and the four-port at the trimmed code | 8 s |
-| stability | deck with a Tcl post | K and delta of Sdd and K of Scc at every code and in low gain, where each worst lies, and the stage currents at code 8 | 7 s |
-| power | deck | power at code 15 in high gain, and power and vcc pin current in low gain, from transients | 7 s |
-| p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 202 s |
-| p1db_low | deck with the same post | the same in low gain from +4 to +15 dBm, with the drift of the bypass and output-switch nodes and the idle currents | 218 s |
-| twotone_low | deck with a Tcl post | two tones at 6.995 and 7.005 GHz in low gain, IIP3 | 121 s |
-| mode | deck with a Tcl post | a tone-free transient with the supply ramped over 100 ns, then lowgain to vcc and back: each stage current, the bias nodes and mode lines, the settling time of each change and the output's largest excursion | 5 s |
-| bias | deck | each half's I1 at codes 0, 8 and 15 and I2 against the stated law, Vcb and the iref pins | 7 s |
+| gain | deck with a Tcl post | Sdd21 minimum and band average at code 8, high gain | 6 s |
+| dlna | Tcl command | one session: high gain at codes 8, 0 to 15 and 8 with .sp and .noise, the trim, the figures at the trimmed code, and code 8's band average and noise figure; then low gain in the same draw, with the idle currents from a transient; and the four-port at the trimmed code | 22 s |
+| stability | deck with a Tcl post | K and delta of Sdd and K of Scc at every code and in low gain, where each worst lies, and the stage currents at code 8 | 22 s |
+| power | deck | power at code 15 in high gain, and power and vcc pin current in low gain, from transients | 35 s |
+| p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 910 s |
+| p1db_low | deck with the same post | the same in low gain from +4 to +15 dBm, with the drift of the bypass channel and the idle currents | 839 s |
+| twotone_low | deck with a Tcl post | two tones at 6.995 and 7.005 GHz in low gain, IIP3 | 452 s |
+| mode | deck with a Tcl post | a tone-free transient with the supply ramped over 100 ns, then lowgain to vcc and back: each stage current, the bias nodes and mode lines, the settling time of each change and the output's largest excursion | 25 s |
+| bias | deck | each half's I1 at codes 0, 8 and 15 and I2 against the stated law, Vcb and the iref pins | 31 s |
 
-The CPU column is ngspice's and the scripts' time, as the benches print it or as `time` read it around `signoff sim`. The longest bench is p1db_low, 218 to 247 s of CPU at each of the four corners.
+The CPU column holds the dlna bench's own `cpu_s` and ngspice's analysis time of the long transients, from the whole run under Use, with the machine shared by the other runs, and for the short decks the user and system time that `time` read around `signoff sim` at tt afterwards, all on the extracted core. The longest bench is p1db_low, 839 to 938 s of analysis at each of the four corners.
 
 In low gain every HBT sits at zero current, where the kit's self-heating model can stall. So the benches give b1, b2 and the replica nodes nodesets of 0 V, which serve every operating point since ngspice has no nodeset command. The dlna bench destroys the high-gain vectors before the low-gain analyses, so a failed low-gain .sp leaves nothing to print, and it fails when an operating point fell back to a transient one or a stage carries more than 1 uA in low gain. The bench test `tests/dlna_bench.test` runs it on a stand-in core whose low-gain operating point cannot be found, and checks that it exits non-zero and prints no figure.
 
@@ -354,11 +360,11 @@ The dlna bench also writes `dlna_tt.s4p`, which `make touchstone` copies to `bui
 
 You need the sign-off tool `signoff`, which the project does not provide, with ngspice, OpenVAF, KLayout with its Python, Tcl 8.6 with tcltest, Python 3 with numpy, and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, `make` draws the core and runs every bench at the typical corner on it. `make layout` draws the core alone into `build/gds/lna_core.gds`, and `make model` compiles `model/lna.va` into `build/model/lna.osdi`. `make check` compiles the model, writes the Touchstone files, runs the tcltest and pytest suites, and then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils, and the model's rows), `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows) and `signoff/dlna.toml` (kind models, every row of the differential version on the schematic of `dlna_core` with its coils). CI runs `.ci/run`, which installs numpy, scikit-rf and pytest and then calls `make check`.
+On a fresh machine, `make` draws the cores and runs every bench of `lna` at the typical corner. `make layout` draws the cores alone into `build/gds/lna_core.gds` and `build/gds/dlna_core.gds`, and `make model` compiles `model/lna.va` into `build/model/lna.osdi`. `make check` compiles the model, writes the Touchstone files, runs the tcltest and pytest suites, and then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils, and the model's rows), `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows) `signoff/dlna.toml` (kind models, every row of the differential version on the extracted `dlna_core` with its coils, leads and returns) and `signoff/dlna_core.toml` (kind analog, DRC, LVS, extraction, the stability of the extracted core with its coils, and the core's own rows). The two configurations of kind models run side by side, and the drawn cores after them one at a time, since their layout faults rebuild the GDS. CI runs `.ci/run`, which installs numpy, scikit-rf and pytest and then calls `make check`.
 
-You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_tt.s4p` with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 4 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the layout picture, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
+You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_tt.s4p` with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 4 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the two layout pictures, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 14 min 14 s of wall time on 8 cores. Its tcltest suites passed 196 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 166, and the sign-off ended SIGNOFF PASS on `signoff/lna.toml` and `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/dlna.toml`, whose open items are all in `signoff/pending`. A whole `signoff run signoff/dlna.toml`, run alone before it, took 4 min 42 s with its planted fault, and one of `signoff/lna.toml` took 5 min 33 s in an earlier run with its two planted faults. The longest bench of `dlna` is p1db_low, 218 to 247 s of CPU a corner. The longest of `lna` is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
+The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 22 min 53 s of wall time on 8 cores. Its tcltest suites passed 198 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 166, and the sign-off ended SIGNOFF PASS on `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/dlna_core.toml` and SIGNOFF OPEN on `signoff/dlna.toml`, whose open items are all in `signoff/pending`. Its spec check of `signoff/dlna.toml` took 1166 s, beside `signoff/lna.toml`. The longest bench of `dlna` is p1db_low, 839 to 938 s of analysis a corner on the extracted core, and p1db takes 910 s at tt. The longest of `lna` is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
@@ -393,7 +399,11 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | the substrate tie beside the trim switches left out of the layout | `signoff/lna_core.toml` | row latchup_tie_distance |
 | trim2 and trim3 wired to each other's unit groups in the layout | `signoff/lna_core.toml` | LVS |
 | Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
-| half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna.toml` | row function_tt (4.71 dB) |
+| half p's output coil, 0.4 nH, typed as 4 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row function_tt (12.33 dB at tt, in a run of the patched copy outside CI) |
+| half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna_core.toml` | LVS, which finds hg and lg unmatched |
+| half p's Q2 emitter sheet joined to its substrate strap in the layout | `signoff/dlna_core.toml` | LVS, which finds e2p shorted to gnd |
+
+Every `dlna` row runs on the extracted core, which a slip in the core's schematic does not reach, so the mode-control slip in `spice/dlna_core.spice` is now caught by LVS against the drawn core, and the fault that `signoff/dlna.toml` simulates sits in the top netlist above the core.
 
 With Ld2 ten times too large, the trim still finds a code at every corner, but Q2's collector swings further for the same output, so the amplifier compresses about 6 dB earlier. On the transistors at tt, the model bench's own stepped tone gave -21.80 dBm in a run of the fault's copy outside CI, which the p1db row, judged on the transistors at tt only, would pass.
 
@@ -402,10 +412,10 @@ With Ld2 ten times too large, the trim still finds a code at every corner, but Q
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file: `stage1`, `stage2`, `trim_mirror`, `mirror`, `lna_core`, `coil`, `lna`, and the differential `dlna_stage1`, `dlna_stage2`, `dlna_trim_mirror`, `dlna_mirror`, `dlna_bypass`, `dlna_mode`, `dlna_core`, `dlna` |
-| `layout/` | the core's layout script, the layout picture's script and the project's own rule script |
+| `layout/` | the two cores' layout scripts, their shared drawing helpers `draw.py`, the layout pictures' script and the project's own rule script |
 | `benches/` | the decks, the lna, model and wiring commands and the p1db post script, and the differential fixture, decks, dlna command and post scripts |
 | `model/` | the Verilog-A model `lna.va` and its fit, `fit.py` |
 | `tcl/coilspan/` | the ngspice runner and reader, the extracted netlist's reader, band average, ripple, noise figure, tone amplitude, compression point, settling time, the two-tone intercept, the trim pick with both trim constants, the four-port reader, the mixed-mode conversion with Rollett K, and the command benches' shared lines |
 | `tests/` | tcltest suites, the scikit-rf cross-check and Touchstone read-back, the fit's and the rule script's tests, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the three configurations, the locked limits and the pending list |
+| `signoff/` | the four configurations, the locked limits and the pending list |
 | `doc/` | the datasheet with its plots, its corner table and their generators, the design review table, and the design failures met on the way |
