@@ -88,13 +88,17 @@ signoff: layout
 	done
 
 # Draw the cores from the kit's cells
+# Each build holds a lock, because the kit's PCell library writes its code to a fixed file under /tmp,
+# and the sign-off builds a layout fault's copy while another may be building.
+PCELL_LOCK = flock /tmp/coilspan-pcell.lock
+
 layout: build/gds/lna_core.gds build/gds/dlna_core.gds
 
 build/gds/lna_core.gds: layout/lna_core.py layout/draw.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/lna_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PCELL_LOCK) $(KLAYOUT) -zz -r layout/lna_core.py
 
 build/gds/dlna_core.gds: layout/dlna_core.py layout/draw.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/dlna_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PCELL_LOCK) $(KLAYOUT) -zz -r layout/dlna_core.py
 
 # Remake the datasheet plots from the lna, stability and model benches at tt, and the layout pictures
 plots: layout

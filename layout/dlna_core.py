@@ -501,40 +501,7 @@ switch_end = resistor_bank(BANK, 25, -24.4, line_y, group_x)
 
 # place the switches
 for bit, group in enumerate("ABCD"):
-    x = 7 + 4.5 * bit
-    device("pmos", {"w": "4u", "l": "0.13u"}, x, 7.6)
-    device("nmos", {"w": "1u", "l": "0.13u"}, x, -4.4)
-
-    # contact the gates
-    rect("GatPoly", x + 0.34, 7.21, x + 0.47, 7.42)
-    rect("GatPoly", x + 0.255, 6.7, x + 0.555, 7.21)
-    rect("Cont", x + 0.325, 6.87, x + 0.485, 7.03)
-    rect("GatPoly", x + 0.34, -3.22, x + 0.47, -3.01)
-    rect("GatPoly", x + 0.255, -3.01, x + 0.555, -2.71)
-    rect("Cont", x + 0.325, -2.94, x + 0.485, -2.78)
-    rect("Metal1", x + 0.255, -2.99, x + 0.555, 7.19)
-    y = -1.4 + 1.5 * bit
-    vias(x + 0.155, y - 0.2, x + 0.655, y + 0.2, "Metal1", "Metal3")
-    rect("Metal3", 0, y - 0.2, x + 0.655, y + 0.2)
-    pin(f"trim{bit}", "Metal3", 0, y - 0.2, 1, y + 0.2)
-
-    # wire the PMOS
-    rect("Metal1", x + 0.07, 11.6, x + 0.23, 13.3)
-    vias(x - 0.1, 12.8, x + 0.4, 13.3, "Metal1", "Metal2")
-    y = 14.1 + 0.8 * bit
-    rect("Metal1", x + 0.58, 11.6, x + 0.74, y + 0.2)
-    vias(x + 0.41, y - 0.2, x + 0.91, y + 0.2, "Metal1", "Metal2")
-    end = switch_end[group]
-    rect("Metal1", end[0], end[1], end[2], y + 0.2)
-    vias(end[0] - 0.02, y - 0.2, end[2] + 0.02, y + 0.2, "Metal1", "Metal2")
-    rect("Metal2", x + 0.41, y - 0.2, end[2] + 0.02, y + 0.2)
-
-    # wire the NMOS
-    rect("Metal1", x + 0.07, -6.4, x + 0.23, -4.4)
-    vias(x + 0.5, -4.1, x + 0.82, -3.5, "Metal1", "Metal2")
-    rect("Metal2", x + 0.5, line_y[group] - 0.2, x + 0.82, -3.5)
-    vias(x + 0.46, line_y[group] - 0.2, x + 0.86, line_y[group] + 0.2, "Metal2", "Metal4")
-    rect("Metal4", x + 0.46, line_y[group] - 0.2, group_x[group], line_y[group] + 0.2)
+    trim_switch(7 + 4.5 * bit, 7.6, bit, "Metal3", switch_end[group], line_y[group], group_x[group])
 
 # tie the well and substrate
 rect("NWell", 3.4, 4.6, 22.3, 12.3)

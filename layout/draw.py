@@ -145,6 +145,47 @@ def resistor_bank(bank, x, y, line_y, group_x):
     return ends_top
 
 
+def trim_switch(x, y, bit, trim_metal, end, line, group_x):
+    """One trim bit's PMOS pass device at y and NMOS clamp 12 um below, as the replica arrays use.
+
+    The gates join in one Metal1 column and take the trim line from the left edge on trim_metal,
+    the PMOS drain runs to end, the top of its resistor, and the NMOS drain down to its group's
+    line at height line, which runs on Metal4 to group_x."""
+    low = y - 12
+    device("pmos", {"w": "4u", "l": "0.13u"}, x, y)
+    device("nmos", {"w": "1u", "l": "0.13u"}, x, low)
+
+    # contact the gates
+    rect("GatPoly", x + 0.34, y - 0.39, x + 0.47, y - 0.18)
+    rect("GatPoly", x + 0.255, y - 0.9, x + 0.555, y - 0.39)
+    rect("Cont", x + 0.325, y - 0.73, x + 0.485, y - 0.57)
+    rect("GatPoly", x + 0.34, low + 1.18, x + 0.47, low + 1.39)
+    rect("GatPoly", x + 0.255, low + 1.39, x + 0.555, low + 1.69)
+    rect("Cont", x + 0.325, low + 1.46, x + 0.485, low + 1.62)
+    rect("Metal1", x + 0.255, low + 1.41, x + 0.555, y - 0.41)
+    trim = low + 3 + 1.5 * bit
+    vias(x + 0.155, trim - 0.2, x + 0.655, trim + 0.2, "Metal1", trim_metal)
+    rect(trim_metal, 0, trim - 0.2, x + 0.655, trim + 0.2)
+    pin(f"trim{bit}", trim_metal, 0, trim - 0.2, 1, trim + 0.2)
+
+    # wire the PMOS, source to the iref1 line and drain to its resistor
+    rect("Metal1", x + 0.07, y + 4, x + 0.23, y + 5.7)
+    vias(x - 0.1, y + 5.2, x + 0.4, y + 5.7, "Metal1", "Metal2")
+    drain = y + 6.5 + 0.8 * bit
+    rect("Metal1", x + 0.58, y + 4, x + 0.74, drain + 0.2)
+    vias(x + 0.41, drain - 0.2, x + 0.91, drain + 0.2, "Metal1", "Metal2")
+    rect("Metal1", end[0], end[1], end[2], drain + 0.2)
+    vias(end[0] - 0.02, drain - 0.2, end[2] + 0.02, drain + 0.2, "Metal1", "Metal2")
+    rect("Metal2", x + 0.41, drain - 0.2, end[2] + 0.02, drain + 0.2)
+
+    # wire the NMOS, source to the tie and drain down to its group's line
+    rect("Metal1", x + 0.07, low - 2, x + 0.23, low)
+    vias(x + 0.5, low + 0.3, x + 0.82, low + 0.9, "Metal1", "Metal2")
+    rect("Metal2", x + 0.5, line - 0.2, x + 0.82, low + 0.9)
+    vias(x + 0.46, line - 0.2, x + 0.86, line + 0.2, "Metal2", "Metal4")
+    rect("Metal4", x + 0.46, line - 0.2, group_x, line + 0.2)
+
+
 def grow(box, margin):
     x0, y0, x1, y1 = box
     return x0 - margin, y0 - margin, x1 + margin, y1 + margin

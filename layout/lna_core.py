@@ -233,40 +233,7 @@ switch_end = resistor_bank(BANK, 27, 80, line_y, group_x)
 
 # switches, PMOS pass devices in one well, NMOS clamps below
 for bit, group in enumerate("ABCD"):
-    x = 5 + 4.5 * bit
-    device("pmos", {"w": "4u", "l": "0.13u"}, x, 112)
-    device("nmos", {"w": "1u", "l": "0.13u"}, x, 100)
-
-    # gate contacts joined by one column, and the trim line from the left edge
-    rect("GatPoly", x + 0.34, 111.61, x + 0.47, 111.82)
-    rect("GatPoly", x + 0.255, 111.1, x + 0.555, 111.61)
-    rect("Cont", x + 0.325, 111.27, x + 0.485, 111.43)
-    rect("GatPoly", x + 0.34, 101.18, x + 0.47, 101.39)
-    rect("GatPoly", x + 0.255, 101.39, x + 0.555, 101.69)
-    rect("Cont", x + 0.325, 101.46, x + 0.485, 101.62)
-    rect("Metal1", x + 0.255, 101.41, x + 0.555, 111.59)
-    y = 103 + 1.5 * bit
-    vias(x + 0.155, y - 0.2, x + 0.655, y + 0.2, "Metal1", "Metal2")
-    rect("Metal2", 0, y - 0.2, x + 0.655, y + 0.2)
-    pin(f"trim{bit}", "Metal2", 0, y - 0.2, 1, y + 0.2)
-
-    # PMOS source to iref1, drain up to its resistor
-    rect("Metal1", x + 0.07, 116, x + 0.23, 117.7)
-    vias(x - 0.1, 117.2, x + 0.4, 117.7, "Metal1", "Metal2")
-    y = 118.5 + 0.8 * bit
-    rect("Metal1", x + 0.58, 116, x + 0.74, y + 0.2)
-    vias(x + 0.41, y - 0.2, x + 0.91, y + 0.2, "Metal1", "Metal2")
-    end = switch_end[group]
-    rect("Metal1", end[0], end[1], end[2], y + 0.2)
-    vias(end[0] - 0.02, y - 0.2, end[2] + 0.02, y + 0.2, "Metal1", "Metal2")
-    rect("Metal2", x + 0.41, y - 0.2, end[2] + 0.02, y + 0.2)
-
-    # NMOS source to the tie, drain down to its group's line
-    rect("Metal1", x + 0.07, 98, x + 0.23, 100)
-    vias(x + 0.5, 100.3, x + 0.82, 100.9, "Metal1", "Metal2")
-    rect("Metal2", x + 0.5, line_y[group] - 0.2, x + 0.82, 100.9)
-    vias(x + 0.46, line_y[group] - 0.2, x + 0.86, line_y[group] + 0.2, "Metal2", "Metal4")
-    rect("Metal4", x + 0.46, line_y[group] - 0.2, group_x[group], line_y[group] + 0.2)
+    trim_switch(5 + 4.5 * bit, 112, bit, "Metal2", switch_end[group], line_y[group], group_x[group])
 
 # well tie to vcc and substrate tie to ground
 rect("NWell", 2.6, 110, 24, 118.5)
