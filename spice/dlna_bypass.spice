@@ -13,8 +13,8 @@ XCa in a cap_cmim w=51.6u l=51.6u
 XSa a ga ma gnd sg13_lv_nmos w=40u l=0.13u ng=4
 XSb mb gb out gnd sg13_lv_nmos w=64u l=0.13u ng=8
 
-* shunt switch, on in high gain, grounds the middle so that the off series switches do not couple
-* 10 um, about 60 ohm, is enough against the off series switches' few tens of fF, and loads m little in low gain.
+* shunt switch, on in high gain, grounds m's input end so that the off series switches do not couple
+* 10 um, about 60 ohm, is enough against the off series switches' few tens of fF, and loads ma little in low gain.
 XSh ma gh gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2
 
 * gate resistors, 9.3 kohm, so that the gates follow the channel's swing
