@@ -219,7 +219,7 @@ Each drawn lead from a device to a coil terminal, RF pin or e2 terminal is enter
 | e2r | the replica's emitter bus, 7 by 28 um from Metal2 to TopMetal2 | 0.70 ohm |
 | outp | the switches' Metal1 drain bars to the edge pad | 1.6 pH |
 
-Q2's return is twenty unit stacks of 12 Via2, 12 Via3, 12 Via4, two TopVia1 and one TopVia2 each (about 4.5 ohm a unit at the kit's typical 9, 2.2 and 1.1 ohm a via) in parallel, with 1.1 squares of TopMetal2 sheet, 0.235 ohm, and the Via1 inside each npn13G2 cell (1.1 ohm a unit), 0.056 ohm more. The replica's bus, 0.153 ohm, was solved on a 0.05 um grid of its sheets and vias, and its two cells' Via1 add 0.55 ohm. At the kit's high via resistance Q2's return would be about twice as large. These are typical values, and no corner changes them. The wire between Q1's collector bus and Cc's top plate, about 111 um and 68 pH across the gap beside the bank, is inside the core and is not entered. Entered by hand in a scratch copy of the schematic, it moved the dlna bench's code-8 band average at tt by -0.02 dB, Sdd11 at ss_hot from -14.03 to -13.79 dB and the noise figure by under 0.01 dB.
+Q2's return is twenty unit stacks of 12 Via2, 12 Via3, 12 Via4, two TopVia1 and one TopVia2 each (about 4.5 ohm a unit at the kit's typical 9, 2.2 and 1.1 ohm a via) in parallel, with 1.1 squares of TopMetal2 sheet, 0.235 ohm, and the Via1 inside each npn13G2 cell (1.1 ohm a unit), 0.056 ohm more. The replica's bus, 0.153 ohm, was solved on a 0.05 um grid of its sheets and vias, and its two cells' Via1 add 0.55 ohm. At the kit's high via resistance Q2's return would be about twice as large. These are typical values, and no corner changes them. Q1's rows lie 10 to 51 um from the outer edge, so its farthest emitters see about 15.7 pH, while the entered lead is the current-weighted mean. The wire between Q1's collector bus and Cc's top plate, about 111 um and 68 pH across the gap beside the bank, is inside the core and is not entered. Entered by hand in a scratch copy of the schematic, it moved the dlna bench's code-8 band average at tt by -0.02 dB, Sdd11 at ss_hot from -14.03 to -13.79 dB and the noise figure by under 0.01 dB.
 
 The extracted capacitance of each RF net, printed by the wiring bench of `signoff/dlna_core.toml`, against the estimate that the schematic carried before the core was drawn. Half n's nets extract exactly as half p's.
 
@@ -364,7 +364,7 @@ On a fresh machine, `make` draws the cores and runs every bench of `lna` at the 
 
 You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_tt.s4p` with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 4 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the two layout pictures, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 22 min 53 s of wall time on 8 cores. Its tcltest suites passed 198 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 166, and the sign-off ended SIGNOFF PASS on `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/dlna_core.toml` and SIGNOFF OPEN on `signoff/dlna.toml`, whose open items are all in `signoff/pending`. Its spec check of `signoff/dlna.toml` took 1166 s, beside `signoff/lna.toml`. The longest bench of `dlna` is p1db_low, 839 to 938 s of analysis a corner on the extracted core, and p1db takes 910 s at tt. The longest of `lna` is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
+The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 24 min 21 s of wall time on 8 cores, and the one before it, on the same circuit and GDS, 22 min 53 s with the same figures. Its tcltest suites passed 198 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 166, and the sign-off ended SIGNOFF PASS on `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/dlna_core.toml` and SIGNOFF OPEN on `signoff/dlna.toml`, whose open items are all in `signoff/pending`. Its spec check of `signoff/dlna.toml` took 1229 s, beside `signoff/lna.toml`, whose spec and faults took 294 and 463 s. The longest bench of `dlna` is p1db_low, 839 to 938 s of analysis a corner on the extracted core, and p1db takes 910 s at tt. The longest of `lna` is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
