@@ -1,4 +1,4 @@
-coil-span differential supply power, high gain at code 15 and low gain
+coil-span differential supply power, high gain at codes 15 and 8, and low gain
 .include spice/dlna.spice
 .include benches/dlna_fixture.spice
 
@@ -45,6 +45,18 @@ echo "vcc_pin_ma = $&ivcc"
 echo "iref1_pin_ma = $&iref1"
 echo "iref2_pin_ma = $&iref2"
 echo "power_mw = $&pmw"
+
+* code 8, for the figure of merit at the typical trimmed code
+* Every measure here has a name of its own, so a failed one leaves no value of the code-15 run.
+alter vtrim2 dc = 0
+alter vtrim1 dc = 0
+alter vtrim0 dc = 0
+tran 0.1n 300n
+meas tran code8_vcc_avg_a avg i(vsup) from=200n to=300n
+meas tran code8_iref1_avg_a avg i(viref1) from=200n to=300n
+meas tran code8_iref2_avg_a avg i(viref2) from=200n to=300n
+let code8_pmw = $high*(-code8_vcc_avg_a + code8_iref1_avg_a + code8_iref2_avg_a)*1000
+echo "power_code8_mw = $&code8_pmw"
 
 * low gain, from the nodesets
 * Every measure here has a name of its own, so a failed one leaves no value of the high-gain run.
