@@ -64,9 +64,10 @@ modetone:
 	cd build/modetone && ngspice -b dlna_mode_tone.sp > ngspice.log 2>&1
 	tclsh benches/dlna_mode.tcl --tone build/modetone
 
-# Write the datasheet's corner table from the last whole run of signoff/lna.toml
+# Write the datasheets' corner tables from the last whole runs of signoff/lna.toml and signoff/dlna.toml
 corners:
 	$(PYTHON) doc/corners.py signoff/lna.toml build/signoff/lna/spec/values.csv doc/corners.rst
+	$(PYTHON) doc/corners.py signoff/dlna.toml build/signoff/dlna/spec/values.csv doc/dlna_corners.rst
 
 # Run the whole sign-off on every configuration
 # The two configurations of kind models run side by side, since each is held up by a few long

@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SAMPLES = "tt, 10 samples"
+SAMPLES = "tt, samples"
 
 
 def rows_of(config):
