@@ -24,9 +24,11 @@ RISERS = {"lg": (20, 319), "hg": (24, 315)}
 HEIGHT = 136.0
 
 # Q1 in rows of seven, the top row two short; every other row is mirrored, so that two rows
-# share each base line and each inner collector line
+# share each base line and the fourth and fifth rows a collector line. A substrate tie runs
+# between the second and third rows, which the lower two rows make room for by moving down
+# 1.04 um and the upper four by moving up 0.56 um, so that the current-weighted mean row stays.
 Q1_X = [91.85 + 7.1 * i for i in range(7)]
-Q1_Y = [85.0, 93.26, 101.22, 109.48, 117.44, 125.7]
+Q1_Y = [83.96, 92.22, 101.78, 110.04, 118.0, 126.26]
 Q1_ROWS = [range(7)] * 5 + [range(1, 6)]
 
 # Q2 in rows of four, each unit with its base stopper beyond its base side, mirrored as Q1 but
@@ -116,7 +118,7 @@ def draw_half():
             device("npn13G2", {"Nx": 1}, x, y, mirror=up < 0)
             emitter(x, y)
             rect("Metal1", x - 0.3, y - up * 1.02, x + 0.3, y - up * 3.6)
-            if 0 < j < 5:
+            if 2 < j < 5:
                 rect("Metal1", x - 0.2, y + up * 1.01, x + 0.2, y + up * 3.8)
 
     # base lines between row pairs, fed from a Metal5 bus on the left
@@ -124,17 +126,19 @@ def draw_half():
         rect("Metal1", 86, y + 3.48, Q1_X[-1] + 0.3, y + 4.78)
         vias(86, y + 3.48, 88, y + 4.78, "Metal1", "Metal5")
 
-    # collector lines below the first row, between row pairs and above the last row
-    lines = [(Q1_Y[0] - 1.41, Q1_Y[0] - 1.01), (Q1_Y[1] + 3.78, Q1_Y[1] + 4.18),
-             (Q1_Y[3] + 3.78, Q1_Y[3] + 4.18), (Q1_Y[5] + 1.01, Q1_Y[5] + 1.41)]
+    # collector lines below the first row, on each side of the tie, between the fourth and fifth
+    # rows and above the last row
+    lines = [(Q1_Y[0] - 1.41, Q1_Y[0] - 1.01), (Q1_Y[1] + 1.01, Q1_Y[1] + 1.41),
+             (Q1_Y[2] - 1.41, Q1_Y[2] - 1.01), (Q1_Y[3] + 3.78, Q1_Y[3] + 4.18),
+             (Q1_Y[5] + 1.01, Q1_Y[5] + 1.41)]
     for low, high in lines:
         rect("Metal1", Q1_X[0] - 0.925, low, 141.5, high)
         vias(138.5, low, 141.5, high, "Metal1", "Metal5")
 
     # Split the emitter sheet between the fourth and fifth columns, because the kit asks for a
     # slit in top metal wider than 30 um.
-    rect("TopMetal2", 89.5, 84, 115.6, H)
-    rect("TopMetal2", 118.0, 84, 136.4, H)
+    rect("TopMetal2", 89.5, 83, 115.6, H)
+    rect("TopMetal2", 118.0, 83, 136.4, H)
     rect("TopMetal2", 89.5, 131, 136.4, H)
 
     # base bus on Metal5 down the left side, fed at its middle from Cin's bottom plate
@@ -150,15 +154,15 @@ def draw_half():
     vias(138.5, lines[0][0], 142.5, 87.5, "Metal5", "TopMetal2")
     rect("TopMetal2", 138.5, 65, 142.5, 87.5)
 
-    # substrate ring round Q1, strapped to the ground bar
-    tie(88.6, 79.72, 135.6, 80.72)
-    tie(88.6, 129.98, 135.6, 130.98)
-    for y in (79.72, 129.98):
+    # substrate ties below, between and above Q1's rows, strapped to the ground bar
+    q1_ties = (78.68, Q1_Y[1] + 4.28, 130.54)
+    for y in q1_ties:
+        tie(88.6, y, 135.6, y + 1)
         rect("Metal1", 135.4, y + 0.03, 136.3, y + 0.97)
         vias(135.7, y + 0.03, 136.3, y + 0.97, "Metal1", "Metal2")
-    rect("Metal2", 135.7, 79.75, 136.3, 130.95)
-    vias(118, 79.75, 119, 80.69, "Metal1", "Metal2")
-    rect("Metal2", 118, 0, 119, 80.69)
+    rect("Metal2", 135.7, q1_ties[0] + 0.03, 136.3, q1_ties[-1] + 0.97)
+    vias(118, q1_ties[0] + 0.03, 119, q1_ties[0] + 0.97, "Metal1", "Metal2")
+    rect("Metal2", 118, 0, 119, q1_ties[0] + 0.97)
 
     # Rf1 under the f1 terminal, x1 down the channel to Cf1's top plate
     _, x1_head, f1_head = resistor(2, 1.7, 82.7, 124.5)
@@ -477,6 +481,13 @@ for y in (-27.6, 24.6):
 for row in range(len(PATTERN)):
     y = 10.2 * (row - 2)
     vias(ARRAY_X + 46.4, y - 0.785, ARRAY_X + 47, y + 0.77, "Metal1", "Metal2")
+
+# Tie the array's middle under the centre row's inner dummies, through their grounded bases,
+# since the units' own rings carry no contact.
+for column in (2, 4):
+    x = ARRAY_X + 7.1 * column
+    device("ptap1", {"w": "3u", "l": "0.6u"}, x - 1.5, -5.2)
+    rect("Metal1", x - 0.2, -5.1, x + 0.2, -1.02)
 
 # iref1 and ground trunks
 TRUNK = ARRAY_X + 47

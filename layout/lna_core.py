@@ -214,6 +214,13 @@ for row in range(len(PATTERN)):
     y = 84 + 10.2 * row
     vias(116.4, y - 0.785, 117, y + 0.77, "Metal1", "Metal2")
 
+# Tie the array's middle under the centre row's inner dummies, through their grounded bases,
+# since the units' own rings carry no contact.
+for column in (2, 4):
+    x, y = 70 + 7.1 * column, 84 + 10.2 * 2
+    device("ptap1", {"w": "3u", "l": "0.6u"}, x - 1.5, y - 5.2)
+    rect("Metal1", x - 0.2, y - 5.1, x + 0.2, y - 1.02)
+
 # iref1 trunk and ground trunk beside the array
 rect("Metal3", 117, 84 + 0.99, 117.6, 128.3)
 vias(117, 127.5, 117.6, 128.3, "Metal3", "Metal4")

@@ -68,20 +68,22 @@ def disk(radius, error):
 def lu_b(layout, cell):
     """The largest distance from any point of nact_fet to the nearest ptap, in um."""
     get = lambda layer, datatype: region(layout, cell, layer, datatype)
-    activ, psd, nsd_block = get(1, 0), get(14, 0), get(7, 21)
+    activ, psd, nsd_block, cont = get(1, 0), get(14, 0), get(7, 21), get(6, 0)
     nwell, pwell_block, digisub = get(31, 0), get(46, 21), get(60, 0)
     # The kit's derivation (ihp-sg13g2.drc): CHIP is the top cell's extent.
     chip = db.Region(cell.bbox())
     digisub_gap = digisub - digisub.sized(-max(1, round(0.001 / layout.dbu)))  # as digisub_drw.sized(-1.nm)
     pwell = chip - pwell_block - nwell - digisub_gap
     nactiv = activ - (psd + nsd_block)
-    ptap = (activ & psd) & pwell
+    # Count only a tie that carries a contact: the kit's LU.b also takes an uncontacted ring
+    # of Activ under pSD, such as the npn13G2 cell's, which holds nothing.
+    ptap = ((activ & psd) & pwell).interacting(cont)
     nact_fet = nactiv & pwell
-    log(f"LU.b: {nact_fet.count()} N+ areas outside a well, {ptap.count()} substrate ties")
+    log(f"LU.b: {nact_fet.count()} N+ areas outside a well, {ptap.count()} contacted substrate ties")
     if nact_fet.is_empty():
         raise CannotJudge("no N+ Activ outside a well (Activ 1/0 not pSD 14/0 nor nSD:block 7/21, in PWell)")
     if ptap.is_empty():
-        raise CannotJudge("no substrate tie (Activ 1/0 and pSD 14/0 in PWell)")
+        raise CannotJudge("no contacted substrate tie (Activ 1/0 and pSD 14/0 in PWell, under Cont 6/0)")
     # The kit flags an N+ shape only when no part of it touches the ties grown by 20 um
     # in 0.5 um octagon steps. Here every point counts, in the Euclidean distance: the
     # ties are grown by a disk (Minkowski sum with an inscribed polygon, so the grown

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-NACTIV, PSD, NWELL, NSD_BLOCK, PWELL_BLOCK = (1, 0), (14, 0), (31, 0), (7, 21), (46, 21)
+NACTIV, PSD, CONT, NWELL, NSD_BLOCK, PWELL_BLOCK = (1, 0), (14, 0), (6, 0), (31, 0), (7, 21), (46, 21)
 METAL1, METAL3, TOPMETAL2, IND = (8, 0), (30, 0), (134, 0), (27, 0)
 
 
@@ -28,10 +28,19 @@ class Drawing:
     def box(self, layer, x1, y1, x2, y2, cell=None):
         (cell or self.top).shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
 
-    def tie(self, x, y, cell=None):
-        """A 1 um substrate tie, Activ under pSD, with its lower left corner at x, y."""
+    def tie(self, x, y, cell=None, contact=True):
+        """A 1 um substrate tie, Activ under pSD with a contact, its lower left corner at x, y."""
         self.box(NACTIV, x, y, x + 1, y + 1, cell)
         self.box(PSD, x - 0.1, y - 0.1, x + 1.1, y + 1.1, cell)
+        if contact:
+            self.box(CONT, x + 0.42, y + 0.42, x + 0.58, y + 0.58, cell)
+
+    def ring(self, x0, y0, x1, y1, width=0.6):
+        """A ring of Activ under pSD with no contact, as round the kit's npn13G2."""
+        for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                                   (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+            self.box(NACTIV, bx0, by0, bx1, by1)
+            self.box(PSD, bx0 - 0.1, by0 - 0.1, bx1 + 0.1, by1 + 0.1)
 
     def lu_pass(self, x=-200, y=-200):
         """An N+ area 2 um from a tie, away from everything else, so that LU.b can be judged."""
@@ -123,6 +132,31 @@ def test_what_is_not_nplus_outside_a_well(tmp_path, cover):
     drawing.box(NACTIV, 0, 50, 1, 51)  # 50 um off, but covered, so no part of LU.b
     drawing.box(cover, -1, 49, 2, 52)
     assert abs(float(judged(drawing.write(tmp_path))["lu_b_max_um"]) - 3) <= 0.1
+
+
+def test_uncontacted_ring_is_no_tie(tmp_path):
+    drawing = Drawing()
+    drawing.box(NACTIV, 0, 0, 1, 1)
+    drawing.ring(-3, -3, 4, 4)  # inner edge 2.4 um round the N+ area, with no contact
+    drawing.tie(15, 0)  # 15 um from the N+ area's far side
+    assert abs(float(judged(drawing.write(tmp_path))["lu_b_max_um"]) - 15) <= 0.1
+
+
+def test_contacted_ring_is_a_tie(tmp_path):
+    drawing = Drawing()
+    drawing.box(NACTIV, 0, 0, 1, 1)
+    drawing.ring(-3, -3, 4, 4)
+    drawing.box(CONT, -2.78, 0.42, -2.62, 0.58)  # one contact on the ring's left side
+    drawing.tie(15, 0)
+    # the whole ring is one tie, 2.9 um from the N+ area's centre
+    assert abs(float(judged(drawing.write(tmp_path))["lu_b_max_um"]) - 2.9) <= 0.1
+
+
+def test_uncontacted_tie_alone_is_refused(tmp_path):
+    drawing = Drawing()
+    drawing.box(NACTIV, 0, 0, 1, 1)
+    drawing.tie(3, 0, contact=False)
+    refused(drawing.write(tmp_path))
 
 
 def test_tie_inside_a_well_is_no_tie(tmp_path):
