@@ -92,12 +92,13 @@ signoff: layout
 # and the sign-off builds a layout fault's copy while another may be building.
 PCELL_LOCK = flock /tmp/coilspan-pcell.lock
 
-layout: build/gds/lna_core.gds build/gds/dlna_core.gds
+# Each script writes its LEF abstract beside its GDS.
+layout: build/gds/lna_core.gds build/gds/lna_core.lef build/gds/dlna_core.gds build/gds/dlna_core.lef
 
-build/gds/lna_core.gds: layout/lna_core.py layout/draw.py
+build/gds/lna_core.gds build/gds/lna_core.lef &: layout/lna_core.py layout/draw.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PCELL_LOCK) $(KLAYOUT) -zz -r layout/lna_core.py
 
-build/gds/dlna_core.gds: layout/dlna_core.py layout/draw.py
+build/gds/dlna_core.gds build/gds/dlna_core.lef &: layout/dlna_core.py layout/draw.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PCELL_LOCK) $(KLAYOUT) -zz -r layout/dlna_core.py
 
 # Remake the datasheet plots from the lna, stability and model benches at tt, and the layout pictures

@@ -720,3 +720,7 @@ for suffix, transform in halves.items():
         pin(net, layer, *at(transform, *box))
 
 write(OUTPUT)
+
+# Abstract
+INPUTS = ["inp", "inn", "iref1", "iref2", "lowgain"] + [f"trim{bit}" for bit in range(4)]
+write_lef(os.path.splitext(OUTPUT)[0] + ".lef", top, {**dict.fromkeys(INPUTS, "INPUT"), **{"outp": "OUTPUT", "outn": "OUTPUT"}})

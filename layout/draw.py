@@ -29,9 +29,10 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 LAYER = {name: layout.layer(*pair) for name, pair in NUMBERS.items()}
 
-# cell that the helpers draw into, and the kit's cells made so far
+# cell that the helpers draw into, the kit's cells made so far, and each cell's labelled ports
 target = {"cell": None}
 variants = {}
+ports = {}
 
 
 def cell(name):
@@ -101,9 +102,11 @@ def vias(x0, y0, x1, y1, bottom, upper):
 
 def pin(name, layer, x0, y0, x1, y1):
     rect(layer, x0, y0, x1, y1)
+    box = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
     index = layout.layer(NUMBERS[layer][0], 2)
-    target["cell"].shapes(index).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    target["cell"].shapes(index).insert(box)
     target["cell"].shapes(index).insert(pya.DText(name, (x0 + x1) / 2, (y0 + y1) / 2))
+    ports.setdefault(target["cell"].name, []).append((name, layer, box))
 
 
 def resistor(w, l, x, y, rotation=0):
@@ -195,3 +198,56 @@ def write(path):
     import os
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
+
+
+def number(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def write_lef(path, made, directions):
+    """Write the LEF abstract of made: its size, each labelled port as a pin on its own metal, and
+    every metal layer obstructed over the rest of the block.
+
+    The obstructions cover the whole block outside the pins, so that no route crosses the RF core.
+    directions gives INPUT or OUTPUT by pin name; the rest are INOUT."""
+    import os
+    box = made.dbbox()
+    names = []
+    for name, _, _ in ports[made.name]:
+        if name not in names:
+            names.append(name)
+    uses = {"vcc": "POWER", "gnd": "GROUND"}
+    rect_line = lambda b: f"        RECT {number(b.left)} {number(b.bottom)} {number(b.right)} {number(b.top)} ;"
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {made.name}", "  CLASS BLOCK ;", f"  FOREIGN {made.name} ;",
+             f"  ORIGIN {number(-box.left)} {number(-box.bottom)} ;",
+             f"  SIZE {number(box.width())} BY {number(box.height())} ;", "  SYMMETRY X Y ;"]
+
+    # pins, each on its labelled shapes
+    for name in names:
+        lines += [f"  PIN {name}", f"    DIRECTION {directions.get(name, 'INOUT')} ;",
+                  f"    USE {uses.get(name, 'SIGNAL')} ;", "    PORT"]
+        for metal in METALS:
+            shapes = [b for n, layer, b in ports[made.name] if n == name and layer == metal]
+            if shapes:
+                lines.append(f"      LAYER {metal} ;")
+                lines += [rect_line(b) for b in shapes]
+        lines += ["    END", f"  END {name}"]
+
+    # obstructions over the block outside the pins, on every metal
+    lines.append("  OBS")
+    dbu = layout.dbu
+    for metal in METALS:
+        free = pya.Region(box.to_itype(dbu))
+        for _, layer, b in ports[made.name]:
+            if layer == metal:
+                free -= pya.Region(b.to_itype(dbu))
+        lines.append(f"    LAYER {metal} ;")
+        for polygon in free.merged().each():
+            for part in polygon.decompose_trapezoids():
+                lines.append(rect_line(part.bbox().to_dtype(dbu)))
+    lines += ["  END", f"END {made.name}", "", "END LIBRARY", ""]
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as lef:
+        lef.write("\n".join(lines))

@@ -333,3 +333,7 @@ vias(165, 126, 175, 130, "Metal2", "Metal5")
 rect("Metal2", 166, 71, 169, 130)
 
 write(OUTPUT)
+
+# Abstract
+INPUTS = ["in", "iref1", "iref2"] + [f"trim{bit}" for bit in range(4)]
+write_lef(os.path.splitext(OUTPUT)[0] + ".lef", top, {**dict.fromkeys(INPUTS, "INPUT"), **{"out": "OUTPUT"}})
