@@ -426,6 +426,99 @@ test mixed-6.3 {a unilateral two-port, unequal lengths, non-finite and overflowi
         [errorcode {coilspan::mixed::rollett {} {} {} {}}]
 } -result {{COILSPAN MIXED UNILATERAL 1} {COILSPAN MIXED LENGTH s21} {COILSPAN MIXED VALUE s22 0} {COILSPAN MIXED RANGE 0} {COILSPAN MIXED EMPTY s11}}
 
+# Group delay
+
+set pi [expr {acos(-1.0)}]
+
+# A sweep of count points from start in even steps, in Hz
+proc sweep {start step count} {
+    set freqs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend freqs [expr {$start + $step * $k}]
+    }
+    return $freqs
+}
+
+# A pure delay of tau s with a gain, as {re im} at each frequency
+proc pure_delay {freqs tau {gain 5.0}} {
+    global pi
+    lmap f $freqs {
+        set phase [expr {-2.0 * $pi * $f * $tau}]
+        list [expr {$gain * cos($phase)}] [expr {$gain * sin($phase)}]
+    }
+}
+
+# A first-order all-pass (1 - s / w0) / (1 + s / w0) with its pole at corner Hz
+proc all_pass {freqs corner} {
+    lmap f $freqs {
+        set x [expr {$f / $corner}]
+        list [expr {(1.0 - $x * $x) / (1.0 + $x * $x)}] [expr {-2.0 * $x / (1.0 + $x * $x)}]
+    }
+}
+
+# Its delay, 2 / w0 / (1 + (w / w0)^2)
+proc all_pass_delay {f corner} {
+    global pi
+    expr {2.0 / (2.0 * $pi * $corner) / (1.0 + ($f / $corner) ** 2)}
+}
+
+# Largest difference of two delay lists in ps
+proc worst_ps {delays expected} {
+    set worst 0.0
+    foreach a $delays b $expected {
+        set worst [expr {max($worst, 1e12 * abs($a - $b))}]
+    }
+    return $worst
+}
+
+test mixed-7.1 {a pure 1 ns delay whose phase wraps ten times, within 1e-3 ps at sweep points and between them} -body {
+    set freqs [sweep 1e9 1e8 101]
+    set asked {1e9 1.5e9 3.4944e9 5e9 5.05e9 9.984e9 11e9}
+    set delays [coilspan::mixed::group_delay $freqs [pure_delay $freqs 1e-9] $asked]
+    expr {[worst_ps $delays [lrepeat [llength $asked] 1e-9]] < 1e-3}
+} -result 1
+
+test mixed-7.2 {an advance of 53 ps comes out as -53 ps} -body {
+    set freqs [sweep 1e9 1e8 101]
+    set asked {1e9 3.4944e9 6.4896e9 11e9}
+    set delays [coilspan::mixed::group_delay $freqs [pure_delay $freqs -53e-12 0.2] $asked]
+    expr {[worst_ps $delays [lrepeat [llength $asked] -53e-12]] < 1e-3}
+} -result 1
+
+test mixed-7.3 {a first-order all-pass at 5 GHz, 63.66 ps at low frequency and 31.83 ps at its pole} -body {
+    set corner 5e9
+    set freqs [sweep 0.1e9 15.6e6 641]
+    set asked {0.1156e9 3.4944e9 5e9 6.4896e9 9.984e9}
+    set delays [coilspan::mixed::group_delay $freqs [all_pass $freqs $corner] $asked]
+    set expected [lmap f $asked {all_pass_delay $f $corner}]
+    list [expr {[worst_ps $delays $expected] < 0.005}] [format %.2f [expr {1e12 * [lindex $delays 2]}]]
+} -result {1 31.83}
+
+test mixed-7.4 {the all-pass delay moves by under 0.01 ps from a 15.6 MHz step to a 62.4 MHz step} -body {
+    set corner 5e9
+    set asked {3.4944e9 6.4896e9 9.984e9}
+    set fine [sweep 0.1e9 15.6e6 641]
+    set coarse [sweep 0.1e9 62.4e6 161]
+    set a [coilspan::mixed::group_delay $fine [all_pass $fine $corner] $asked]
+    set b [coilspan::mixed::group_delay $coarse [all_pass $coarse $corner] $asked]
+    expr {[worst_ps $a $b] < 0.01}
+} -result 1
+
+test mixed-7.5 {a missing, short, garbled, zero or out-of-range input fails} -body {
+    set freqs {1e9 2e9 3e9}
+    set values {{1 0} {0 -1} {-1 0}}
+    list [errorcode {coilspan::mixed::group_delay {} {} {1e9}}] \
+        [errorcode {coilspan::mixed::group_delay {1e9 2e9} {{1 0} {0 -1}} {1e9}}] \
+        [errorcode {coilspan::mixed::group_delay {1e9 2e9 3e9 4e9} $values {1e9}}] \
+        [errorcode {coilspan::mixed::group_delay $freqs {{1 0} {0 x} {-1 0}} {1e9}}] \
+        [errorcode {coilspan::mixed::group_delay {1e9 3e9 2e9} $values {2e9}}] \
+        [errorcode {coilspan::mixed::group_delay $freqs {{1 0} {0 0} {-1 0}} {2e9}}] \
+        [errorcode {coilspan::mixed::group_delay $freqs $values {}}] \
+        [errorcode {coilspan::mixed::group_delay $freqs $values {2e9 nan}}] \
+        [errorcode {coilspan::mixed::group_delay $freqs $values {0.5e9}}] \
+        [errorcode {coilspan::mixed::group_delay $freqs "\{1 0" {1e9}}]
+} -result {{COILSPAN MIXED EMPTY frequency} {COILSPAN MIXED EMPTY values} {COILSPAN MIXED LENGTH values} {COILSPAN MIXED VALUE values 1} {COILSPAN MIXED ORDER frequency 2} {COILSPAN MIXED ZERO values 1} {COILSPAN MIXED EMPTY asked} {COILSPAN MIXED VALUE asked 1} {COILSPAN MIXED RANGE asked 0} {COILSPAN MIXED GARBLED values}}
+
 # Clean up
 file delete -force $scratch
 cleanupTests

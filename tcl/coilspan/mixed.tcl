@@ -311,3 +311,88 @@ proc ::coilspan::mixed::rollett {s11 s12 s21 s22} {
     }
     dict create k $ks delta $deltas
 }
+
+# Group delay of a transfer over a sweep
+#
+# freqs is a rising list of frequencies in Hz, values the complex transfer
+# {re im} at each, and asked the frequencies in Hz to give the delay at,
+# each within the sweep. The phase is unwrapped along the sweep by taking
+# the turn between neighbouring points that lies within pi, so the sweep
+# must turn the phase by less than pi a step, a step below 1 / (2 tau) for
+# a delay tau. The delay at a frequency is -1 / (2 pi) times the slope
+# there of the parabola through the three sweep points nearest it, which
+# on an even sweep and at a sweep point is the centred difference over one
+# step either side. Returns the delay in s at each asked frequency.
+proc ::coilspan::mixed::group_delay {freqs values asked} {
+    set caller mixed::group_delay
+    set pi [expr {acos(-1.0)}]
+
+    # Check the arguments
+    set freqs [frequencies $caller $freqs]
+    set values [complexes $caller values $values 3]
+    set count [llength $freqs]
+    if {[llength $values] != $count} {
+        fail [list MIXED LENGTH values] \
+            "$caller: values holds [llength $values] values, frequency holds $count"
+    }
+    if {[catch {llength $asked} size] || $size == 0} {
+        fail [list MIXED EMPTY asked] "$caller: asked holds no frequencies"
+    }
+    set first [lindex $freqs 0]
+    set last [lindex $freqs end]
+    set targets {}
+    set index 0
+    foreach word $asked {
+        set f [number $word]
+        if {$f eq ""} {
+            fail [list MIXED VALUE asked $index] \
+                "$caller: asked element $index is not a finite number: \"$word\""
+        }
+        if {$f < $first * (1 - 1e-12) || $f > $last * (1 + 1e-12)} {
+            fail [list MIXED RANGE asked $index] \
+                "$caller: asked frequency $f Hz lies outside the sweep from $first to $last Hz"
+        }
+        lappend targets $f
+        incr index
+    }
+
+    # Unwrap the phase
+    set phases {}
+    set index 0
+    foreach value $values {
+        if {[magnitude $value] == 0} {
+            fail [list MIXED ZERO values $index] "$caller: values element $index is 0, which has no phase"
+        }
+        lassign $value re im
+        set phase [expr {atan2($im, $re)}]
+        if {$index > 0} {
+            set turn [expr {$phase - $previous}]
+            set turn [expr {$turn - 2.0 * $pi * round($turn / (2.0 * $pi))}]
+            set unwrapped [expr {[lindex $phases end] + $turn}]
+        } else {
+            set unwrapped $phase
+        }
+        lappend phases $unwrapped
+        set previous $phase
+        incr index
+    }
+
+    # Differentiate the parabola through the three nearest points
+    set delays {}
+    foreach f $targets {
+        set nearest 0
+        for {set k 1} {$k < $count} {incr k} {
+            if {abs([lindex $freqs $k] - $f) < abs([lindex $freqs $nearest] - $f)} {
+                set nearest $k
+            }
+        }
+        set centre [expr {min(max($nearest, 1), $count - 2)}]
+        lassign [lrange $freqs $centre-1 $centre+1] x0 x1 x2
+        lassign [lrange $phases $centre-1 $centre+1] y0 y1 y2
+        set slope [expr {$y0 * (2.0 * $f - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2))
+            + $y1 * (2.0 * $f - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2))
+            + $y2 * (2.0 * $f - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+        lappend delays [expr {-$slope / (2.0 * $pi)}]
+    }
+    return $delays
+}
