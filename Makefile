@@ -26,7 +26,7 @@ test: touchstone
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests
 
-# Write the trimmed two-port at every corner and the differential four-port at tt for the tests
+# Write the trimmed two-port and the differential four-ports in both modes at every corner for the tests
 touchstone: layout
 	rm -rf build/touchstone
 	mkdir -p build/touchstone
@@ -35,8 +35,13 @@ touchstone: layout
 		run=build/signoff/lna.sim.lna/spec/lna/$$corner; \
 		cp $$run/lna_$$corner.s2p $$run/lna_$${corner}_figures.txt build/touchstone/ || exit 1; \
 	done
-	$(SIGNOFF) sim signoff/dlna.toml dlna --corner tt --samples 0
-	cp build/signoff/dlna.sim.dlna/spec/dlna/tt/dlna_tt.s4p build/signoff/dlna.sim.dlna/spec/dlna/tt/dlna_tt_figures.txt build/touchstone/
+	$(SIGNOFF) sim signoff/dlna.toml dlna --samples 0
+	@for corner in $(CORNERS); do \
+		run=build/signoff/dlna.sim.dlna/spec/dlna/$$corner; \
+		for mode in high low; do \
+			cp $$run/dlna_$${mode}_$$corner.s4p $$run/dlna_$${mode}_$${corner}_figures.txt build/touchstone/ || exit 1; \
+		done; \
+	done
 
 # Compile the Verilog-A model
 model: build/model/lna.osdi

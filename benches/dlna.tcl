@@ -11,6 +11,32 @@ set points 61
 set fstart 3.1e9
 set fstop 10.6e9
 
+# Wide sweep of the Touchstone files
+set wide_per_decade 40
+set wide_start 0.1e9
+set wide_stop 40e9
+
+# Centres of the IEEE 802.15.4z HRP channels inside 3.1 to 10.6 GHz, by channel number
+# Channels 4, 7, 11 and 15 share the centres of 2, 5, 9 and 13, so each centre is named once.
+set channels {
+    1 3494.4e6 2 3993.6e6 3 4492.8e6 5 6489.6e6 6 6988.8e6 8 7488.0e6
+    9 7987.2e6 10 8486.4e6 12 8985.6e6 13 9484.8e6 14 9984.0e6
+}
+
+# Group-delay sweep from two steps below channel 1 to two steps above channel 14
+# Every centre is a multiple of 499.2 MHz, so a step of 499.2 / 32 MHz puts each one on the sweep,
+# and the delay there is the centred difference over one step either side. The two steps beyond
+# the end centres keep them inside the sweep at twice the step too.
+set delay_start 3463.2e6
+set delay_stop 10015.2e6
+set delay_points 421
+
+# Largest change of the delay from the step to twice the step, in ps
+set delay_step_limit_ps 0.5
+
+# Largest change of S in dB between the trim session and the Touchstone session
+set repeat_limit_db 1e-3
+
 # Differential source resistance for the noise figure, in ohm
 set source_ohm 100.0
 
@@ -98,6 +124,94 @@ proc step_figures {folder name} {
         sdd22 $dd22
 }
 
+# Control lines of one mode's Touchstone and group-delay sweeps
+proc sweep_lines {mode} {
+    global wide_per_decade wide_start wide_stop points fstart fstop delay_points delay_start delay_stop vectors
+    set lines {}
+    foreach {name sweep} [list \
+        wide "dec $wide_per_decade $wide_start $wide_stop" \
+        band "lin $points $fstart $fstop" \
+        end "lin 1 $wide_stop $wide_stop" \
+        delay "lin $delay_points $delay_start $delay_stop"] {
+        lappend lines "sp $sweep" "wrdata ${mode}_$name.txt $vectors"
+    }
+    lappend lines "echo \"$mode sweeps done\""
+}
+
+# Merge four-ports in rising frequency, the first given winning a shared frequency
+proc merge_fourports {fourports} {
+    set points {}
+    foreach fourport $fourports {
+        set index 0
+        foreach f [dict get $fourport frequency] {
+            set point [list $f]
+            foreach i {1 2 3 4} {
+                foreach j {1 2 3 4} {
+                    lappend point [lindex [dict get $fourport $i$j] $index]
+                }
+            }
+            lappend points $point
+            incr index
+        }
+    }
+    set merged [dict create frequency {}]
+    set last ""
+    foreach point [lsort -real -index 0 $points] {
+        set f [lindex $point 0]
+        if {$last ne "" && $f - $last <= 1e-9 * $f} {
+            continue
+        }
+        set last $f
+        dict lappend merged frequency $f
+        set column 1
+        foreach i {1 2 3 4} {
+            foreach j {1 2 3 4} {
+                dict lappend merged $i$j [lindex $point $column]
+                incr column
+            }
+        }
+    }
+    return $merged
+}
+
+# Largest change in dB of Sdd21, Sdd11 and Sdd22 between a band sweep and a trim-session step
+proc repeat_db {fourport row} {
+    set mixed [coilspan::mixed::convert $fourport]
+    if {[llength [dict get $mixed frequency]] != [llength [dict get $row frequency]]} {
+        error "the band sweep has [llength [dict get $mixed frequency]] points, the trim session [llength [dict get $row frequency]]"
+    }
+    foreach f [dict get $mixed frequency] f_trim [dict get $row frequency] {
+        if {abs($f - $f_trim) > 1e-9 * $f} {
+            error "band point $f Hz stands against $f_trim Hz in the trim session"
+        }
+    }
+    set worst 0.0
+    foreach {key name} {dd21 sdd21 dd11 sdd11 dd22 sdd22} {
+        foreach value [coilspan::mixed::db [dict get $mixed $key]] trim [dict get $row $name] {
+            set worst [expr {max($worst, abs($value - $trim))}]
+        }
+    }
+    return $worst
+}
+
+# Group delay of Sdd21 at each channel centre, in ps, over the sweep and over every other point
+proc channel_delays {fourport} {
+    global channels
+    set mixed [coilspan::mixed::convert $fourport]
+    set freqs [dict get $mixed frequency]
+    set values [dict get $mixed dd21]
+    set centres [dict values $channels]
+    set fine [coilspan::mixed::group_delay $freqs $values $centres]
+    set coarse [coilspan::mixed::group_delay [lmap {f -} $freqs {set f}] [lmap {v -} $values {set v}] $centres]
+    set delays [dict create]
+    set change 0.0
+    foreach channel [dict keys $channels] a $fine b $coarse {
+        dict set delays $channel [expr {1e12 * $a}]
+        set change [expr {max($change, 1e12 * abs($a - $b))}]
+    }
+    list $delays $change
+}
+
 # Read the environment
 coilspan::bench::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
 set folder $::env(SIGNOFF_DIR)
@@ -109,9 +223,13 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 say "corner $corner, seed $sample, codes $sequence, then low gain"
 
 # Clear the outputs of an earlier run
-set touchstone [file join $folder dlna_$corner.s4p]
-set figures_file [file join $folder dlna_${corner}_figures.txt]
-file delete -force $touchstone $figures_file {*}[glob -nocomplain -directory $folder sp_*.txt noise_*.txt idle.txt]
+set modes {high low}
+set outputs {}
+foreach mode $modes {
+    lappend outputs [file join $folder dlna_${mode}_$corner.s4p] [file join $folder dlna_${mode}_${corner}_figures.txt]
+}
+file delete -force {*}$outputs [file join $folder touchstone] \
+    {*}[glob -nocomplain -directory $folder sp_*.txt noise_*.txt idle.txt]
 
 # Write the deck
 # Switch codes and modes with alter and never reset, which would draw new mismatch.
@@ -133,6 +251,7 @@ set lines [list \
     "op" \
     "let high = v(sup)" \
     {set high = "$&high"}]
+set head $lines
 set step 0
 foreach code $sequence {
     lappend lines {*}[coilspan::bench::code_lines $code] {*}[step_lines $step]
@@ -284,51 +403,157 @@ dict for {stage current} $idle_figures {
     }
 }
 
-# Write the four-port at the chosen code beside its figures
-set notes [coilspan::bench::netlist_notes $::env(SIGNOFF_NETLIST)]
+# Name the netlist from its leading comments
+if {[catch {coilspan::bench::netlist_notes $::env(SIGNOFF_NETLIST)} notes]} {
+    abort "netlist: $notes"
+}
 set source "the schematic of dlna_core"
 if {[string match -nocase *extracted* [join $notes]]} {
     set source "the extracted core"
 }
-set step [lsearch -exact [lrange $sequence 1 end] $chosen]
-set fourport [coilspan::mixed::read_fourport [file join $folder sp_[expr {$step + 1}].txt]]
-set seed_note [expr {$sample eq "none" ? "no mismatch seed" : "mismatch seed $sample"}]
-set lines [list \
-    "! coil-span differential LNA four-port at trim code $chosen, corner $corner, $seed_note" \
-    "! Written by the dlna bench (benches/dlna.tcl) from the ngspice .sp of its trim session on $source" \
-    "! with its twelve coils and lead inductances. Ports 1 to 4 are rfinp, rfinn, rfoutp and rfoutn," \
-    "! and each frequency takes four lines, one row of the matrix a line." \
-    "! The code is $pick_note." \
-    "# GHz S RI R 50"]
-set index 0
-foreach freq [dict get $fourport frequency] {
-    set lead [format %.12g [expr {$freq / 1e9}]]
-    foreach i {1 2 3 4} {
-        set fields [list $lead]
-        foreach j {1 2 3 4} {
-            lassign [lindex [dict get $fourport $i$j] $index] re im
-            lappend fields [format %.10e $re] [format %.10e $im]
+
+# Write the Touchstone deck, high gain at the chosen code and then low gain
+# It repeats the trim session's head, so that both sessions simulate one circuit and draw one
+# mismatch from one seed. Run it in a folder of its own, since the runner replaces the ngspice.log
+# of its folder.
+set sweep_folder [file join $folder touchstone]
+file mkdir $sweep_folder
+
+# Take the bench folder's start-up file along, since ngspice reads .spiceinit from the folder it runs in
+if {[file exists [file join $folder .spiceinit]]} {
+    file copy -force [file join $folder .spiceinit] $sweep_folder
+}
+set lines [list "coil-span differential four-ports in both modes at trim code $chosen" \
+    {*}[lrange $head 1 end] \
+    {*}[coilspan::bench::code_lines $chosen] \
+    {*}[sweep_lines high] \
+    "destroy all" \
+    "alter vlowgain dc = \$high" \
+    {*}[sweep_lines low] \
+    ".endc" \
+    ".end"]
+set sweep_deck [file join $sweep_folder dlna_touchstone.sp]
+coilspan::bench::write_file $sweep_deck $lines
+
+# Run one session at the chosen code
+say "running ngspice on $sweep_deck"
+if {[catch {coilspan::spice::run $sweep_deck $sweep_folder 900} sweep_log]} {
+    abort "ngspice: $sweep_log"
+}
+set channel [open $sweep_log r]
+set text [read $channel]
+close $channel
+if {[string match "*Transient op started*" $text]} {
+    abort "an operating point of the Touchstone session fell back to a transient one (log $sweep_log)"
+}
+
+# Read each mode's sweeps and check its band against the trim session
+# Both sessions draw the same mismatch from one seed, so their S-parameters agree to rounding.
+set trim_rows [dict create high [dict get $results $chosen] low $low]
+set mode_figures [dict create high $chosen_figures low [dict create \
+    sdd21_min_db [dict get $low sdd21_min] \
+    sdd21_ripple_db [dict get $low ripple] \
+    sdd11_max_db [dict get $low sdd11_max] \
+    sdd22_max_db [dict get $low sdd22_max] \
+    sdd12_max_db [dict get $low sdd12_max] \
+    nf_max_db [dict get $low nf_max]]]
+set delay_change 0.0
+foreach mode $modes {
+    set tables {}
+    foreach name {band delay wide end} {
+        if {[catch {coilspan::mixed::read_fourport [file join $sweep_folder ${mode}_$name.txt]} table]} {
+            abort "touchstone $mode $name sweep: $table"
         }
-        lappend lines [join $fields " "]
-        set lead [string repeat " " [string length $lead]]
+        dict set tables $name $table
     }
-    incr index
+    if {[catch {repeat_db [dict get $tables band] [dict get $trim_rows $mode]} change]} {
+        abort "touchstone $mode: $change"
+    }
+    say [format "touchstone %s: band within %.3g dB of the trim session" $mode $change]
+    if {$change > $repeat_limit_db} {
+        abort [format "the Touchstone session differs from the trim session in %s gain by %.3g dB, so the two did not simulate one circuit" \
+            $mode $change]
+    }
+    set merged [merge_fourports [dict values $tables]]
+    set first_f [lindex [dict get $merged frequency] 0]
+    set last_f [lindex [dict get $merged frequency] end]
+    if {abs($first_f - $wide_start) > 1e-9 * $wide_start || abs($last_f - $wide_stop) > 1e-9 * $wide_stop} {
+        abort "touchstone $mode: the sweeps run from $first_f to $last_f Hz, not $wide_start to $wide_stop Hz"
+    }
+
+    # Take the group delay of Sdd21 at each channel centre
+    if {[catch {channel_delays [dict get $tables delay]} delay_result]} {
+        abort "group delay in $mode gain: $delay_result"
+    }
+    lassign $delay_result delays change
+    set delay_change [expr {max($delay_change, $change)}]
+    dict for {number delay} $delays {
+        dict set mode_figures $mode gd_${mode}_ch${number}_ps $delay
+        figure gd_${mode}_ch${number}_ps $delay
+    }
+
+    # Write the four-port
+    set code_note [expr {$mode eq "high" ? "high gain at trim code $chosen" : "low gain, trim code $chosen"}]
+    set seed_note [expr {$sample eq "none" ? "no mismatch seed" : "mismatch seed $sample"}]
+    set lines [list \
+        "! coil-span differential LNA four-port in $code_note, corner $corner, $seed_note" \
+        "! Written by the dlna bench (benches/dlna.tcl) from ngspice .sp on $source with its coils," \
+        "! leads, returns and bypass lines, in a session of its own after the trim search." \
+        "! The code is $pick_note." \
+        "! [format {%g to %g GHz, %d points a decade, with the %d band points from %g to %g GHz and the %d group-delay points from %g to %g GHz, %d points} \
+            [expr {$wide_start / 1e9}] [expr {$wide_stop / 1e9}] $wide_per_decade $points \
+            [expr {$fstart / 1e9}] [expr {$fstop / 1e9}] $delay_points \
+            [expr {$delay_start / 1e9}] [expr {$delay_stop / 1e9}] [llength [dict get $merged frequency]]]" \
+        "! Ports 1 to 4 are rfinp, rfinn, rfoutp and rfoutn, and each frequency takes four lines," \
+        "! one row of the matrix a line." \
+        "! netlist: [join $notes {; }]" \
+        "# GHz S RI R 50"]
+    set index 0
+    foreach freq [dict get $merged frequency] {
+        set lead [format %.12g [expr {$freq / 1e9}]]
+        foreach i {1 2 3 4} {
+            set fields [list $lead]
+            foreach j {1 2 3 4} {
+                lassign [lindex [dict get $merged $i$j] $index] re im
+                lappend fields [format %.10e $re] [format %.10e $im]
+            }
+            lappend lines [join $fields " "]
+            set lead [string repeat " " [string length $lead]]
+        }
+        incr index
+    }
+    set touchstone [file join $folder dlna_${mode}_$corner.s4p]
+    if {[catch {coilspan::bench::write_file $touchstone $lines} message]} {
+        abort "touchstone: $message"
+    }
+
+    # Write its figures beside it
+    set lines [list \
+        "# dlna bench figures in $code_note, from the run that wrote dlna_${mode}_$corner.s4p" \
+        "corner = $corner" \
+        "seed = $sample" \
+        "code = $chosen"]
+    dict for {name value} [dict get $mode_figures $mode] {
+        if {$name ne "code"} {
+            lappend lines [figure_line $name $value]
+        }
+    }
+    lappend lines [figure_line average_db [dict get $trim_rows $mode average]]
+    set figures_file [file join $folder dlna_${mode}_${corner}_figures.txt]
+    if {[catch {coilspan::bench::write_file $figures_file $lines} message]} {
+        abort "figures: $message"
+    }
+    say "wrote $touchstone, [llength [dict get $merged frequency]] points, and $figures_file"
 }
-if {[catch {coilspan::bench::write_file $touchstone $lines} message]} {
-    abort "touchstone: $message"
+
+# Check that the step makes no difference to the delay
+figure gd_step_change_ps $delay_change
+say [format "group delay: the centred difference over %.4g MHz either side, %.3g ps from twice that step" \
+    [expr {($delay_stop - $delay_start) / ($delay_points - 1) / 1e6}] $delay_change]
+if {$delay_change > $delay_step_limit_ps} {
+    abort [format "the group delay moved by %.3g ps from the sweep's step to twice it, above %.3g ps" \
+        $delay_change $delay_step_limit_ps]
 }
-set lines [list \
-    "# dlna bench figures at the trimmed code, from the run that wrote dlna_$corner.s4p" \
-    "corner = $corner" \
-    "seed = $sample"]
-dict for {name value} $chosen_figures {
-    lappend lines [figure_line $name $value]
-}
-lappend lines [figure_line average_db [dict get $row average]]
-if {[catch {coilspan::bench::write_file $figures_file $lines} message]} {
-    abort "figures: $message"
-}
-say "wrote $touchstone and $figures_file"
 
 figure cpu_s [coilspan::bench::cpu_seconds]
 say "done"

@@ -105,6 +105,23 @@ test bench-2.1 {the same pads in both modes give a gain step of 0 dB} -body {
         [expr {abs([dict get $printed low_nf_max_db] - [dict get $printed nf_max_db]) < 1e-9}]
 } -result {0 0.000000 1 1}
 
+test bench-2.3 {the same pads in both modes give the same group delay at every channel, and both four-ports} -body {
+    set run [run_bench pads_delay dlna_core_pads.spice]
+    set printed [figures [dict get $run output]]
+    set worst 0.0
+    set count 0
+    foreach channel {1 2 3 5 6 8 9 10 12 13 14} {
+        set high [dict get $printed gd_high_ch${channel}_ps]
+        set low [dict get $printed gd_low_ch${channel}_ps]
+        set worst [expr {max($worst, abs($high - $low))}]
+        incr count
+    }
+    set folder [file join $scratch pads_delay]
+    list [dict get $run code] $count [expr {$worst < 1e-6}] \
+        [file exists [file join $folder dlna_high_tt.s4p]] [file exists [file join $folder dlna_low_tt.s4p]] \
+        [expr {[dict get $printed gd_step_change_ps] < 0.5}]
+} -result {0 11 1 1 1 1}
+
 test bench-2.2 {the pads' symmetric halves convert no mode, and their loss lies near 6 dB} -body {
     set run [run_bench pads_figures dlna_core_pads.spice]
     set printed [figures [dict get $run output]]

@@ -14,16 +14,29 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "touchstone"
 
+# Files that the dlna bench writes, one for each corner and mode
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+MODES = ("high", "low")
+
 # Format that the dlna bench writes
 OPTION_LINE = "# GHz S RI R 50"
 PORTS = 4
+WIDE_HZ = (0.1e9, 40e9)
 BAND_HZ = (3.1e9, 10.6e9)
 BAND_COUNT = 61
 BAND_POINTS_HZ = (3.1e9, 6.85e9, 10.6e9)
 FREQUENCY_TOLERANCE = 1e-9
 
+# Group-delay sweep and the centres of the HRP channels inside 3.1 to 10.6 GHz
+DELAY_START_HZ = 3463.2e6
+DELAY_STEP_HZ = 15.6e6
+DELAY_COUNT = 421
+CHANNELS_HZ = {1: 3494.4e6, 2: 3993.6e6, 3: 4492.8e6, 5: 6489.6e6, 6: 6988.8e6, 8: 7488.0e6,
+               9: 7987.2e6, 10: 8486.4e6, 12: 8985.6e6, 13: 9484.8e6, 14: 9984.0e6}
+
 # Agreement of scikit-rf's conversion with the bench's figures
 FIGURE_TOLERANCE_DB = 0.01
+DELAY_TOLERANCE_PS = 0.01
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # Mixed-mode ports after se2gmm with p = 2: differential 0 and 1, then common 0 and 1
@@ -72,6 +85,33 @@ def read_figures(path):
         if match and match.group(1) not in ("corner", "seed"):
             figures[match.group(1)] = read_number(match.group(2), f"{path} {match.group(1)}")
     return figures
+
+
+def on_grid(freqs, start, step, count):
+    """Indices of the frequencies that lie on the grid start + k step, k from 0 to count - 1."""
+    k = np.rint((freqs - start) / step)
+    return np.flatnonzero((k >= 0) & (k < count) & (np.abs(freqs - (start + k * step)) <= FREQUENCY_TOLERANCE * freqs))
+
+
+def band_part(network):
+    """The band sweep's points of a four-port."""
+    step = (BAND_HZ[1] - BAND_HZ[0]) / (BAND_COUNT - 1)
+    return network[on_grid(network.f, BAND_HZ[0], step, BAND_COUNT)]
+
+
+def channel_delays_ps(network):
+    """Group delay of Sdd21 at each channel centre, in ps, by scikit-rf over the delay sweep's points."""
+    index = on_grid(network.f, DELAY_START_HZ, DELAY_STEP_HZ, DELAY_COUNT)
+    fail_if(len(index) != DELAY_COUNT, f"{len(index)} points on the group-delay sweep, the bench sweeps {DELAY_COUNT}")
+    converted = network[index].copy()
+    converted.se2gmm(p=2)
+    delay = converted.group_delay[:, DIFFERENTIAL_OUT, DIFFERENTIAL_IN].real
+    result = {}
+    for channel, centre in CHANNELS_HZ.items():
+        found = np.flatnonzero(np.abs(converted.f - centre) <= FREQUENCY_TOLERANCE * centre)
+        fail_if(len(found) != 1, f"{len(found)} frequencies match channel {channel}'s centre {centre} Hz")
+        result[channel] = float(delay[found[0]] * 1e12)
+    return result
 
 
 def mixed_figures(network, order=None):
@@ -123,35 +163,67 @@ def write_fourport(path, freqs_hz, s):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-@pytest.fixture(scope="module")
-def bench():
-    print("reading the dlna bench's four-port at tt")
-    return read_fourport(BUILD / "dlna_tt.s4p"), read_figures(BUILD / "dlna_tt_figures.txt")
+@pytest.fixture(scope="module", params=[(corner, mode) for corner in CORNERS for mode in MODES],
+                ids=[f"{mode}-{corner}" for corner in CORNERS for mode in MODES])
+def bench(request):
+    corner, mode = request.param
+    print(f"reading the dlna bench's four-port in {mode} gain at {corner}")
+    network = read_fourport(BUILD / f"dlna_{mode}_{corner}.s4p")
+    figures = read_figures(BUILD / f"dlna_{mode}_{corner}_figures.txt")
+    return mode, network, figures
 
 
 def test_bench_sweep(bench):
-    network, _ = bench
+    _, network, _ = bench
     freqs = network.f
-    fail_if(len(freqs) != BAND_COUNT, f"{len(freqs)} frequencies, the bench sweeps {BAND_COUNT}")
-    assert freqs[0] == pytest.approx(BAND_HZ[0], rel=FREQUENCY_TOLERANCE)
-    assert freqs[-1] == pytest.approx(BAND_HZ[1], rel=FREQUENCY_TOLERANCE)
+    assert freqs[0] == pytest.approx(WIDE_HZ[0], rel=FREQUENCY_TOLERANCE)
+    assert freqs[-1] == pytest.approx(WIDE_HZ[1], rel=FREQUENCY_TOLERANCE)
+    band = band_part(network).f
+    fail_if(len(band) != BAND_COUNT, f"{len(band)} band frequencies, the bench sweeps {BAND_COUNT}")
 
 
 @pytest.mark.parametrize("name", ["sdd21_min_db", "sdd11_max_db", "sdd22_max_db", "sdd12_max_db", "average_db"])
 def test_bench_matches_scikit_rf(bench, name):
-    network, figures = bench
-    converted = mixed_figures(network)
+    _, network, figures = bench
+    converted = mixed_figures(band_part(network))
     print(f"{name}: bench {figures[name]:.4f} dB, scikit-rf {converted[name]:.4f} dB")
     assert converted[name] == pytest.approx(figures[name], abs=FIGURE_TOLERANCE_DB)
+
+
+@pytest.mark.parametrize("channel", CHANNELS_HZ)
+def test_group_delay_matches_scikit_rf(bench, channel):
+    mode, network, figures = bench
+    name = f"gd_{mode}_ch{channel}_ps"
+    fail_if(name not in figures, f"the figures file holds no {name}")
+    delay = channel_delays_ps(network)[channel]
+    print(f"{name}: bench {figures[name]:.4f} ps, scikit-rf {delay:.4f} ps")
+    assert delay == pytest.approx(figures[name], abs=DELAY_TOLERANCE_PS)
 
 
 def test_crossed_order_differs(bench):
     # scikit-rf 2.3 pairs ports 1 with 2 and 3 with 4, so the crossed order
     # pairs each input with an output.
-    network, figures = bench
-    converted = mixed_figures(network, CROSSED_ORDER)
+    _, network, figures = bench
+    converted = mixed_figures(band_part(network), CROSSED_ORDER)
     print(f"Sdd21 min in the crossed order: {converted['sdd21_min_db']:.3f} dB, bench {figures['sdd21_min_db']:.3f} dB")
     assert abs(converted["sdd21_min_db"] - figures["sdd21_min_db"]) > 1.0
+
+
+def test_known_delay(tmp_path):
+    # A differential two-port whose Sdd21 is a pure 53 ps delay over the group-delay sweep,
+    # its phase crossing -pi near 9.43 GHz, beside a common mode of its own.
+    freqs = DELAY_START_HZ + DELAY_STEP_HZ * np.arange(DELAY_COUNT)
+    mixed = np.zeros((DELAY_COUNT, 4, 4), dtype=complex)
+    mixed[:, 0, 0] = 0.2
+    mixed[:, 1, 0] = 8 * np.exp(-2j * math.pi * freqs * 53e-12)
+    mixed[:, 1, 1] = 0.3
+    mixed[:, 3, 2] = 0.4j
+    path = tmp_path / "delay.s4p"
+    write_fourport(path, freqs, single_ended(mixed))
+    delays = channel_delays_ps(read_fourport(path))
+    print(f"known delay of 53 ps: {min(delays.values()):.6f} to {max(delays.values()):.6f} ps")
+    for delay in delays.values():
+        assert delay == pytest.approx(53.0, abs=1e-3)
 
 
 def test_known_fourport(tmp_path):
