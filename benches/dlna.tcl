@@ -1,4 +1,4 @@
-# Differential LNA trim, band and low-gain figures
+# Differential LNA trim, band, low-gain and group-delay figures
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
@@ -34,7 +34,7 @@ set delay_points 421
 # Largest change of the delay from the step to twice the step, in ps
 set delay_step_limit_ps 0.5
 
-# Largest change of S in dB between the trim session and the Touchstone session
+# Largest change of Sdd21, Sdd11 and Sdd22 in dB between the trim session and the Touchstone session
 set repeat_limit_db 1e-3
 
 # Differential source resistance for the noise figure, in ohm
