@@ -26,7 +26,7 @@ test: touchstone
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests
 
-# Write the trimmed two-port at every corner and the differential four-port at tt for the tests
+# Write the trimmed two-port and the differential four-ports in both modes at every corner for the tests
 touchstone: layout
 	rm -rf build/touchstone
 	mkdir -p build/touchstone
@@ -35,8 +35,13 @@ touchstone: layout
 		run=build/signoff/lna.sim.lna/spec/lna/$$corner; \
 		cp $$run/lna_$$corner.s2p $$run/lna_$${corner}_figures.txt build/touchstone/ || exit 1; \
 	done
-	$(SIGNOFF) sim signoff/dlna.toml dlna --corner tt --samples 0
-	cp build/signoff/dlna.sim.dlna/spec/dlna/tt/dlna_tt.s4p build/signoff/dlna.sim.dlna/spec/dlna/tt/dlna_tt_figures.txt build/touchstone/
+	$(SIGNOFF) sim signoff/dlna.toml dlna --samples 0
+	@for corner in $(CORNERS); do \
+		run=build/signoff/dlna.sim.dlna/spec/dlna/$$corner; \
+		for mode in high low; do \
+			cp $$run/dlna_$${mode}_$$corner.s4p $$run/dlna_$${mode}_$${corner}_figures.txt build/touchstone/ || exit 1; \
+		done; \
+	done
 
 # Compile the Verilog-A model
 model: build/model/lna.osdi
@@ -93,12 +98,13 @@ signoff: layout
 # and the sign-off builds a layout fault's copy while another may be building.
 PCELL_LOCK = flock /tmp/coilspan-pcell.lock
 
-layout: build/gds/lna_core.gds build/gds/dlna_core.gds
+# Each script writes its LEF abstract beside its GDS.
+layout: build/gds/lna_core.gds build/gds/lna_core.lef build/gds/dlna_core.gds build/gds/dlna_core.lef
 
-build/gds/lna_core.gds: layout/lna_core.py layout/draw.py
+build/gds/lna_core.gds build/gds/lna_core.lef &: layout/lna_core.py layout/draw.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PCELL_LOCK) $(KLAYOUT) -zz -r layout/lna_core.py
 
-build/gds/dlna_core.gds: layout/dlna_core.py layout/draw.py
+build/gds/dlna_core.gds build/gds/dlna_core.lef &: layout/dlna_core.py layout/draw.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PCELL_LOCK) $(KLAYOUT) -zz -r layout/dlna_core.py
 
 # Remake the datasheet plots from the lna, stability and model benches at tt, and the layout pictures
