@@ -159,11 +159,11 @@ def pole_pair(first, second):
     return omega / (2 * math.pi), omega / total
 
 
-def fit_gain(sp):
+def fit_gain(sp, span=FIT_SPAN):
     freqs = sp["frequency"]
-    inside = (freqs >= FIT_SPAN[0]) & (freqs <= FIT_SPAN[1])
+    inside = (freqs >= span[0]) & (freqs <= span[1])
     if np.count_nonzero(inside) < 12:
-        raise FitError("fewer than 12 points from 0.3 to 40 GHz for the gain fit")
+        raise FitError(f"fewer than 12 points from {span[0] / 1e9:g} to {span[1] / 1e9:g} GHz for the gain fit")
     freqs = freqs[inside]
     target = sp["s21"][inside]
     weights = np.where((freqs >= WEIGHT_SPAN[0]) & (freqs <= WEIGHT_SPAN[1]), WEIGHT_IN_BAND, 1.0)
