@@ -48,6 +48,12 @@ def half_emf_amplitude(differential_dbm):
     return np.sqrt(8 * DIFFERENTIAL_OHM * power) / 2
 
 
+def differential_dbm(half_emf):
+    """Differential available power in dBm that gives one half a peak EMF in V."""
+    amplitude = np.asarray(half_emf, dtype=float)
+    return 10 * np.log10((2 * amplitude) ** 2 / (8 * DIFFERENTIAL_OHM) / 1e-3)
+
+
 def half_dbm(differential_dbm):
     """Power of one half in dBm, available or delivered, for a differential power in dBm."""
     return np.asarray(differential_dbm, dtype=float) - 10 * math.log10(2)
@@ -172,6 +178,15 @@ def fit_wake(table):
     return {"tau_bias": float(-1 / slope), "wake_steepness": float(math.exp(intercept))}
 
 
+def p1db_estimate(v_knee):
+    """Differential input P1dB in dBm of the half's cubic with its knee in V.
+
+    The cubic's fundamental gain is 1 dB down where the EMF amplitude is
+    v_knee sqrt(4 (1 - 10^(-1/20))).
+    """
+    return float(differential_dbm(v_knee * math.sqrt(4 * (1 - 10 ** (-1 / 20)))))
+
+
 def write_parameters(path, parameters, order):
     with open(path, "w") as handle:
         handle.write("* coil-span differential model parameters, written by model/dlna_fit.py\n")
@@ -187,6 +202,7 @@ def main(arguments):
     parser.add_argument("--noise", required=True, help="wrdata table: frequency inoise_spectrum, differential")
     parser.add_argument("--steps", help="table: input_dbm output_dbm, differential, high gain only")
     parser.add_argument("--transient", help="tone-free mode transient: time v_driver and stage currents")
+    parser.add_argument("--estimate", help="file for the cubic's differential P1dB, with --steps")
     parser.add_argument("--out", required=True, help="parameter lines for a .model card")
     options = parser.parse_args(arguments)
 
@@ -209,6 +225,8 @@ def main(arguments):
             parameters.update(fit_half_cubic(steps))
             order.append("v_knee")
             say(f"knee {parameters['v_knee']:.4g} V")
+        if options.estimate and not options.steps:
+            raise FitError("--estimate needs --steps")
         if options.transient:
             say(f"reading {options.transient}")
             table = fit.read_table(options.transient, ["time", "v_driver", *STAGES])
@@ -226,6 +244,11 @@ def main(arguments):
     say(f"Sdd21 fit error in the band: largest {np.max(np.abs(error)):.3f} dB")
     write_parameters(options.out, parameters, order)
     say(f"wrote {options.out}")
+    if options.estimate:
+        estimate = p1db_estimate(parameters["v_knee"])
+        with open(options.estimate, "w") as handle:
+            handle.write(f"p1db_estimate_dbm {estimate:.4f}\n")
+        say(f"the cubic puts the differential P1dB at {estimate:.2f} dBm")
     return 0
 
 
