@@ -9,7 +9,7 @@ BENCHES = gain lna stability power p1db bias model
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all characterise check test touchstone model twotone modetone corners signoff layout plots clean
+.PHONY: all characterise check test touchstone model twotone modetone modelmodetone corners signoff layout plots clean
 
 all: characterise
 
@@ -38,12 +38,16 @@ touchstone: layout
 	$(SIGNOFF) sim signoff/dlna.toml dlna --corner tt --samples 0
 	cp build/signoff/dlna.sim.dlna/spec/dlna/tt/dlna_tt.s4p build/signoff/dlna.sim.dlna/spec/dlna/tt/dlna_tt_figures.txt build/touchstone/
 
-# Compile the Verilog-A model
-model: build/model/lna.osdi
+# Compile the Verilog-A models
+model: build/model/lna.osdi build/model/dlna_half.osdi
 
 build/model/lna.osdi: model/lna.va
 	mkdir -p build/model
 	openvaf model/lna.va -o $@
+
+build/model/dlna_half.osdi: model/dlna_half.va
+	mkdir -p build/model
+	openvaf model/dlna_half.va -o $@
 
 # Fit the model at tt and drive two tones into the transistors beside it, about 3 minutes
 twotone: layout
@@ -63,6 +67,18 @@ modetone:
 	  sed '1,/^\.include benches\/dlna_fixture.spice/d' benches/dlna_mode_tone.sp; } > build/modetone/dlna_mode_tone.sp
 	cd build/modetone && ngspice -b dlna_mode_tone.sp > ngspice.log 2>&1
 	tclsh benches/dlna_mode.tcl --tone build/modetone
+
+# Repeat the mode change with the same tone on the differential model fitted at tt, about 6 minutes
+# The model bench fits the card at tt; the table that follows reads window by window as modetone's.
+MODEL_RUN = build/signoff/dlna.sim.model/spec/model/tt
+modelmodetone: build/model/dlna_half.osdi
+	$(SIGNOFF) sim signoff/dlna.toml model --corner tt
+	rm -rf build/modelmodetone
+	mkdir -p build/modelmodetone
+	{ echo ".model dlna_half_fit dlna_half"; grep -h '^+' $(MODEL_RUN)/model_parameters.txt $(MODEL_RUN)/model_low_parameters.txt; } > build/modelmodetone/model_card.spice
+	sed 's#^\.include spice/#.include $(CURDIR)/spice/#' benches/dlna_model_mode_tone.sp > build/modelmodetone/dlna_model_mode_tone.sp
+	cd build/modelmodetone && ngspice -b dlna_model_mode_tone.sp > ngspice.log 2>&1
+	tclsh benches/dlna_mode.tcl --tone build/modelmodetone
 
 # Write the datasheet's corner table from the last whole run of signoff/lna.toml
 corners:

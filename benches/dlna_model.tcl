@@ -82,13 +82,13 @@ proc port_lines {} {
 }
 
 # Lines that write the band four-port and noise and the wide four-port as named parts
-proc small_signal_control {} {
+proc small_signal_control {{prefix ""}} {
     global points fstart fstop vectors
     set lines [list \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "sp lin $points $fstart $fstop" \
-        "wrdata band_sp.txt $vectors" \
+        "wrdata ${prefix}band_sp.txt $vectors" \
         "sp dec 40 0.1e9 40e9"]
     set parts {}
     foreach i {1 2 3 4} {
@@ -98,10 +98,10 @@ proc small_signal_control {} {
         }
     }
     lappend lines \
-        "wrdata wide_sp.txt $parts" \
+        "wrdata ${prefix}wide_sp.txt $parts" \
         "noise v(rfoutp, rfoutn) vbalun lin $points $fstart $fstop" \
         "setplot previous" \
-        "wrdata band_noise.txt inoise_spectrum"
+        "wrdata ${prefix}band_noise.txt inoise_spectrum"
     return $lines
 }
 
@@ -348,9 +348,13 @@ if {$miss ne ""} {
 }
 say [format "trimmed to code %d, band average %.3f dB" $code [dict get $averages $code]]
 
-# Take the four-port and noise of the transistors at the code
+# Take the four-port and noise of the transistors at the code, then in low gain
+# The low-gain path's small-signal part is fitted too, so that the model's mode change has both
+# levels. The high-gain vectors go first, so that a failed low-gain analysis leaves nothing behind.
 set lines [list "coil-span differential model bench, transistor small signal" {*}$circuit {*}[port_lines] \
-    ".control" "set num_threads=1" {*}[trim_lines $code] {*}[small_signal_control] ".endc" ".end"]
+    ".nodeset [join [lmap node $clamped_nodes {format "v(%s)=0" $node}]]" \
+    ".control" "set num_threads=1" {*}[trim_lines $code] {*}[small_signal_control] \
+    "destroy all" "alter vlowgain dc = \$high" {*}[small_signal_control low_] ".endc" ".end"]
 set transistor_here [simulate transistor_small $lines]
 if {[catch {band_figures $transistor_here} transistor]} {
     abort "transistor band figures: $transistor"
@@ -380,8 +384,9 @@ set mode_here [simulate transistor_mode $lines]
 
 # Fit the model
 set parameters [file join $folder model_parameters.txt]
+set low_parameters [file join $folder model_low_parameters.txt]
 set estimate_file [file join $folder p1db_estimate.txt]
-file delete -force $parameters $estimate_file
+file delete -force $parameters $low_parameters $estimate_file
 say "fitting the model"
 if {[catch {exec python3 [file join $root model dlna_fit.py] --mode high \
         --sp [file join $transistor_here wide_sp.txt] \
@@ -392,9 +397,18 @@ if {[catch {exec python3 [file join $root model dlna_fit.py] --mode high \
         --out $parameters >@stdout 2>@stderr} message]} {
     abort "fit: $message"
 }
-set channel [open $parameters]
-set card [split [string trim [read $channel]] \n]
-close $channel
+if {[catch {exec python3 [file join $root model dlna_fit.py] --mode low \
+        --sp [file join $transistor_here low_wide_sp.txt] \
+        --noise [file join $transistor_here low_band_noise.txt] \
+        --out $low_parameters >@stdout 2>@stderr} message]} {
+    abort "low-gain fit: $message"
+}
+set card {}
+foreach path [list $parameters $low_parameters] {
+    set channel [open $path]
+    lappend card {*}[split [string trim [read $channel]] \n]
+    close $channel
+}
 set fitted_values [dict create]
 foreach line $card {
     if {[regexp {^\+ (\w+)=(\S+)$} $line -> name value]} {

@@ -18,6 +18,11 @@ FIT_SPAN = (0.1e9, 40e9)
 # Ports of the four-port, in the order of its table
 PORTS = ("inp", "inn", "outp", "outn")
 
+# Steps used for the cubic, down to this compression
+# The bench steps 3 to 4 times around the compression point, so the cubic reads a little deeper
+# than the single-ended fit, which keeps three steps at a corner that compresses 2 dB early.
+CUBIC_DEPTH_DB = 2.5
+
 # Wake fit: the part of the rise used, as the stages' current product over its final value
 WAKE_SPAN = (0.02, 0.8)
 WAKE_POINTS = 5
@@ -128,7 +133,7 @@ def fit_small_signal(fourport, noise, mode):
 
 def fit_half_cubic(steps):
     """v_knee of a half from a differential stepped tone."""
-    return fit.fit_cubic(half_steps(steps))
+    return fit.fit_cubic(half_steps(steps), CUBIC_DEPTH_DB)
 
 
 def fit_wake(table):

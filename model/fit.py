@@ -240,7 +240,7 @@ def fit_noise(noise):
     return {"noise_white": white, "noise_f2": rising / centre ** 2, "noise_f_2": falling * centre ** 2}
 
 
-def fit_cubic(steps):
+def fit_cubic(steps, depth=CUBIC_DEPTH_DB):
     """Fit the knee of x - x^3/(3 v_knee^2) to the stepped compression.
 
     steps holds input_dbm (available power from 50 ohm) and output_dbm. The
@@ -250,9 +250,9 @@ def fit_cubic(steps):
     inputs = np.asarray(steps["input_dbm"], dtype=float)
     outputs = np.asarray(steps["output_dbm"], dtype=float)
     gains = outputs - inputs
-    used = gains >= gains[0] - CUBIC_DEPTH_DB
+    used = gains >= gains[0] - depth
     if np.count_nonzero(used) < 3:
-        raise FitError(f"fewer than 3 steps within {CUBIC_DEPTH_DB} dB of the first gain")
+        raise FitError(f"fewer than 3 steps within {depth} dB of the first gain")
     amplitude = np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (inputs[used] / 10))
     linear = 10 ** (gains[used] / 20)
     slope, intercept = np.polyfit(amplitude ** 2, linear, 1)

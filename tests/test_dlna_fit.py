@@ -251,3 +251,11 @@ def test_low_mode_refuses_steps(tmp_path):
                             "--steps", str(tmp_path / "noise.txt"), "--out", str(out)])
     assert status == 1
     assert not out.exists()
+
+
+def test_knee_of_an_early_compression():
+    print("dlna_fit: the bench's steps still fit a half that compresses 2.5 dB before the typical -12 dBm")
+    knee = float(dlna_fit.half_emf_amplitude(-14.5)) / math.sqrt(4 * (1 - 10 ** (-1 / 20)))
+    assert dlna_fit.p1db_estimate(knee) == pytest.approx(-14.5, abs=1e-9)
+    steps = differential_steps(knee, 6.0, [-24, -14, -12, -10])
+    assert dlna_fit.fit_half_cubic(steps)["v_knee"] == pytest.approx(knee, rel=1e-6)
