@@ -369,8 +369,15 @@ set here [simulate transistor_steps $lines]
 if {[catch {read_steps $here $transistor_steps $ends} steps]} {
     abort "transistor steps: $steps"
 }
-if {[catch {coilspan::measure::compression_point [dict get $steps inputs] [dict get $steps outputs]} transistor_p1db]} {
-    abort "transistor steps: $transistor_p1db"
+# The steps sit around the typical compression point, so a corner that compresses beyond the last
+# step has no transistor P1dB here. Log it and print none, since the rows judge the model's.
+if {[catch {coilspan::measure::compression_point [dict get $steps inputs] [dict get $steps outputs]} \
+        transistor_p1db options]} {
+    if {[lrange [dict get $options -errorcode] 0 2] ne {COILSPAN MEASURE NOCOMPRESSION}} {
+        abort "transistor steps: $transistor_p1db"
+    }
+    say "transistor steps: $transistor_p1db, so no transistor_p1db_dbm is printed"
+    set transistor_p1db {}
 }
 write_steps [file join $folder steps.txt] $steps
 
@@ -492,7 +499,9 @@ figure code $code
 figure band_average_db [dict get $transistor average]
 figure model_band_average_db [dict get $fitted average]
 figure gain_error_db [expr {abs([dict get $fitted average] - [dict get $transistor average])}]
-figure transistor_p1db_dbm $transistor_p1db
+if {$transistor_p1db ne ""} {
+    figure transistor_p1db_dbm $transistor_p1db
+}
 figure p1db_dbm $model_p1db
 figure iip3_dbm $model_iip3
 figure iip3_minus_p1db_db [expr {$model_iip3 - $model_p1db}]
