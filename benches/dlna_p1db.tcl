@@ -47,38 +47,49 @@ proc ::dlna_p1db::setup {} {
     set ::p1db::means [dict keys $stages]
 }
 
-# Print the figures of a measured run
+# Figure lines of the bias in a measured run
 #
-# Prints each node's drift a step in mV, each stage's mean current a step in
-# uA, and the largest of each, then p1db_dbm.
-proc ::dlna_p1db::report {result} {
+# Returns each node's drift a step in mV, each stage's mean current a step
+# in uA, and the largest of each, as lines to print.
+proc ::dlna_p1db::bias_lines {result} {
     variable nodes
     variable stages
+    set lines {}
 
-    # Print the drifts
+    # List the drifts
     dict for {node name} $nodes {
         set worst 0.0
         foreach drift [dict get $result drifts_$node] {
-            puts [format "%s_drift_mv = %.4f" $name $drift]
+            lappend lines [format "%s_drift_mv = %.4f" $name $drift]
             set worst [expr {max($worst, abs($drift))}]
         }
-        puts [format "%s_drift_max_mv = %.4f" $name $worst]
+        lappend lines [format "%s_drift_max_mv = %.4f" $name $worst]
     }
 
-    # Print the stage currents
+    # List the stage currents
     dict for {column name} $stages {
         set highest {}
         foreach mean [dict get $result means_$column] {
             set current [expr {1e6 * $mean}]
-            puts [format "%s_ua = %.4f" $name $current]
+            lappend lines [format "%s_ua = %.4f" $name $current]
             if {$highest eq "" || $current > $highest} {
                 set highest $current
             }
         }
-        puts [format "%s_max_ua = %.4f" $name $highest]
+        lappend lines [format "%s_max_ua = %.4f" $name $highest]
     }
+    return $lines
+}
 
-    puts [format "p1db_dbm = %.3f" [dict get $result p1db_dbm]]
+# Print the figures of a measured run
+#
+# Prints the bias lines, then p1db_dbm.
+proc ::dlna_p1db::report {result} {
+    set lines [bias_lines $result]
+    lappend lines [format "p1db_dbm = %.3f" [dict get $result p1db_dbm]]
+    foreach line $lines {
+        puts $line
+    }
 }
 
 # Read the analysis time that ngspice logged

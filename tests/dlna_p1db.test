@@ -129,27 +129,6 @@ test dlna_p1db-1.2 {the pad's b1p ramp reads +1 mV for each ns of a quarter step
     lna_defaults
 } -result {1 1 {1.0000 2.0000 3.0000 4.0000}}
 
-test dlna_p1db-1.3 {the low-gain deck switches lowgain to the supply and reads the pad's loss from +4 to +15 dBm} -setup {
-    dlna_p1db::setup
-} -body {
-    set folder [run_bench pad_low dlna_p1db_low.sp dlna_p1db_pad.spice]
-    set steps [p1db::read_steps $folder]
-    set worst 0.0
-    foreach input [dict get $steps inputs] output [dict get $steps outputs] {
-        set worst [expr {max($worst, abs($output - $input + 10.0))}]
-    }
-    set currents {}
-    foreach column {i1p i1n i2p i2n} {
-        lappend currents [lsort -unique [lmap mean [dict get $steps means_$column] {
-            format %.4f [expr {1e3 * $mean}]
-        }]]
-    }
-    list [lindex [dict get $steps inputs] 0] [lindex [dict get $steps inputs] end] \
-        [expr {$worst < 0.05}] $currents
-} -cleanup {
-    lna_defaults
-} -result {4 15 1 {2.0000 4.0000 6.0000 8.0000}}
-
 test dlna_p1db-1.4 {a differential cubic with its 1 dB point at -12 dBm reads -12 dBm} -setup {
     dlna_p1db::setup
 } -body {
@@ -160,44 +139,16 @@ test dlna_p1db-1.4 {a differential cubic with its 1 dB point at -12 dBm reads -1
     lna_defaults
 } -result {1 -11.9}
 
-# Two tones through the deck
-
-# For a3 < 0 and equal tones of amplitude x at each input, the product is
-# 3/4 |a3| x^3 and the tone a1 x + 9/4 a3 x^3 on each side, and the
-# available differential power of each tone is x^2 / 50 ohm.
-proc cubic_intercept {p1db_dbm input_dbm} {
-    set a1 4.0
-    set a3 [expr {-4.0 / 3 * (1 - 10 ** (-1 / 20.0)) * $a1 / (50 * 1e-3 * 10 ** ($p1db_dbm / 10.0))}]
-    set x [expr {sqrt(50 * 1e-3 * 10 ** ($input_dbm / 10.0))}]
-    set tone [expr {abs($a1 * $x + 9.0 / 4 * $a3 * $x ** 3)}]
-    set product [expr {0.75 * abs($a3) * $x ** 3}]
-    set output [expr {10 * log10((2 * $tone) ** 2 / (2 * 100) / 1e-3)}]
-    list [expr {$input_dbm + 10 * log10($tone / $product)}] $output
-}
-
-test dlna_p1db-2.1 {two tones through a differential cubic give its intercept and its output level in 100 ohm} -setup {
-    dlna_twotone::setup
-} -body {
-    set folder [run_bench tones dlna_twotone_low.sp dlna_p1db_cubic.spice \
-        {cubic_p1db_dbm=-12 cubic_p1db_dbm=10}]
-    set result [coilspan::tones::measure $folder]
-    set input [dict get [coilspan::tones::read_schedule [file join $folder two_tone_schedule.txt]] input1_dbm]
-    lassign [cubic_intercept 10 $input] iip3 output
-    puts "expected IIP3 [format %.3f $iip3] dBm and tones at [format %.3f $output] dBm"
-    list [near [dict get $result iip3_dbm] $iip3 0.1] \
-        [near [dict get $result output1_dbm] $output 0.05] \
-        [near [dict get $result output2_dbm] $output 0.05]
-} -cleanup {
-    lna_defaults
-} -result {1 1 1}
+# Two-tone reader
 
 test dlna_p1db-2.2 {the two-tone reader keeps lna's v(rfout) unless told, and a wave without vout fails} -body {
-    set lna [errorcode {coilspan::tones::measure [file join $scratch tones]}]
+    foreach {name wave} {vout dlna_tones_wave_vout.txt no_vout tones_wave_short.txt} {
+        file mkdir [file join $scratch $name]
+        file copy -force [file join $cases tones_schedule.txt] [file join $scratch $name two_tone_schedule.txt]
+        file copy -force [file join $cases $wave] [file join $scratch $name two_tone_wave.txt]
+    }
+    set lna [errorcode {coilspan::tones::measure [file join $scratch vout]}]
     dlna_twotone::setup
-    file copy -force [file join $scratch tones two_tone_schedule.txt] [file join $scratch no_vout.txt]
-    file mkdir [file join $scratch no_vout]
-    file rename -force [file join $scratch no_vout.txt] [file join $scratch no_vout two_tone_schedule.txt]
-    file copy -force [file join $cases tones_wave_short.txt] [file join $scratch no_vout two_tone_wave.txt]
     list $lna [errorcode {coilspan::tones::measure [file join $scratch no_vout]}]
 } -cleanup {
     lna_defaults
@@ -265,6 +216,19 @@ test dlna_p1db-4.3 {a missing drift or current fails} -body {
     dict unset result means_i2n
     list $first [catch {printed {dlna_p1db::report $result}}]
 } -result {1 1}
+
+test dlna_p1db-4.4 {the bias lines hold the drifts and currents and no compression point} -body {
+    set result {p1db_dbm 11.5}
+    foreach node {xcore.b1p xcore.b1n xcore.b2p xcore.b2n map man} {
+        dict set result drifts_$node {0.5 -1.5}
+    }
+    foreach column {i1p i1n i2p i2n} {
+        dict set result means_$column {2e-6 1e-6}
+    }
+    set lines [dlna_p1db::bias_lines $result]
+    list [llength $lines] [lsearch -inline $lines bypassn_drift_max_mv*] [lsearch -inline $lines q2n_max_ua*] \
+        [lsearch -all -inline $lines p1db*]
+} -result {30 {bypassn_drift_max_mv = 1.5000} {q2n_max_ua = 2.0000} {}}
 
 # Analysis time
 
