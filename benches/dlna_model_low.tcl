@@ -65,16 +65,21 @@ namespace import ::coilspan::bench::*
 
 # Run one deck in the run folder and stop on any failure
 #
-# Every session runs in the run folder itself, where the start-up file
-# lies, and its log is kept as NAME.log.
-proc simulate {name lines {timeout_s 900}} {
+# The transistors' session runs in the run folder itself, where the
+# start-up file lies. The model's needs none and runs in a folder of its
+# own. Each log is kept as NAME.log.
+proc simulate {name lines {timeout_s 900} {here {}}} {
     global folder
-    set deck [file join $folder $name.sp]
-    set kept [file join $folder $name.log]
+    if {$here eq ""} {
+        set here $folder
+    }
+    file mkdir $here
+    set deck [file join $here $name.sp]
+    set kept [file join $here $name.log]
     file delete -force $kept
     coilspan::bench::write_file $deck $lines
     say "running ngspice on $deck"
-    if {[catch {coilspan::spice::run $deck $folder $timeout_s} log]} {
+    if {[catch {coilspan::spice::run $deck $here $timeout_s} log]} {
         abort "ngspice: $log"
     }
     file rename -force $log $kept
@@ -86,7 +91,7 @@ proc simulate {name lines {timeout_s 900}} {
     if {[string match "*Transient op started*" $text]} {
         abort "an operating point fell back to a transient one (log $kept), so its figures are not those of a settled circuit"
     }
-    return $folder
+    return $here
 }
 
 # Lines of the stepped tone and the two tones, each behind a switch source
@@ -125,7 +130,14 @@ proc small_signal_lines {} {
     global points fstart fstop wide_per_decade wide_start wide_stop vectors
     list \
         "sp dec $wide_per_decade $wide_start $wide_stop" \
-        "wrdata wide_sp.txt $vectors" \
+        {*}[lmap vector $vectors {
+            regexp {S_(\d)_(\d)} $vector -> i j
+            format "let s%s%s_re = real(%s)\nlet s%s%s_im = imag(%s)" $i $j $vector $i $j $vector
+        }] \
+        "wrdata wide_sp.txt [join [lmap vector $vectors {
+            regexp {S_(\d)_(\d)} $vector -> i j
+            format "s%s%s_re s%s%s_im" $i $j $i $j
+        }]]" \
         "sp lin $points $fstart $fstop" \
         "wrdata band_sp.txt $vectors" \
         "noise v(rfoutp, rfoutn) vbalun lin $points $fstart $fstop" \
@@ -138,18 +150,26 @@ proc small_signal_lines {} {
 # Control lines that put saved vectors on an even grid
 #
 # linearize makes the grid from the transient's step and interpolates
-# linearly. That reads every tone about 0.11 dB low at 16 points a period,
-# alike for the tones and the products at every step, so compression and
-# intercept keep their values. Interpolation at degree 3 was tried and
-# moved the two products apart by 0.2 dB on a memoryless cubic.
-proc even_lines {columns} {
-    list "linearize $columns"
+# linearly, which is exact for window means but reads a tone low by about
+# 0.11 dB at 16 points a period and less where the error control takes
+# shorter steps. In the stepped tone the compressed steps take about 40
+# points a period, so a linear reading would tilt the gain by 0.1 dB
+# between the first step and the last; there the output is interpolated
+# again at degree 3 from the transient's own points. The two tones keep the
+# linear reading, which is alike for tones and products on their even
+# steps, since degree 3 moved the two products 0.2 dB apart on a
+# memoryless cubic.
+proc even_lines {columns {cubic {}}} {
+    set lines [list {set transient = $curplot} "linearize $columns"]
+    if {$cubic ne ""} {
+        lappend lines "set polydegree = 3" "let $cubic = interpolate(\{\$transient\}.$cubic)"
+    }
+    return $lines
 }
 
 # Control lines of the stepped tone
-proc stepped_lines {} {
-    global run_per_period read_per_period stages
-    set nodes [lmap node $::p1db::nodes {format $::p1db::node_format $node}]
+proc stepped_lines {nodes stages} {
+    global run_per_period read_per_period
     set saves [concat v(rfoutp) v(rfoutn) $nodes [lmap {column coil} $stages {format i(%s) $coil}]]
     set columns [concat $nodes [dict keys $stages]]
     set lines [list \
@@ -164,7 +184,7 @@ proc stepped_lines {} {
     foreach {column coil} $stages {
         lappend lines "let $column = i($coil)"
     }
-    lappend lines {*}[even_lines [concat vout $columns]] \
+    lappend lines {*}[even_lines [concat vout $columns] vout] \
         "wrdata p1db_wave.txt vout $columns" \
         {echo "freq_hz $&freq" > p1db_schedule.txt} \
         {echo "periods $&periods" >> p1db_schedule.txt} \
@@ -273,7 +293,7 @@ set lines [list "coil-span low-gain bench, transistors" {*}$circuit {*}[driver_l
     "set wr_vecnames" \
     {alter vlowgain dc = $&supply} \
     {*}[small_signal_lines] \
-    {*}[stepped_lines]]
+    {*}[stepped_lines [lmap node $::p1db::nodes {format $::p1db::node_format $node}] $stages]]
 if {$two_tone} {
     lappend lines {*}[two_tone_lines]
 }
@@ -306,6 +326,92 @@ if {$two_tone} {
     write_tones [file join $folder tones.txt] $two_tone_dbm $transistor_tones
 }
 
+# Fit the low path's small signal and its nonlinearity
+set small_file [file join $folder low_small_parameters.txt]
+set nonlinear_file [file join $folder low_nonlinear_parameters.txt]
+file delete -force $small_file $nonlinear_file
+say "fitting the low path"
+if {[catch {exec python3 [file join $root model dlna_fit.py] --mode low \
+        --sp [file join $transistor_here wide_sp.txt] \
+        --noise [file join $transistor_here band_noise.txt] \
+        --out $small_file >@stdout 2>@stderr} message]} {
+    abort "small-signal fit: $message"
+}
+set tones_option {}
+if {$two_tone} {
+    set tones_option [list --tones [file join $folder tones.txt]]
+}
+if {[catch {exec python3 [file join $root model low_fit.py] --steps [file join $folder steps.txt] \
+        {*}$tones_option --out $nonlinear_file >@stdout 2>@stderr} message]} {
+    abort "nonlinear fit: $message"
+}
+set card {}
+foreach path [list $small_file $nonlinear_file] {
+    set channel [open $path]
+    lappend card {*}[split [string trim [read $channel]] \n]
+    close $channel
+}
+foreach name {low_gain low_cubic low_limit low_order} {
+    if {![regexp -line "^\\+ $name=(\\S+)\$" [join $card \n] -> value] || ![coilspan::finite $value]} {
+        abort "the fit gave no finite $name"
+    }
+}
+
+# Compile the model
+if {[auto_execok openvaf] eq ""} {
+    abort "openvaf is not on PATH"
+}
+set osdi [file join $folder dlna_half.osdi]
+file delete -force $osdi
+say "compiling model/dlna_half.va"
+if {[catch {exec openvaf [file join $root model dlna_half.va] -o $osdi 2>@1} message]} {
+    abort "openvaf: $message"
+}
+if {![file isfile $osdi]} {
+    abort "openvaf left no $osdi"
+}
+
+# Run the model in low gain, its lowgain pin at the corner's supply
+# The model's session takes the transistors' drives and readers, so both are read alike.
+coilspan::bench::require {SIGNOFF_VDD}
+set lines [list "coil-span low-gain bench, model" \
+    ".param vdd=$::env(SIGNOFF_VDD)" \
+    ".include [file join $root spice dlna_model.spice]" \
+    ".model dlna_half_fit dlna_half" {*}$card \
+    "Vlowgain dlg 0 {vdd}" "Rlowgain dlg lowgain 1k" \
+    "Vbalun bal 0 dc 0 ac 1" "Ebalunp xp 0 bal 0 0.5" "Ebalunn xn 0 bal 0 -0.5" \
+    "Xdlna rfinp rfinn rfoutp rfoutn lowgain dlna_model" \
+    {*}[driver_lines] \
+    ".control" \
+    "pre_osdi $osdi" \
+    "set num_threads=1" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "sp lin $points $fstart $fstop" \
+    "wrdata band_sp.txt $vectors" \
+    "destroy all" \
+    {*}[stepped_lines {} {}] \
+    {*}[two_tone_lines] \
+    ".endc" ".end"]
+set model_here [simulate model $lines 900 [file join $folder model]]
+
+# Read the model's figures
+if {[catch {band_figures $model_here} fitted]} {
+    abort "model band figures: $fitted"
+}
+set ::p1db::nodes {}
+set ::p1db::means {}
+if {[catch {::p1db::measure $model_here} model_steps]} {
+    abort "model steps: $model_steps"
+}
+set model_p1db [dict get $model_steps p1db_dbm]
+if {[catch {coilspan::tones::measure $model_here} model_tones]} {
+    abort "model tones: $model_tones"
+}
+set model_iip3 [dict get $model_tones iip3_dbm]
+say [format "model: band average %.3f dB, P1dB %.3f dBm, IIP3 %.3f dBm" \
+    [dict get $fitted average] $model_p1db $model_iip3]
+
 # Print the figures
 foreach line $bias {
     puts $line
@@ -318,6 +424,16 @@ if {$two_tone} {
     figure transistor_iip3_upper_dbm [dict get $transistor_tones iip3_upper_dbm]
 }
 
-# Print the CPU time, ngspice included
+figure model_band_average_db [dict get $fitted average]
+figure gain_error_db [expr {abs([dict get $fitted average] - [dict get $transistor average])}]
+figure p1db_dbm $model_p1db
+figure iip3_dbm $model_iip3
+figure iip3_minus_p1db_db [expr {$model_iip3 - $model_p1db}]
+if {$two_tone} {
+    figure p1db_difference_db [expr {$model_p1db - $transistor_p1db}]
+    figure iip3_difference_db [expr {$model_iip3 - [dict get $transistor_tones iip3_dbm]}]
+}
+
+# Print the CPU time, ngspice, OpenVAF and the fits included
 figure cpu_s [coilspan::bench::cpu_seconds]
 say "done"
