@@ -49,7 +49,7 @@ build/model/lna.osdi: model/lna.va
 twotone: layout
 	COILSPAN_TRANSISTOR_TWO_TONE=1 $(SIGNOFF) sim signoff/lna.toml model --corner tt
 
-# Repeat the differential mode change with a -40 dBm 7 GHz tone at tt, about 3 minutes
+# Repeat the differential mode change with a -40 dBm 7 GHz tone at tt, about 20 minutes on the extracted core
 # The deck takes the mode bench's header and cells, since it is no bench of signoff/dlna.toml.
 MODE_RUN = build/signoff/dlna.sim.mode/spec/mode/tt
 modetone:

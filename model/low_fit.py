@@ -11,11 +11,12 @@ from dlna_fit import half_emf_amplitude
 from fit import FitError, say
 
 # Typical two-tone of the transistors, for corners that run none
-# The low-gain IIP3 at 7 GHz, 10 MHz spacing and -4 dBm a tone, from the model_low bench at tt on
-# the extracted core. The steps cannot resolve the switches' weak cubic, so the other corners take
-# it from here, each with its own limiter.
+# The low-gain IIP3 at 7 GHz, 10 MHz spacing and -4 dBm a tone, 28.59 dBm on the lower side, from
+# signoff sim of the model_low bench at tt on the extracted core. The steps cannot resolve the
+# switches' weak cubic, whose share of the gain at +8 dBm is under 0.1 dB, so the other corners
+# take it from here, each with its own limiter.
 TYPICAL_TONE_DBM = -4.0
-TYPICAL_IIP3_DBM = 28.62
+TYPICAL_IIP3_DBM = 28.59
 
 # Samples a period of the fundamental, and the two-tone record with its tone and product bins
 PERIOD_SAMPLES = 512
