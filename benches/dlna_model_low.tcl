@@ -39,10 +39,10 @@ set window_s 200e-9
 set two_tone_corners {tt}
 
 # Step control of the transients
-# Below compression the time step in low gain is held at tmax, so there tmax sets the CPU time, and
-# 16 points a period take half of what 32 do. From +10 dBm the idle Q1 conducts on each peak and the
-# error control takes 38 to 46 points a period at tt whatever tmax is, so the stepped tone as a whole
-# saves far less than half. The two tones stay below compression and take the whole saving.
+# Below compression the time step in low gain is held at tmax (32.0 points a period in the first four
+# steps at tt with a tmax of 32), so there 16 points a period halve the points. From +10 dBm the idle
+# Q1 conducts on each peak and the error control took 38 to 46 points a period at tt, so the stepped
+# tone as a whole saves far less than half. The two tones stay below compression.
 # linearize then puts each wave on an even grid of 32 points a period, which the tone readers need.
 set run_per_period 16
 set read_per_period 32
