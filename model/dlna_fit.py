@@ -12,8 +12,13 @@ from fit import FitError, say
 DIFFERENTIAL_OHM = 100.0
 HALF_OHM = 50.0
 
-# Gain fit span of both modes
+# Gain fit spans of both modes, widest first
+# Two pole pairs cannot always follow the low-gain path up to 40 GHz: at ff_cold the widest fit put a
+# pole in the right half plane and, reflected, missed Sdd21 by 14.6 dB in the band. The fit takes the
+# first span whose largest error in the band stays within BAND_ERROR_DB.
 FIT_SPAN = (0.1e9, 40e9)
+FALLBACK_SPANS = ((0.1e9, 30e9), (0.1e9, 20e9))
+BAND_ERROR_DB = 1.0
 
 # Ports of the four-port, in the order of its table
 PORTS = ("inp", "inn", "outp", "outn")
@@ -125,10 +130,38 @@ def fit_small_signal(fourport, noise, mode):
         raise FitError(f"the four-port runs from {freqs[0]:.4g} to {freqs[-1]:.4g} Hz, "
                        f"not over {FIT_SPAN[0]:.4g} to {FIT_SPAN[1]:.4g} Hz")
     parameters = fit.fit_ports(sp)
-    parameters.update(fit.fit_gain(sp, FIT_SPAN))
+    parameters.update(fit_band_gain(sp))
     parameters.update(fit.fit_noise(half_noise(noise)))
     prefix = "" if mode == "high" else "low_"
     return {prefix + name: parameters[name] for name in SMALL_ORDER}, sp, parameters
+
+
+def band_error_db(sp, parameters):
+    """Largest error of the fitted S21 in the band, in dB."""
+    freqs = sp["frequency"]
+    inside = (freqs >= fit.BAND[0]) & (freqs <= fit.BAND[1])
+    return float(np.max(np.abs(20 * np.log10(np.abs(fit.model_s21(freqs[inside], parameters)
+                                                     / sp["s21"][inside])))))
+
+
+def fit_band_gain(sp):
+    """Poles and zeros over the widest span that holds the band within BAND_ERROR_DB."""
+    misses = []
+    for span in (FIT_SPAN, *FALLBACK_SPANS):
+        try:
+            parameters = fit.fit_gain(sp, span)
+        except FitError as error:
+            misses.append(f"{span[1] / 1e9:g} GHz: {error}")
+            continue
+        error = band_error_db(sp, parameters)
+        if error <= BAND_ERROR_DB:
+            if misses:
+                say(f"the gain fit holds the band to {error:.3f} dB over 0.1 to {span[1] / 1e9:g} GHz")
+            return parameters
+        misses.append(f"{span[1] / 1e9:g} GHz: {error:.3f} dB in the band")
+        say(f"the gain fit up to {span[1] / 1e9:g} GHz misses the band by {error:.3f} dB, trying a narrower span")
+    raise FitError("no gain fit holds the band within "
+                   f"{BAND_ERROR_DB} dB ({'; '.join(misses)})")
 
 
 def fit_half_cubic(steps):

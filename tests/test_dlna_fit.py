@@ -259,3 +259,23 @@ def test_knee_of_an_early_compression():
     assert dlna_fit.p1db_estimate(knee) == pytest.approx(-14.5, abs=1e-9)
     steps = differential_steps(knee, 6.0, [-24, -14, -12, -10])
     assert dlna_fit.fit_half_cubic(steps)["v_knee"] == pytest.approx(knee, rel=1e-6)
+
+
+def test_gain_fit_narrows_its_span():
+    print("dlna_fit: a resonance near 35 GHz moves the gain fit to a narrower span")
+    freqs = frequencies()
+    known = dict(HALF, gain=0.55, f_low=0.3e9, q_low=0.9, f_high=13e9, q_high=0.85, zero_a1=-7e-12, zero_a2=1.5e-23)
+    resonance = 1 / (1 + 1j * 8 * (freqs / 35e9 - 35e9 / freqs))
+    sp = {"frequency": freqs, "s21": half_sparameters(known, freqs)["s21"] * (1 + 2 * resonance)}
+    assert dlna_fit.band_error_db(sp, fit.fit_gain(sp, dlna_fit.FIT_SPAN)) > 10
+    narrowed = dlna_fit.fit_band_gain(sp)
+    assert dlna_fit.band_error_db(sp, narrowed) < 0.1
+    assert narrowed["gain"] == pytest.approx(known["gain"], rel=0.05)
+
+
+def test_gain_fit_fails_off_the_band():
+    print("dlna_fit: a gain that no two pole pairs follow fails the fit")
+    freqs = frequencies()
+    rising = np.exp(1j * freqs / 0.3e9) * (1 + 0.8 * np.sin(freqs / 0.2e9))
+    with pytest.raises(fit.FitError, match="no gain fit holds the band"):
+        dlna_fit.fit_band_gain({"frequency": freqs, "s21": rising})
