@@ -403,6 +403,16 @@ dict for {stage current} $idle_figures {
     }
 }
 
+# Leave the Touchstone session to the run without mismatch
+# No row reads a sample's four-ports or group delays, and the session would add about 14 s of CPU
+# to each of the 40 samples.
+if {$sample ne "none"} {
+    say "mismatch seed $sample: no Touchstone session"
+    figure cpu_s [coilspan::bench::cpu_seconds]
+    say "done"
+    exit 0
+}
+
 # Name the netlist from its leading comments
 if {[catch {coilspan::bench::netlist_notes $::env(SIGNOFF_NETLIST)} notes]} {
     abort "netlist: $notes"
@@ -494,9 +504,8 @@ foreach mode $modes {
 
     # Write the four-port
     set code_note [expr {$mode eq "high" ? "high gain at trim code $chosen" : "low gain, trim code $chosen"}]
-    set seed_note [expr {$sample eq "none" ? "no mismatch seed" : "mismatch seed $sample"}]
     set lines [list \
-        "! coil-span differential LNA four-port in $code_note, corner $corner, $seed_note" \
+        "! coil-span differential LNA four-port in $code_note, corner $corner, no mismatch seed" \
         "! Written by the dlna bench (benches/dlna.tcl) from ngspice .sp on $source with its coils," \
         "! leads, returns and bypass lines, in a session of its own after the trim search." \
         "! The code is $pick_note." \

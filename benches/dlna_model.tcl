@@ -503,6 +503,9 @@ if {$transistor_p1db ne ""} {
     figure transistor_p1db_dbm $transistor_p1db
 }
 figure p1db_dbm $model_p1db
+if {$transistor_p1db ne ""} {
+    figure p1db_difference_db [expr {$model_p1db - $transistor_p1db}]
+}
 figure iip3_dbm $model_iip3
 figure iip3_minus_p1db_db [expr {$model_iip3 - $model_p1db}]
 figure two_tone_input_dbm $tone_dbm

@@ -16,7 +16,9 @@ set wide_stop 40e9
 # Differential source resistance for the noise figure, in ohm
 set source_ohm 100.0
 
-# Stepped tone at 7 GHz, 2 dB steps from +4 to +8 dBm, then 1 dB steps to +15 dBm
+# Stepped tone at 7 GHz, 2 dB steps from +4 to +10 dBm, then 1 dB steps to +14 dBm
+# The 1 dB steps, where the idle Q1 conducts, take most of the run, so they begin at +10 dBm and
+# end at +14 dBm, 1.7 dB past the highest 1 dB point (+12.3 dBm at ff_cold).
 # A step is 300 periods (42.9 ns), three time constants of the common mode of b1p and b1n, the
 # slowest HBT bias node in low gain (14.0 MHz at tt, 11.8 MHz at ss_cold, from a 1 A AC current
 # probe). It matters once the swing turns the idle Q1 on, near +10 dBm. The bypass's channel is
@@ -25,7 +27,7 @@ set source_ohm 100.0
 # over a quarter step q sits about d tau / q, here twice d, from where it settles.
 set tone_hz 7e9
 set periods 300
-set levels {4 8 15}
+set levels {4 10 14}
 
 # Two tones 10 MHz apart about 7 GHz, at the typical corner only
 # The window holds two beat periods and a whole number of periods of each tone and product. The
