@@ -199,15 +199,6 @@ proc read_steps {here steps ends} {
     dict create inputs $inputs outputs $outputs
 }
 
-# Write the levels of a stepped tone for the fit
-proc write_steps {path steps} {
-    set lines [list "input_dbm output_dbm"]
-    foreach input [dict get $steps inputs] output [dict get $steps outputs] {
-        lappend lines "$input $output"
-    }
-    coilspan::bench::write_file $path $lines
-}
-
 # Lines of two differential tones of equal available power
 proc two_tone_lines {input_dbm} {
     global tone1_hz tone2_hz
@@ -379,7 +370,7 @@ if {[catch {coilspan::measure::compression_point [dict get $steps inputs] [dict 
     say "transistor steps: $transistor_p1db, so no transistor_p1db_dbm is printed"
     set transistor_p1db {}
 }
-write_steps [file join $folder steps.txt] $steps
+coilspan::bench::write_steps [file join $folder steps.txt] $steps
 
 # Change the mode on the transistors without a tone
 set lines [list "coil-span differential model bench, mode change on the transistors" {*}$circuit \
@@ -459,6 +450,7 @@ set here [simulate model_steps $lines]
 if {[catch {read_steps $here $model_levels $ends} model_steps]} {
     abort "model steps: $model_steps"
 }
+coilspan::bench::write_steps [file join $folder model_steps.txt] $model_steps
 if {[catch {coilspan::measure::compression_point [dict get $model_steps inputs] [dict get $model_steps outputs]} model_p1db]} {
     abort "model steps: $model_p1db"
 }
@@ -471,6 +463,7 @@ set ::coilspan::tones::load_ohm 100.0
 set tone_dbm [expr {$estimate - 14}]
 set model_tones [model_tones model_tones $tone_dbm]
 set model_iip3 [dict get $model_tones iip3_dbm]
+coilspan::bench::write_tones [file join $folder model_tones.txt] $tone_dbm $model_tones
 
 # Sweep the two tones and fit the IM3 slope
 set sweep_inputs {}

@@ -249,24 +249,6 @@ proc band_figures {here} {
     return $result
 }
 
-# Write the levels of a stepped tone for the fit
-proc write_steps {path steps} {
-    set lines [list "input_dbm output_dbm"]
-    foreach input [dict get $steps inputs] output [dict get $steps outputs] {
-        lappend lines "$input $output"
-    }
-    coilspan::bench::write_file $path $lines
-}
-
-# Write the levels of a two-tone run for the fit
-proc write_tones {path input_dbm tones} {
-    set lines [list "input_dbm $input_dbm"]
-    foreach name {output1_dbm output2_dbm lower_dbm upper_dbm iip3_dbm} {
-        lappend lines "$name [dict get $tones $name]"
-    }
-    coilspan::bench::write_file $path $lines
-}
-
 # Read the environment
 coilspan::bench::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
 set folder [file normalize $::env(SIGNOFF_DIR)]
@@ -319,7 +301,7 @@ if {[catch {dlna_p1db::bias_lines $steps} bias]} {
     abort "transistor bias: $bias"
 }
 set transistor_p1db [dict get $steps p1db_dbm]
-write_steps [file join $folder steps.txt] $steps
+coilspan::bench::write_steps [file join $folder steps.txt] $steps
 say [format "transistors: P1dB %.3f dBm" $transistor_p1db]
 
 # Read the transistors' two tones
@@ -327,7 +309,7 @@ if {$two_tone} {
     if {[catch {coilspan::tones::measure $transistor_here} transistor_tones]} {
         abort "transistor tones: $transistor_tones"
     }
-    write_tones [file join $folder tones.txt] $two_tone_dbm $transistor_tones
+    coilspan::bench::write_tones [file join $folder tones.txt] $two_tone_dbm $transistor_tones
 }
 
 # Fit the low path's small signal and its nonlinearity
@@ -413,6 +395,8 @@ if {[catch {coilspan::tones::measure $model_here} model_tones]} {
     abort "model tones: $model_tones"
 }
 set model_iip3 [dict get $model_tones iip3_dbm]
+coilspan::bench::write_steps [file join $folder model_steps.txt] $model_steps
+coilspan::bench::write_tones [file join $folder model_tones.txt] $two_tone_dbm $model_tones
 say [format "model: band average %.3f dB, P1dB %.3f dBm, IIP3 %.3f dBm" \
     [dict get $fitted average] $model_p1db $model_iip3]
 

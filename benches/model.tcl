@@ -115,26 +115,6 @@ proc two_tone_control {input_dbm settle_s} {
         "echo \"stop_s $stop\" >> two_tone_schedule.txt"
 }
 
-# Write the levels of a stepped tone for the fit and the plots
-proc write_steps {path steps} {
-    set table [open $path w]
-    puts $table "input_dbm output_dbm"
-    foreach input [dict get $steps inputs] output [dict get $steps outputs] {
-        puts $table "$input $output"
-    }
-    close $table
-}
-
-# Write the levels of a two-tone run for the plots
-proc write_tones {path input_dbm tones} {
-    set table [open $path w]
-    puts $table "input_dbm $input_dbm"
-    foreach name {output1_dbm output2_dbm lower_dbm upper_dbm iip3_dbm} {
-        puts $table "$name [dict get $tones $name]"
-    }
-    close $table
-}
-
 # Read the band figures from an .sp table of dB columns and an .noise table
 proc band_figures {here} {
     set sp [coilspan::spice::read_table [file join $here band_sp.txt] {frequency s11 s21 s22}]
@@ -263,7 +243,7 @@ if {[catch {::p1db::read_steps $here} steps]} {
 if {[catch {coilspan::measure::compression_point [dict get $steps inputs] [dict get $steps outputs]} transistor_p1db]} {
     abort "transistor steps: $transistor_p1db"
 }
-write_steps [file join $folder steps.txt] $steps
+coilspan::bench::write_steps [file join $folder steps.txt] $steps
 
 # Write the fit's inputs and fit the model
 set table [open [file join $folder fit_sp.txt] w]
@@ -321,7 +301,7 @@ if {[catch {::p1db::measure $here} model_steps]} {
     abort "model steps: $model_steps"
 }
 set model_p1db [dict get $model_steps p1db_dbm]
-write_steps [file join $folder model_steps.txt] $model_steps
+coilspan::bench::write_steps [file join $folder model_steps.txt] $model_steps
 
 # Drive two tones into the model
 set tone_dbm [expr {$estimate - 14}]
@@ -333,7 +313,7 @@ if {[catch {coilspan::tones::measure $here} model_tones]} {
     abort "model tones: $model_tones"
 }
 set model_iip3 [dict get $model_tones iip3_dbm]
-write_tones [file join $folder model_tones.txt] $tone_dbm $model_tones
+coilspan::bench::write_tones [file join $folder model_tones.txt] $tone_dbm $model_tones
 
 # Drive two tones into the transistors when asked, which is too long for every run
 if {$transistor_two_tone} {
@@ -344,7 +324,7 @@ if {$transistor_two_tone} {
     if {[catch {coilspan::tones::measure $here} transistor_tones]} {
         abort "transistor tones: $transistor_tones"
     }
-    write_tones [file join $folder transistor_tones.txt] $tone_dbm $transistor_tones
+    coilspan::bench::write_tones [file join $folder transistor_tones.txt] $tone_dbm $transistor_tones
 }
 
 # Print the figures

@@ -68,6 +68,24 @@ proc ::coilspan::bench::write_file {path lines} {
     file rename -force $part $path
 }
 
+# Write the levels of a stepped tone, for a fit and the plots
+proc ::coilspan::bench::write_steps {path steps} {
+    set lines [list "input_dbm output_dbm"]
+    foreach input [dict get $steps inputs] output [dict get $steps outputs] {
+        lappend lines "$input $output"
+    }
+    write_file $path $lines
+}
+
+# Write the levels of a two-tone run, for a fit and the plots
+proc ::coilspan::bench::write_tones {path input_dbm tones} {
+    set lines [list "input_dbm $input_dbm"]
+    foreach name {output1_dbm output2_dbm lower_dbm upper_dbm iip3_dbm} {
+        lappend lines "$name [dict get $tones $name]"
+    }
+    write_file $path $lines
+}
+
 # CPU seconds of this process and its waited-for children
 proc ::coilspan::bench::cpu_seconds {} {
     set channel [open /proc/self/stat]
