@@ -17,11 +17,7 @@ set wide_start 0.1e9
 set wide_stop 40e9
 
 # Centres of the IEEE 802.15.4z HRP channels inside 3.1 to 10.6 GHz, by channel number
-# Channels 4, 7, 11 and 15 share the centres of 2, 5, 9 and 13, so each centre is named once.
-set channels {
-    1 3494.4e6 2 3993.6e6 3 4492.8e6 5 6489.6e6 6 6988.8e6 8 7488.0e6
-    9 7987.2e6 10 8486.4e6 12 8985.6e6 13 9484.8e6 14 9984.0e6
-}
+set channels $coilspan::mixed::channels
 
 # Group-delay sweep from two steps below channel 1 to two steps above channel 14
 # Every centre is a multiple of 499.2 MHz, so a step of 499.2 / 32 MHz puts each one on the sweep,

@@ -125,7 +125,8 @@ proc band_figures {here} {
         sdd11_max [dict get [coilspan::measure::worst_max $dd11] value] \
         sdd22_max [dict get [coilspan::measure::worst_max $dd22] value] \
         nf_max [dict get [coilspan::measure::worst_max $nf] value] \
-        nf_at [coilspan::measure::band_values $freqs $nf]
+        nf_at [coilspan::measure::band_values $freqs $nf] \
+        delays [coilspan::mixed::channel_delays_ps $mixed]
 }
 
 # Lines of a stepped differential tone from a 100 ohm source, half of it on each side
@@ -521,5 +522,11 @@ figure tau_bias_ns [expr {1e9 * [dict get $fitted_values tau_bias]}]
 figure wake_steepness [dict get $fitted_values wake_steepness]
 
 # Print the CPU time, ngspice, OpenVAF and the fit included
+# Print the group delay of Sdd21 at each channel centre, from the band sweeps
+dict for {channel delay} [dict get $transistor delays] {
+    figure gd_transistor_ch${channel}_ps $delay
+    figure gd_model_ch${channel}_ps [dict get $fitted delays $channel]
+}
+
 figure cpu_s [coilspan::bench::cpu_seconds]
 say "done"

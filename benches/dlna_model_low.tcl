@@ -234,7 +234,8 @@ proc band_figures {here} {
     set sdd21 [coilspan::mixed::db [dict get $mixed dd21]]
     set result [dict create \
         average [coilspan::measure::band_average $freqs $sdd21] \
-        sdd21_min [dict get [coilspan::measure::worst_min $sdd21] value]]
+        sdd21_min [dict get [coilspan::measure::worst_min $sdd21] value] \
+        delays [coilspan::mixed::channel_delays_ps $mixed]]
     set noise_file [file join $here band_noise.txt]
     if {[file exists $noise_file]} {
         set noise [coilspan::spice::read_table $noise_file {frequency inoise_spectrum}]
@@ -423,5 +424,11 @@ if {$two_tone} {
 }
 
 # Print the CPU time, ngspice, OpenVAF and the fits included
+# Print the group delay of Sdd21 at each channel centre, from the band sweeps
+dict for {channel delay} [dict get $transistor delays] {
+    figure gd_transistor_ch${channel}_ps $delay
+    figure gd_model_ch${channel}_ps [dict get $fitted delays $channel]
+}
+
 figure cpu_s [coilspan::bench::cpu_seconds]
 say "done"

@@ -521,4 +521,15 @@ test mixed-7.5 {a missing, short, garbled, zero or out-of-range input fails} -bo
 
 # Clean up
 file delete -force $scratch
+test mixed-7.6 {each channel centre of a 53 ps delay in the band reads 53 ps, named by its channel number} -body {
+    set freqs [sweep 3.1e9 125e6 61]
+    set mixed [dict create frequency $freqs dd21 [pure_delay $freqs 53e-12]]
+    set delays [coilspan::mixed::channel_delays_ps $mixed]
+    list [dict keys $delays] [expr {[worst_ps [lmap d [dict values $delays] {expr {$d * 1e-12}}] [lrepeat 11 53e-12]] < 1e-3}]
+} -result {{1 2 3 5 6 8 9 10 12 13 14} 1}
+
+test mixed-7.7 {a mixed-mode dict without dd21 fails} -body {
+    catch {coilspan::mixed::channel_delays_ps [dict create frequency {3e9 4e9 5e9}]}
+} -result 1
+
 cleanupTests

@@ -6,6 +6,13 @@ namespace eval ::coilspan::mixed {
     # Signals of the four single-ended ports
     variable signals {inp inn outp outn}
 
+    # Centres of the IEEE 802.15.4z HRP channels inside 3.1 to 10.6 GHz, by channel number
+    # Channels 4, 7, 11 and 15 share the centres of 2, 5, 9 and 13, so each centre is named once.
+    variable channels {
+        1 3494.4e6 2 3993.6e6 3 4492.8e6 5 6489.6e6 6 6988.8e6 8 7488.0e6
+        9 7987.2e6 10 8486.4e6 12 8985.6e6 13 9484.8e6 14 9984.0e6
+    }
+
     # Weights of each mode on the signals
     #
     # d1 is (a_inp - a_inn) / sqrt(2), c1 is (a_inp + a_inn) / sqrt(2), and
@@ -395,4 +402,18 @@ proc ::coilspan::mixed::group_delay {freqs values asked} {
         lappend delays [expr {-$slope / (2.0 * $pi)}]
     }
     return $delays
+}
+
+# Group delay of Sdd21 at each channel centre
+#
+# Takes a mixed-mode dict from convert and returns a dict of channel
+# number to delay in ps.
+proc ::coilspan::mixed::channel_delays_ps {mixed} {
+    variable channels
+    set delays [group_delay [dict get $mixed frequency] [dict get $mixed dd21] [dict values $channels]]
+    set result [dict create]
+    foreach channel [dict keys $channels] delay $delays {
+        dict set result $channel [expr {1e12 * $delay}]
+    }
+    return $result
 }
