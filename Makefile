@@ -123,13 +123,19 @@ build/gds/lna_core.gds build/gds/lna_core.lef &: layout/lna_core.py layout/draw.
 build/gds/dlna_core.gds build/gds/dlna_core.lef &: layout/dlna_core.py layout/draw.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PCELL_LOCK) $(KLAYOUT) -zz -r layout/dlna_core.py
 
-# Remake the datasheet plots from the lna, stability and model benches at tt, and the layout pictures
+# Remake both datasheets' plots from their benches at tt, and the layout pictures
 plots: layout
 	$(SIGNOFF) sim signoff/lna.toml lna --corner tt --samples 0
 	$(SIGNOFF) sim signoff/lna.toml stability --corner tt
 	COILSPAN_TRANSISTOR_TWO_TONE=1 $(SIGNOFF) sim signoff/lna.toml model --corner tt
 	$(PYTHON) doc/plots.py build/signoff/lna.sim.lna/spec/lna/tt build/signoff/lna.sim.stability/spec/stability/tt doc \
 		build/signoff/lna.sim.lna/spec/lna/tt/lna_tt.s2p build/signoff/lna.sim.model/spec/model/tt
+	$(SIGNOFF) sim signoff/dlna.toml dlna --corner tt --samples 0
+	$(SIGNOFF) sim signoff/dlna.toml stability --corner tt
+	$(SIGNOFF) sim signoff/dlna.toml model --corner tt
+	$(SIGNOFF) sim signoff/dlna.toml model_low --corner tt
+	$(PYTHON) doc/dlna_plots.py build/signoff/dlna.sim.dlna/spec/dlna/tt build/signoff/dlna.sim.stability/spec/stability/tt \
+		build/signoff/dlna.sim.model/spec/model/tt build/signoff/dlna.sim.model_low/spec/model_low/tt doc
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
 	CORE_GDS=build/gds/dlna_core.gds CORE_PNG=doc/dlna_layout.png CORE_PNG_WIDTH=640 CORE_PNG_HEIGHT=680 \
 		KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py

@@ -183,13 +183,109 @@ def plot_smith(dlna_folder, out):
     save(figure, out, "dlna_smith_tt.png")
 
 
+def read_levels(path, names):
+    print(f"dlna plots: reading {path}")
+    if not path.is_file():
+        fail(f"no file at {path}")
+    levels = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            fail(f"{path} has a garbled line: {line!r}")
+        levels[words[0]] = float(words[1])
+    if set(levels) != set(names) or not all(np.isfinite(list(levels.values()))):
+        fail(f"{path} is garbled")
+    return levels
+
+
+def read_steps(path):
+    print(f"dlna plots: reading {path}")
+    if not path.is_file():
+        fail(f"no file at {path}")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["input_dbm", "output_dbm"]:
+        fail(f"{path} has no header")
+    rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    if rows.ndim != 2 or rows.shape[1] != 2 or len(rows) < 3 or not np.all(np.isfinite(rows)):
+        fail(f"{path} is garbled")
+    return rows[:, 0], rows[:, 1]
+
+
+TONE_NAMES = ("input_dbm", "output1_dbm", "output2_dbm", "lower_dbm", "upper_dbm", "iip3_dbm")
+
+
+def plot_compression(model_folder, low_folder, out):
+    """Gain against input power and the two-tone intercept at 7 GHz, both modes, transistors and model."""
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.5, 3.6))
+    runs = ((Path(model_folder), "high gain", "transistor_tones.txt", "C0"),
+            (Path(low_folder), "low gain", "tones.txt", "C2"))
+    for folder, mode, transistor_tones, colour in runs:
+        for name, marker, style, label in (("steps.txt", "o", "-", "extracted transistors"),
+                                           ("model_steps.txt", "s", "--", "model")):
+            inputs, outputs = read_steps(folder / name)
+            left.plot(inputs, outputs - inputs, colour + marker + style, markersize=3, linewidth=1,
+                      label=f"{mode}, {label}")
+        tones = [("model_tones.txt", "--", "model")]
+        if (folder / transistor_tones).is_file():
+            tones.insert(0, (transistor_tones, "-", "extracted transistors"))
+        for name, style, label in tones:
+            levels = read_levels(folder / name, TONE_NAMES)
+            gain = levels["output1_dbm"] - levels["input_dbm"]
+            iip3 = levels["iip3_dbm"]
+            inputs = np.array([levels["input_dbm"] - 10, iip3])
+            right.plot(inputs, inputs + gain, colour + style, linewidth=0.8)
+            right.plot(inputs, 3 * inputs - 2 * iip3 + gain, colour + style, linewidth=0.8)
+            right.plot([levels["input_dbm"]] * 2,
+                       [levels["output1_dbm"], max(levels["lower_dbm"], levels["upper_dbm"])],
+                       colour + ("o" if style == "-" else "s"), markersize=4,
+                       label=f"{mode}, {label}, IIP3 {iip3:+.1f} dBm")
+    left.set_xlabel("available differential input power at 7 GHz, dBm")
+    left.set_ylabel("gain, dB")
+    left.grid(True)
+    left.legend(fontsize=6)
+    right.set_xlabel("available differential power of each tone, dBm")
+    right.set_ylabel("output power, dBm")
+    right.grid(True)
+    right.legend(fontsize=6)
+    save(figure, out, "dlna_compression_tt.png")
+
+
+def group_delay_ps(network):
+    """Group delay of Sdd21 in ps, from the unwrapped phase by centred differences."""
+    dd21 = mixed(network)["dd"][:, 1, 0]
+    phase = np.unwrap(np.angle(dd21))
+    return -np.gradient(phase, 2 * np.pi * network.f) * 1e12
+
+
+def plot_group_delay(dlna_folder, model_folder, low_folder, out):
+    """Group delay of Sdd21 in the band, both modes, transistors and model, with the HRP channels marked."""
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for centre in (3494.4, 3993.6, 4492.8, 6489.6, 6988.8, 7488.0, 7987.2, 8486.4, 8985.6, 9484.8, 9984.0):
+        axis.axvline(centre / 1e3, color="0.85", linewidth=0.8)
+    models = {"high": Path(model_folder) / "model_small", "low": Path(low_folder) / "model"}
+    for mode, colour in (("high", "C0"), ("low", "C2")):
+        network, _ = read_touchstone(Path(dlna_folder) / f"dlna_{mode}_tt.s4p")
+        band = network["3.1-10.6ghz"]
+        axis.plot(band.f / 1e9, group_delay_ps(band), colour + "-", linewidth=1,
+                  label=f"{mode} gain, extracted transistors")
+        model = read_fourport_table(models[mode] / "band_sp.txt")
+        axis.plot(model.f / 1e9, group_delay_ps(model), colour + "--", linewidth=1, label=f"{mode} gain, model")
+    axis.set_xlabel("frequency, GHz (grey lines at the HRP channel centres)")
+    axis.set_ylabel("group delay of Sdd21, ps")
+    axis.grid(True)
+    axis.legend(fontsize=7)
+    save(figure, out, "dlna_group_delay_tt.png")
+
+
 def main(arguments):
-    if len(arguments) != 3:
-        fail("usage: dlna_plots.py DLNA_RUN_FOLDER STABILITY_RUN_FOLDER OUT_FOLDER")
-    dlna_folder, stability_folder, out = (Path(argument) for argument in arguments)
+    if len(arguments) != 5:
+        fail("usage: dlna_plots.py DLNA_RUN_FOLDER STABILITY_RUN_FOLDER MODEL_RUN_FOLDER MODEL_LOW_RUN_FOLDER OUT_FOLDER")
+    dlna_folder, stability_folder, model_folder, low_folder, out = (Path(argument) for argument in arguments)
     plot_band(dlna_folder, out)
     plot_smith(dlna_folder, out)
     plot_wideband(stability_folder, out)
+    plot_compression(model_folder, low_folder, out)
+    plot_group_delay(dlna_folder, model_folder, low_folder, out)
 
 
 if __name__ == "__main__":
