@@ -431,3 +431,122 @@ the tone reader.
 Fix: the two configurations of kind models run side by side in ``make
 signoff``, so the single-ended sign-off fills the cores that the long
 transients leave idle.
+
+Clamped mode weights broke the model's input match
+--------------------------------------------------
+
+With the mode weights of ``model/dlna_half.va`` clamped by ``min`` and ``max``
+of a node voltage, the model's small-signal S11 in low gain read about 1e10
+whenever its input port had a series capacitor.
+
+Cause: OpenVAF's derivative of the clamp misled ngspice's small-signal
+linearisation of the blended port.
+
+Fix: the lags that carry the weights are left unclamped. They stay within 0
+and 1 by themselves, since they follow a smoothstep that reaches exactly 0
+and 1.
+
+The differential cubic ran out of steps at an early corner
+-----------------------------------------------------------
+
+The model bench's stepped tone has three or four steps around the
+compression point. With the single-ended fit's depth of 1.5 dB, a corner that
+compressed 2 dB earlier than tt left fewer than three steps in the fit, and
+the fit stopped. At ff_cold the transistors did not reach 1 dB of compression
+within the steps at all.
+
+Cause: one step schedule serves four corners whose compression points lie
+about 6 dB apart (-14.4 dBm at ss_cold, beyond -10 dBm at ff_cold).
+
+Fix: the differential fit reads the cubic 2.5 dB deep, and the bench prints
+the transistors' P1dB only where its steps bracket it. The model's P1dB comes
+from 1 dB steps on the model itself at every corner.
+
+The low-gain gain fit put a pole in the right half plane
+--------------------------------------------------------
+
+At ff_cold the low-gain path's fit of Sdd21 over 0.1 to 40 GHz gave an
+unstable pole, which the fit reflected. The reflected fit missed Sdd21 by
+14.6 dB in the band and still wrote its parameters, so the model's low-gain
+band average lay 5.35 dB from the extracted transistors'.
+
+Cause: the low-gain path has a resonance above 30 GHz that two pole pairs
+cannot hold together with the band.
+
+Fix: ``model/dlna_fit.py`` tries the span up to 40 GHz, then up to 30 and
+20 GHz, keeps the first fit that holds the band within 1 dB, and fails when
+none does. At ff_cold the 30 GHz span holds the band within 0.20 dB, and the
+model's low-gain band average lies 0.07 dB from the transistors'.
+
+A coarse time step tilted the low-gain compression
+--------------------------------------------------
+
+The low-gain stepped tone was first run at 16 points a period, the wave put
+on an even grid by linear interpolation. P1dB at tt moved by +0.14 dB.
+
+Cause: linear interpolation reads a tone about 0.11 dB low at 16 points a
+period but only about 0.02 dB low where ngspice's error control takes shorter
+steps, which it does in the upper steps. The gain seemed to tilt across the
+steps.
+
+Fix: the stepped tone's output is interpolated at degree 3, which moved P1dB
+at tt by -0.017 dB against the deck at 32 points a period. The two tones keep
+the linear reading, since degree 3 pushed their two products 0.2 dB apart.
+
+The coarse time step saved little in low gain
+---------------------------------------------
+
+At 16 points a period the low-gain stepped tone still took 972 to 1002 s of
+CPU a corner on the extracted core, against 952 to 1042 s before.
+
+Cause: from +10 dBm the idle Q1 conducts on each peak, and ngspice's error
+control then takes 38 to 46 points a period whatever the largest step. Those
+steps held most of the run.
+
+Fix: the 1 dB steps begin at +10 dBm and end at +14 dBm, 1.7 dB past the
+highest 1 dB point, in place of +8 to +15 dBm. The run at ff_cold took 701 s
+of CPU against 985 s, with P1dB 12.294 dBm both times, and at tt 910 s
+against 1157 s, with P1dB 11.459 against 11.457 dBm.
+
+The switches' cubic could not be read from the steps
+----------------------------------------------------
+
+Fitted freely to the low-gain stepped tone at tt, the switches' cubic came
+back at about half the value that the transistors' two-tone asks for.
+
+Cause: below +8 dBm the cubic takes under 0.1 dB from the gain, near the
+transient's numerical noise, and above it the threshold limiter dominates.
+
+Fix: at tt ``model/low_fit.py`` solves for the cubic that gives the
+transistors' IIP3 from the same session's two tones, with the fitted limiter
+in place. The other corners run no two-tone, so they take the typical IIP3
+as a constant and solve for their own cubic with their own limiter. Their
+model IIP3 is therefore not an independent figure.
+
+The Touchstone session found no kit models
+------------------------------------------
+
+The dlna bench's second session, which writes the four-ports of both modes,
+first failed on the stand-in core of ``tests/dlna_bench.test``.
+
+Cause: ngspice reads ``.spiceinit`` from the folder it runs in, and the
+session ran in a folder of its own, where there was none.
+
+Fix: the bench copies the run folder's ``.spiceinit`` into the session's
+folder.
+
+Circuit slips that the model's rows let pass
+--------------------------------------------
+
+The first slips planted for the model bench moved no row of it. With both
+Ld1 typed as 26.5 nH the model's P1dB at tt was -12.53 dBm, and with half p's
+Ld1 so typed -12.37 dBm, both far above the -22 dBm row.
+
+Cause: the trim and the fit follow such a slip, and the amplifier's
+compression is set by stage two's swing, which Ld1 hardly moves.
+
+Fix: the planted slip types both stage-two loads, 2.8 nH, as 28 nH. The
+transistors then clip near +0.9 dBm at the output and compress so early that
+only two steps lie within the fit's depth, so the fit stops and the bench
+prints no figure. The fault is held on the typical agreement row of the model
+bench, so that it reruns that bench at tt alone.
