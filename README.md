@@ -32,7 +32,7 @@ The core adds the coil terminals in, e1, c1, f1, c2, f2 and out.
 
 ## Layout
 
-`layout/lna_core.py` draws the core with KLayout's Python from the kit's PCells (npn13G2, rppd, cmim, sg13_lv MOS, ptap1, ntap1), placed and wired by coordinates, and writes `build/gds/lna_core.gds`. The core is 290.5 by 192 um, 55,776 um2. The RF path runs left to right along the bottom edge, in, Cin, Q1, Cc, Q2, Cout and out, with every coil terminal on that edge. Q1's six Nx=10 devices are turned so that their emitters face the bottom edge, where the emitter bus and the e1 pin lie, about 10 um from every emitter. The trim mirror's 23 units sit in a 5 by 5 common-centroid array with the 1-unit group at the centre and dummies at both ends of each row, and stage two's replica sits above Q2 in Q2's orientation between two dummies. The long base resistors are straight rppd segments in series. Substrate ties ring the trim array and flank Q1 and Q2, open where their buses leave, and a tie row lies beside the trim switches' NMOS. Four 57.7 um plates of supply decoupling fill the top, under a TopMetal2 vcc bar.
+`layout/lna_core.py` draws the core with KLayout's Python from the kit's PCells (npn13G2, rppd, cmim, sg13_lv MOS, ptap1, ntap1), placed and wired by coordinates, and writes `build/gds/lna_core.gds`. The core is 290.5 by 192 um, 55,776 um2. The RF path runs left to right along the bottom edge, in, Cin, Q1, Cc, Q2, Cout and out, with every coil terminal on that edge. Q1's six Nx=10 devices are turned so that their emitters face the bottom edge, where the emitter bus and the e1 pin lie, about 10 um from every emitter. The trim mirror's 23 units sit in a 5 by 5 common-centroid array with the 1-unit group at the centre and dummies at both ends of each row, and stage two's replica sits above Q2 in Q2's orientation between two dummies. The long base resistors are straight rppd segments in series. Substrate ties ring the trim array and flank Q1 and Q2, open where their buses leave, a tie row lies beside the trim switches' NMOS, and a ptap1 under each of the two inner dummies of the array's centre row ties its middle. The script also writes a LEF abstract of the core, `build/gds/lna_core.lef`, with each labelled port as a pin on its own metal and every metal layer obstructed over the rest. Four 57.7 um plates of supply decoupling fill the top, under a TopMetal2 vcc bar.
 
 ![Core layout](doc/layout.png)
 
@@ -103,7 +103,7 @@ The drawn core is signed off on its own by `signoff run signoff/lna_core.toml`, 
 |---|---|---|---|
 | K of the extracted core with its coils, 0.1 to 40 GHz, every code | above 1 | 1.15 | ff_cold |
 | core area (project's own) | at most 80,000 um2 | 55,776 um2 | |
-| LU.b, largest distance from N+ outside a well to a tie (project's own) | at most 20 um | 2.5 um | |
+| LU.b, largest distance from N+ outside a well to a contacted tie (project's own) | at most 20 um | 17.06 um | |
 | wide-line spaces under their rule (project's own) | none | 0 | |
 
 The stated trim law, the typical curves, the model's figures beside the transistors' at each corner, and a comparison with two published UWB LNAs are in the datasheet, `doc/datasheet.rst`.
@@ -119,7 +119,7 @@ A memoryless cubic puts IIP3 9.64 dB above P1dB at any tone spacing, while b1 an
 
 They differ by 0.07 dB, well inside 1 dB, so the model's third-order term keeps no bias-node memory. This was the one attempt, and no second model form was needed.
 
-Every row of the specification is built and met for the single-ended `lna`. `signoff/pending`, which CI prints, holds one 'tool:' item for both cores: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule benches of `signoff/lna_core.toml` and `signoff/dlna_core.toml` stand in for it. The rest of the list is the differential version's model, its model rows and its model fault, none of which is built yet, and finds met while `dlna_core` was drawn: the rule script's count of the npn13G2 ring as a tie, and three kit traps that the kit and tool notes do not give.
+Every row of the specification is built and met for the single-ended `lna`. `signoff/pending`, which CI prints, holds one 'tool:' item for both cores: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule benches of `signoff/lna_core.toml` and `signoff/dlna_core.toml` stand in for it. Nothing else is on the list.
 
 ## Corner crossings
 
@@ -136,7 +136,7 @@ The power column is the supply times the three pin currents, from the extracted 
 
 ## Differential version
 
-`dlna` is the differential version of coil-span, for a receiver fed by a balun or a differential antenna. Each half is the single-ended circuit, resized, with its own six coils and an output coil, and sees 50 ohm of the 100 ohm differential source. One trim mirror biases both Q1 bases through two equal base resistors, and one stage-two mirror both Q2 bases, so one 4-bit code trims both halves. Its switched low-gain mode is for strong nearby transmitters, another UWB node a few centimetres away or a WLAN transmitter in the band, which would drive the amplifier into compression. In low gain both replica nodes are clamped to ground, so Q1 and Q2 carry no current, output switches cut the idle amplifier from the outputs, and a passive bypass carries the signal. `dlna_core` is drawn, and every `dlna` row runs on its extracted netlist. `dlna` has no model yet.
+`dlna` is the differential version of coil-span, for a receiver fed by a balun or a differential antenna. Each half is the single-ended circuit, resized, with its own six coils and an output coil, and sees 50 ohm of the 100 ohm differential source. One trim mirror biases both Q1 bases through two equal base resistors, and one stage-two mirror both Q2 bases, so one 4-bit code trims both halves. Its switched low-gain mode is for strong nearby transmitters, another UWB node a few centimetres away or a WLAN transmitter in the band, which would drive the amplifier into compression. In low gain both replica nodes are clamped to ground, so Q1 and Q2 carry no current, output switches cut the idle amplifier from the outputs, and a passive bypass carries the signal. `dlna_core` is drawn, and every `dlna` row runs on its extracted netlist. Its Verilog-A model covers both modes and the change between them, and its datasheet is `doc/dlna_datasheet.rst`.
 
 ```
             +--Ca--Sa--ma======= bypass line, outside the core =======mb--Sb--+
@@ -201,9 +201,9 @@ The core adds the terminals of each half's coils and leads (inp, e1p, c1p, f1p, 
 
 ![Differential core layout](doc/dlna_layout.png)
 
-Half p is one cell, `dlna_half`, 340 by 136 um, placed once as drawn above a 90 um centre band and once mirrored below it, so that the halves extract alike and mode conversion comes from mismatch alone. Each half runs left to right from inp on the left edge through Cin, with the bypass's input part beside it, Q1, Cc, Q2 and Cout to the output switch and outp on the right edge. Its coil terminals and the bypass line's ends lie on the core's outer edge. Q1's forty units sit in six rows under a TopMetal2 emitter sheet that runs out to the e1 terminal, and Q2's twenty units in five rows under a sheet of their own that runs out to e2 and touches no other ground. Each half's decoupling bank, two plates and the damper between them, sits between stage one and stage two beside the c1 terminal, and takes vcc from the centre line, so each half closes its RF loop locally and alike.
+Half p is one cell, `dlna_half`, 340 by 136 um, placed once as drawn above a 90 um centre band and once mirrored below it, so that the halves extract alike and mode conversion comes from mismatch alone. Each half runs left to right from inp on the left edge through Cin, with the bypass's input part beside it, Q1, Cc, Q2 and Cout to the output switch and outp on the right edge. Its coil terminals and the bypass line's ends lie on the core's outer edge. Q1's forty units sit in six rows under a TopMetal2 emitter sheet that runs out to the e1 terminal, with a row of substrate ties between the second and third rows, placed so that the current-weighted mean row and the e1 lead stay where they were, and Q2's twenty units in five rows under a sheet of their own that runs out to e2 and touches no other ground. Each half's decoupling bank, two plates and the damper between them, sits between stage one and stage two beside the c1 terminal, and takes vcc from the centre line, so each half closes its RF loop locally and alike.
 
-The centre band holds the shared bias. The trim replica's 23 units sit in a 5 by 7 common-centroid array with dummies, centred on the centre line, with its switches, clamps and base resistor bank to the left. The stage-two replica sits at the right end between dummies, its emitters on a bus of their own to e2r. Rb1p and Rb1n, and Rb2p and Rb2n, are mirrored pairs that leave the replica nodes on the centre line and run equal lengths to each half's base. vcc and gnd enter on the left edge at the centre line, and the mode block beside them drives hg and lg to both ends of both halves.
+The centre band holds the shared bias. The trim replica's 23 units sit in a 5 by 7 common-centroid array with dummies, centred on the centre line, with its switches, clamps and base resistor bank to the left. The stage-two replica sits at the right end between dummies, its emitters on a bus of their own to e2r. Rb1p and Rb1n, and Rb2p and Rb2n, are mirrored pairs that leave the replica nodes on the centre line and run equal lengths to each half's base. vcc and gnd enter on the left edge at the centre line, and the mode block beside them drives hg and lg to both ends of both halves. A ptap1 under each of the two inner dummies of the array's centre row ties its middle. The script also writes a LEF abstract, `build/gds/dlna_core.lef`, with its 30 pins on their own metals and every metal layer obstructed over the rest, which the lef check of `signoff/dlna_core.toml` compares with the layout.
 
 Each drawn lead from a device to a coil terminal, RF pin or e2 terminal is entered in `spice/dlna.spice` as a series inductance by Grover's formula for a bar, since the extraction holds capacitance only. The emitter returns are entered as resistances, computed from the drawn vias and sheets with the kit's sheet and via resistances.
 
@@ -226,9 +226,9 @@ The extracted capacitance of each RF net, printed by the wiring bench of `signof
 | Net | Extracted, fF | Estimate, fF |
 |---|---|---|
 | inp | 34.9 | 15 |
-| b1p | 97.0 | 75 |
-| e1p | 58.5 | 57 |
-| c1p | 72.1 | 62 |
+| b1p | 96.9 | 75 |
+| e1p | 60.1 | 57 |
+| c1p | 72.3 | 62 |
 | f1p | 4.5 | 5 |
 | b2p | 67.4 | 53 |
 | c2p | 37.2 | 41 |
@@ -298,7 +298,7 @@ The trim constant of `dlna` is 16.53 dB, the code-8 band average of the dlna ben
 |---|---|---|---|
 | K of the extracted core with its coils, 0.1 to 40 GHz, every code and both modes | above 1 | 1.050 | ss_cold |
 | core area (project's own) | at most 160,000 um2 | 123,080 um2 | |
-| LU.b, largest distance from N+ outside a well to a tie (project's own) | at most 20 um | 15.34 um | |
+| LU.b, largest distance from N+ outside a well to a contacted tie (project's own) | at most 20 um | 15.34 um | |
 | wide-line spaces under their rule (project's own) | none | 0 | |
 
 Three of the plan's design budgets, which are targets and not rows, are missed on the extracted core. The lowest K is 1.05 against a budget of 1.1, in low gain near 0.1 GHz, where the coupling capacitors reflect nearly all of the signal. The highest delta is 0.959 against 0.95, at code 15 and 0.1 GHz, for the same reason at the amplifier's coupling capacitors. Low-gain Sdd11 is -8.14 dB at ss_hot against the -9 dB that the core held on its schematic before it was drawn (-9.62 dB), because the drawn inp and a carry 20 and 28 fF more than their estimates, most of it the bottom plate of Ca and the wide lead over both top plates. Low-gain Sdd22 is now -14.07 dB at worst, against -7.27 dB before the output coils.
@@ -320,19 +320,19 @@ The mode change took 90.4 ns at most and Q2's current stayed within 2.4 % of its
 
 The dlna bench also ran once with 40 mismatch samples at ss_hot on the extracted core. Its worst mode conversion was -31.78 dB, its worst trim error 0.18 dB and its lowest trimmed Sdd21 15.61 dB.
 
-`make modetone` repeats the mode change at tt with a -40 dBm 7 GHz tone at the inputs and reads the output tone, relative to its final high-gain level, in windows after each edge. Its one run, on the first cut's schematic before the output coils and the drawn core, and not repeated since, gave these levels.
+`make modetone` repeats the mode change at tt with a -40 dBm 7 GHz tone at the inputs and reads the output tone, relative to its final high-gain level, in windows after each edge. `make modelmodetone` does the same on the model that the model bench fits at tt. Each was run once on the drawn core, outside CI, and the datasheet gives both tables side by side. The transistors' run gave these levels.
 
 | Window after the edge | To low gain | To high gain |
 |---|---|---|
-| 0 to 5 ns | -18.05 dB | -30.31 dB |
-| 5 to 10 ns | -20.20 dB | -32.91 dB |
-| 10 to 20 ns | -20.19 dB | -33.12 dB |
-| 20 to 40 ns | -20.19 dB | -16.81 dB |
-| 40 to 80 ns | -20.18 dB | -1.37 dB |
-| 80 to 160 ns | -20.17 dB | -0.02 dB |
-| 160 to 280 ns | -20.16 dB | -0.00 dB |
+| 0 to 5 ns | -16.32 dB | -29.43 dB |
+| 5 to 10 ns | -19.45 dB | -33.25 dB |
+| 10 to 20 ns | -19.44 dB | -33.47 dB |
+| 20 to 40 ns | -19.44 dB | -17.31 dB |
+| 40 to 80 ns | -19.44 dB | -1.43 dB |
+| 80 to 160 ns | -19.44 dB | -0.03 dB |
+| 160 to 280 ns | -19.44 dB | -0.00 dB |
 
-Sdd21 reaches its low-gain value within 5 ns. Going back to high gain, the bypass opens at once while the amplifier takes about 40 ns to wake, so the signal is 33 dB down for the first 20 ns, and Sdd21 is within 0.2 dB of its final value between 80 and 160 ns. An earlier run of it took 4 min 19 s of CPU, which is why it is not part of CI.
+Sdd21 reaches its low-gain value within 5 ns. Going back to high gain, the bypass opens at once while the amplifier takes about 40 ns to wake, so the signal is 33 dB down for the first 20 ns, and Sdd21 is within 0.1 dB of its final value from 80 ns. The run took 20 min of wall time on the extracted core, which is why it is not part of CI. The model follows the wake from 20 ns on, but between 5 and 20 ns it falls to -77 to -98 dB where the transistors leak at -33 dB, since its leak term is not fitted.
 
 ### Differential benches
 
@@ -341,28 +341,28 @@ Every bench of `signoff/dlna.toml` uses `benches/dlna_fixture.spice`: the supply
 | Bench | Form | What it prints | CPU at tt |
 |---|---|---|---|
 | gain | deck with a Tcl post | Sdd21 minimum and band average at code 8, high gain | 6 s |
-| dlna | Tcl command | one session: high gain at codes 8, 0 to 15 and 8 with .sp and .noise, the trim, the figures at the trimmed code, and code 8's band average and noise figure; then low gain in the same draw, with the idle currents from a transient; and the four-port at the trimmed code | 22 s |
+| dlna | Tcl command | one session: high gain at codes 8, 0 to 15 and 8 with .sp and .noise, the trim, the figures at the trimmed code, and code 8's band average and noise figure; then low gain in the same draw, with the idle currents from a transient. Without mismatch a second session writes the four-ports of both modes from 0.1 to 40 GHz and the group delay of Sdd21 at each HRP channel centre | @cpu_dlna@ |
 | stability | deck with a Tcl post | K and delta of Sdd and K of Scc at every code and in low gain, where each worst lies, and the stage currents at code 8 | 22 s |
-| power | deck | power at code 15 in high gain, and power and vcc pin current in low gain, from transients | 35 s |
+| power | deck | power at codes 15 and 8 in high gain, and power and vcc pin current in low gain, from transients | @cpu_power@ |
 | p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 910 s |
-| p1db_low | deck with the same post | the same in low gain from +4 to +15 dBm, with the drift of the bypass channel and the idle currents | 839 s |
-| twotone_low | deck with a Tcl post | two tones at 6.995 and 7.005 GHz in low gain, IIP3 | 452 s |
+| model_low | Tcl command | low gain at code 8: the stepped tone from +4 to +14 dBm with the drift of the bypass channel and the idle currents, and at tt two tones at 6.995 and 7.005 GHz, in one session; a four-port from 0.1 to 40 GHz and .noise; then the fit of the low-gain path, the model's own runs, and the model's P1dB, IIP3, band average and group delay against the transistors' | @cpu_model_low@ |
+| model | Tcl command | its own trim, a four-port from 0.1 to 40 GHz and .noise in both modes at the trimmed code, a stepped tone of three steps around the compression point and a tone-free mode transient; then the fit, the model's own runs, and the model's P1dB, IIP3, IIP3 minus P1dB, IM3 slope over a swept two-tone, band average, noise figure, match and group delay against the transistors' | @cpu_model@ |
 | mode | deck with a Tcl post | a tone-free transient with the supply ramped over 100 ns, then lowgain to vcc and back: each stage current, the bias nodes and mode lines, the settling time of each change and the output's largest excursion | 25 s |
 | bias | deck | each half's I1 at codes 0, 8 and 15 and I2 against the stated law, Vcb and the iref pins | 31 s |
 
-The CPU column holds the dlna bench's own `cpu_s` and ngspice's analysis time of the long transients, from the whole run under Use, with the machine shared by the other runs, and for the short decks the user and system time that `time` read around `signoff sim` at tt afterwards, all on the extracted core. The longest bench is p1db_low, 839 to 938 s of analysis at each of the four corners.
+The CPU column holds the dlna bench's own `cpu_s` and ngspice's analysis time of the long transients, from the whole run under Use, with the machine shared by the other runs, and for the short decks the user and system time that `time` read around `signoff sim` at tt afterwards, all on the extracted core. The longest bench is model_low, @cpu_model_low_range@ of CPU a corner.
 
 In low gain every HBT sits at zero current, where the kit's self-heating model can stall. So the benches give b1, b2 and the replica nodes nodesets of 0 V, which serve every operating point since ngspice has no nodeset command. The dlna bench destroys the high-gain vectors before the low-gain analyses, so a failed low-gain .sp leaves nothing to print, and it fails when an operating point fell back to a transient one or a stage carries more than 1 uA in low gain. The bench test `tests/dlna_bench.test` runs it on a stand-in core whose low-gain operating point cannot be found, and checks that it exits non-zero and prints no figure.
 
-The dlna bench also writes `dlna_tt.s4p`, which `make touchstone` copies to `build/touchstone/`. `tests/test_dlna_touchstone.py` converts it with scikit-rf's `se2gmm` in its written port order and checks the bench's figures within 0.01 dB. scikit-rf 2.3.0 pairs ports 1 and 2 and ports 3 and 4, so the order inp, outp, inn, outn would pair each input with an output, and the test checks that it gives a different Sdd21.
+The dlna bench also writes `dlna_high_CORNER.s4p` and `dlna_low_CORNER.s4p`, which `make touchstone` copies to `build/touchstone/` for every corner. A second session at the trimmed code writes them, and the bench checks that its band agrees with the trim session's within 0.001 dB, so both sessions simulated one circuit. `tests/test_dlna_touchstone.py` reads all eight back, converts them with scikit-rf's `se2gmm` in their written port order, and checks the bench's figures and group delays. scikit-rf 2.3.0 pairs ports 1 and 2 and ports 3 and 4, so the order inp, outp, inn, outn would pair each input with an output, and the test checks that it gives a different Sdd21.
 
 ## Use
 
 You need the sign-off tool `signoff`, which the project does not provide, with ngspice, OpenVAF, KLayout with its Python, Tcl 8.6 with tcltest, Python 3 with numpy, and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, `make` draws the cores and runs every bench of `lna` at the typical corner. `make layout` draws the cores alone into `build/gds/lna_core.gds` and `build/gds/dlna_core.gds`, and `make model` compiles `model/lna.va` into `build/model/lna.osdi`. `make check` compiles the model, writes the Touchstone files, runs the tcltest and pytest suites, and then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils, and the model's rows), `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows) `signoff/dlna.toml` (kind models, every row of the differential version on the extracted `dlna_core` with its coils, leads and returns) and `signoff/dlna_core.toml` (kind analog, DRC, LVS, extraction, the stability of the extracted core with its coils, and the core's own rows). The two configurations of kind models run side by side, and the drawn cores after them one at a time, since their layout faults rebuild the GDS. CI runs `.ci/run`, which installs numpy, scikit-rf and pytest and then calls `make check`.
+On a fresh machine, `make` draws the cores and runs every bench of `lna` at the typical corner. `make layout` draws the cores alone into `build/gds/lna_core.gds` and `build/gds/dlna_core.gds`, and `make model` compiles `model/lna.va` and `model/dlna_half.va` into `build/model/`. `make check` compiles the model, writes the Touchstone files, runs the tcltest and pytest suites, and then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils, and the model's rows), `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows) `signoff/dlna.toml` (kind models, every row of the differential version on the extracted `dlna_core` with its coils, leads and returns) and `signoff/dlna_core.toml` (kind analog, DRC, LVS, extraction, the stability of the extracted core with its coils, and the core's own rows). The two configurations of kind models run side by side, and the drawn cores after them one at a time, since their layout faults rebuild the GDS. CI runs `.ci/run`, which installs numpy, scikit-rf and pytest and then calls `make check`.
 
-You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_tt.s4p` with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 4 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes the datasheet's plots and the two layout pictures, and `make corners` writes the datasheet's corner table from the last whole run of `signoff/lna.toml`. Neither is part of CI, and both need matplotlib.
+You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_high_CORNER.s4p` and `dlna_low_CORNER.s4p` at every corner with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 20 minutes, and `make modelmodetone` the same on the model fitted at tt, in about 6 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes both datasheets' plots and the two layout pictures, and `make corners` writes both datasheets' corner tables from the last whole runs of `signoff/lna.toml` and `signoff/dlna.toml`. Neither is part of CI, and both need matplotlib.
 
 The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 24 min 21 s of wall time on 8 cores, and the one before it, on the same circuit and GDS, 22 min 53 s with the same figures. Its tcltest suites passed 198 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 166, and the sign-off ended SIGNOFF PASS on `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/dlna_core.toml` and SIGNOFF OPEN on `signoff/dlna.toml`, whose open items are all in `signoff/pending`. Its spec check of `signoff/dlna.toml` took 1229 s, beside `signoff/lna.toml`, whose spec and faults took 294 and 463 s. The longest bench of `dlna` is p1db_low, 839 to 938 s of analysis a corner on the extracted core, and p1db takes 910 s at tt. The longest of `lna` is the model bench, about 100 to 110 s of CPU a corner, most of it one stepped-tone transient of 9 steps of 40 ns on the extracted core. Its fault reruns it at every corner. The model bench and the lna bench print their own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
@@ -384,7 +384,7 @@ Every bench of `signoff/lna.toml` feeds rfin from a 50 ohm port, loads rfout wit
 
 | Bench | Form | What it prints |
 |---|---|---|
-| rules | Python command | LU.b's largest distance from N+ outside a well to a substrate tie, and the wide-line spaces under their rule on Metal1, Metal2 to 5 and TopMetal2, measured on the GDS by `layout/rules.py` |
+| rules | Python command | LU.b's largest distance from N+ outside a well to a substrate tie that carries a contact, and the wide-line spaces under their rule on Metal1, Metal2 to 5 and TopMetal2, measured on the GDS by `layout/rules.py` |
 | wiring | Tcl command | the extracted wiring capacitance of each RF net against its estimate |
 
 The lna bench sets each code with `alter` on the trim drivers and never resets, so one mismatch sample is trimmed and measured in one draw. It runs code 8 first and last and fails if the two differ. The noise figure is 1 plus the added noise, referred to the source, over 4 k 290 K 50 ohm, at every corner. The port sources are noiseless, so neither the source's nor the load's own noise enters. The trim procedure (`tcl/coilspan/trim.tcl`) picks the code whose band average, the mean of S21 in dB at 3.1, 6.85 and 10.6 GHz, is nearest its constant of 16.26 dB, the typical mid-code value from the lna bench at tt on the extracted core. When no code lands within 1 dB it raises an error naming the nearest code, and the bench logs it and prints the figures at that code.
@@ -400,6 +400,7 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | trim2 and trim3 wired to each other's unit groups in the layout | `signoff/lna_core.toml` | LVS |
 | Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
 | half p's output coil, 0.4 nH, typed as 4 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row function_tt (12.33 dB at tt, in a run of the patched copy outside CI) |
+| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row p1db_agreement at tt, which gets no figure, since the transistors compress so early that the model bench's cubic fit finds two steps within its depth and stops |
 | half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna_core.toml` | LVS, which finds hg and lg unmatched |
 | half p's Q2 emitter sheet joined to its substrate strap in the layout | `signoff/dlna_core.toml` | LVS, which finds e2p shorted to gnd |
 
@@ -411,11 +412,11 @@ With Ld2 ten times too large, the trim still finds a code at every corner, but Q
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: `stage1`, `stage2`, `trim_mirror`, `mirror`, `lna_core`, `coil`, `lna`, and the differential `dlna_stage1`, `dlna_stage2`, `dlna_trim_mirror`, `dlna_mirror`, `dlna_bypass`, `dlna_mode`, `dlna_core`, `dlna` |
+| `spice/` | one block a file: `stage1`, `stage2`, `trim_mirror`, `mirror`, `lna_core`, `coil`, `lna`, and the differential `dlna_stage1`, `dlna_stage2`, `dlna_trim_mirror`, `dlna_mirror`, `dlna_bypass`, `dlna_mode`, `dlna_core`, `dlna`, and the model's two halves `dlna_model` |
 | `layout/` | the two cores' layout scripts, their shared drawing helpers `draw.py`, the layout pictures' script and the project's own rule script |
-| `benches/` | the decks, the lna, model and wiring commands and the p1db post script, and the differential fixture, decks, dlna command and post scripts |
-| `model/` | the Verilog-A model `lna.va` and its fit, `fit.py` |
-| `tcl/coilspan/` | the ngspice runner and reader, the extracted netlist's reader, band average, ripple, noise figure, tone amplitude, compression point, settling time, the two-tone intercept, the trim pick with both trim constants, the four-port reader, the mixed-mode conversion with Rollett K, and the command benches' shared lines |
+| `benches/` | the decks, the lna, model and wiring commands and the p1db post script, and the differential fixture, decks, dlna, model and model_low commands, post scripts and the model's mode-change deck |
+| `model/` | the Verilog-A models `lna.va` and `dlna_half.va`, the single-ended fit `fit.py`, the differential fit `dlna_fit.py` with the referral to a half, and the low-gain limiter and cubic fit `low_fit.py` |
+| `tcl/coilspan/` | the ngspice runner and reader, the extracted netlist's reader, band average, ripple, noise figure, tone amplitude, compression point, settling time, the two-tone intercept, the trim pick with both trim constants, the four-port reader, the mixed-mode conversion with Rollett K, the group delay at the HRP channel centres, and the command benches' shared lines and table writers |
 | `tests/` | tcltest suites, the scikit-rf cross-check and Touchstone read-back, the fit's and the rule script's tests, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the four configurations, the locked limits and the pending list |
-| `doc/` | the datasheet with its plots, its corner table and their generators, the design review table, and the design failures met on the way |
+| `doc/` | the two datasheets with their plots, their corner tables and their generators, the design review table, and the design failures met on the way |
