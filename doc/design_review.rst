@@ -362,3 +362,82 @@ with estimated wire loads. The README gives the extracted ones.
        of its two plates.
      - DRC and LVS of the drawn core in ``signoff/dlna_core.toml``, and its
        stability row at every code in both modes. Ran.
+
+Differential model
+------------------
+
+Before the model of ``dlna`` was begun, its plan was reviewed by one reviewer
+who had no part in it and read the specification, the plan, the locked
+limits, the single-ended model with its fit and bench, and the differential
+benches with their figures, with no simulation. Its findings 25 to 29 stand
+here as rows 32 to 36. "Ran" means the run is part of ``make check`` and
+passed in the whole ``signoff run signoff/dlna.toml`` of the ``.ci/run``
+that the README records under Use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A model bench with both modes' stepped transients, and its fault
+       rerun at four corners, would need about an hour of CI.
+     - high
+     - Two benches. ``model`` is high gain only, with its own trim, the
+       four-port, .noise and a stepped tone of three steps around the
+       compression point. ``model_low`` is the low-gain stepped transient
+       that row low_p1db needs, which also fits the low-gain model, so
+       p1db_low and twotone_low are gone. The model fault is held on a row
+       of ``model`` judged at tt.
+     - The CPU time that each command bench prints, and the whole
+       ``.ci/run`` time in the README. Ran. The model bench takes
+       @cpu_model_range@ a corner against its budget of about 250 s, and
+       the whole run @ci_cpu_min@ CPU-minutes against 150.
+   * - 33
+     - The fit read another bench's results, over too narrow a span.
+     - high
+     - Each model bench runs its own sessions: trim, a four-port from 0.1
+       to 40 GHz in each mode it fits, .noise, the transients and a
+       tone-free mode transient.
+     - ``tests/test_dlna_fit.py`` and ``tests/test_low_fit.py``, whose fits
+       stop with a clear error on a missing or garbled input. The gain fit
+       narrows its span when two pole pairs cannot hold the band up to
+       40 GHz, and fails when no span holds it within 1 dB. Ran.
+   * - 34
+     - A single cubic cannot hold the low-gain path's compression and its
+       intermodulation, 17 dB apart, and one set of port impedances shows
+       the high-gain match in low gain.
+     - high
+     - The low-gain path has a weak cubic for IM3 and a smooth threshold
+       limiter for compression, fitted from its steps and, at tt, the
+       transistors' two tones, and its own port impedances, blended with
+       high gain's by the mode weights.
+     - ``model_low`` at every corner, and its rows at tt holding the model's
+       low-gain P1dB and IIP3 within 1 dB of the transistors'. Ran. The
+       corners other than tt take the typical IIP3 as a constant.
+   * - 35
+     - A first-order lag misstates the return to high gain, and an unlimited
+       mode input leaks gain at the supply corners.
+     - medium
+     - The lowgain pin passes a smoothstep that is exactly 0 below 0.3 V and
+       exactly 1 above 0.9 V. The bypass weight follows it with a fast lag,
+       and the amplifier's gain follows a bias state with the bias nodes'
+       time constant and rises steeply from it, fitted to the model bench's
+       tone-free mode transient.
+     - ``make modetone`` and ``make modelmodetone``, run once each outside
+       CI and compared window by window in the datasheet. The model follows
+       the wake from 20 ns, but not the transistors' -33 dB leak in the first
+       20 ns, since its leak term is not fitted.
+   * - 36
+     - Differential figures taken as one half's would read P1dB and IIP3
+       3 dB optimistic and the noise figure near 5 dB.
+     - medium
+     - ``model/dlna_fit.py`` refers every differential figure to a half in
+       one place: EMF, noise density and impedances.
+     - ``tests/test_dlna_fit.py``, with known differential answers that
+       would show a factor of the square root of 2 or of 2, and unequal
+       halves in both orders. Ran.
