@@ -53,12 +53,7 @@ set stages {q1p l.xdlna.xld1p.l1 q1n l.xdlna.xld1n.l1 q2p l.xdlna.xld2p.l1 q2n l
 set clamped_nodes {xdlna.xcore.b1p xdlna.xcore.b1n xdlna.xcore.b2p xdlna.xcore.b2n iref1 iref2}
 
 # Every S vector of the four-port
-set vectors {}
-foreach i {1 2 3 4} {
-    foreach j {1 2 3 4} {
-        lappend vectors S_${i}_$j
-    }
-}
+set vectors $coilspan::mixed::vectors
 
 set coilspan::bench::name dlna
 namespace import ::coilspan::bench::*
@@ -280,12 +275,7 @@ if {[catch {coilspan::spice::run $deck $folder 900} log]} {
 }
 
 # Refuse an operating point that fell back to a transient one
-set channel [open $log r]
-set text [read $channel]
-close $channel
-if {[string match "*Transient op started*" $text]} {
-    abort "an operating point fell back to a transient one (log $log), so its figures are not those of a settled circuit"
-}
+coilspan::bench::require_settled $log
 
 # Read every high-gain step
 set step 0
@@ -446,12 +436,7 @@ say "running ngspice on $sweep_deck"
 if {[catch {coilspan::spice::run $sweep_deck $sweep_folder 900} sweep_log]} {
     abort "ngspice: $sweep_log"
 }
-set channel [open $sweep_log r]
-set text [read $channel]
-close $channel
-if {[string match "*Transient op started*" $text]} {
-    abort "an operating point of the Touchstone session fell back to a transient one (log $sweep_log)"
-}
+coilspan::bench::require_settled $sweep_log
 
 # Read each mode's sweeps and check its band against the trim session
 # Both sessions draw the same mismatch from one seed, so their S-parameters agree to rounding.

@@ -43,12 +43,7 @@ set clamped_nodes {xdlna.xcore.b1p xdlna.xcore.b1n xdlna.xcore.b2p xdlna.xcore.b
 set stages {i_q1p l.xdlna.xld1p.l1 i_q1n l.xdlna.xld1n.l1 i_q2p l.xdlna.xld2p.l1 i_q2n l.xdlna.xld2n.l1}
 
 # Every S vector of the four-port
-set vectors {}
-foreach i {1 2 3 4} {
-    foreach j {1 2 3 4} {
-        lappend vectors S_${i}_$j
-    }
-}
+set vectors $coilspan::mixed::vectors
 
 set coilspan::bench::name model
 namespace import ::coilspan::bench::*
@@ -64,6 +59,7 @@ proc simulate {name lines {timeout_s 1800}} {
     if {[catch {coilspan::spice::run $deck $here $timeout_s} log]} {
         abort "ngspice: $log"
     }
+    coilspan::bench::require_settled $log
     return $here
 }
 
@@ -294,18 +290,8 @@ if {[info exists ::env(SIGNOFF_TEMP)] && $::env(SIGNOFF_TEMP) ne ""} {
 }
 
 # Compile the model
-if {[auto_execok openvaf] eq ""} {
-    abort "openvaf is not on PATH"
-}
 set osdi [file join $folder dlna_half.osdi]
-file delete -force $osdi
-say "compiling model/dlna_half.va"
-if {[catch {exec openvaf [file join $root model dlna_half.va] -o $osdi 2>@1} message]} {
-    abort "openvaf: $message"
-}
-if {![file isfile $osdi]} {
-    abort "openvaf left no $osdi"
-}
+coilspan::bench::compile_model [file join $root model dlna_half.va] $osdi
 
 # Sweep the trim codes on the transistors
 set lines [list "coil-span differential model bench, trim sweep" {*}$circuit {*}[port_lines] \
@@ -330,15 +316,7 @@ for {set code 0} {$code <= 15} {incr code} {
 }
 
 # Pick the code with the trim procedure
-if {[catch {coilspan::trim::nearest $averages $coilspan::trim::differential_target_db} choice]} {
-    abort "trim: $choice"
-}
-lassign $choice code miss
-if {$miss ne ""} {
-    say "trim: $miss"
-    say "the model follows the nearest code, $code"
-}
-say [format "trimmed to code %d, band average %.3f dB" $code [dict get $averages $code]]
+set code [coilspan::bench::pick_code $averages $coilspan::trim::differential_target_db]
 
 # Take the four-port and noise of the transistors at the code, then in low gain
 # The low-gain path's small-signal part is fitted too, so that the model's mode change has both

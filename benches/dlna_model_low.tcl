@@ -57,12 +57,7 @@ set clamped_nodes {xdlna.xcore.b1p xdlna.xcore.b1n xdlna.xcore.b2p xdlna.xcore.b
 set stages {i1p l.xdlna.xld1p.l1 i1n l.xdlna.xld1n.l1 i2p l.xdlna.xld2p.l1 i2n l.xdlna.xld2n.l1}
 
 # Every S vector of the four-port
-set vectors {}
-foreach i {1 2 3 4} {
-    foreach j {1 2 3 4} {
-        lappend vectors S_${i}_$j
-    }
-}
+set vectors $coilspan::mixed::vectors
 
 set coilspan::bench::name model_low
 namespace import ::coilspan::bench::*
@@ -88,13 +83,7 @@ proc simulate {name lines {timeout_s 900} {here {}}} {
     }
     file rename -force $log $kept
 
-    # Refuse an operating point that fell back to a transient one
-    set channel [open $kept r]
-    set text [read $channel]
-    close $channel
-    if {[string match "*Transient op started*" $text]} {
-        abort "an operating point fell back to a transient one (log $kept), so its figures are not those of a settled circuit"
-    }
+    coilspan::bench::require_settled $kept
     return $here
 }
 
@@ -345,18 +334,8 @@ foreach name {low_gain low_cubic low_limit low_order} {
 }
 
 # Compile the model
-if {[auto_execok openvaf] eq ""} {
-    abort "openvaf is not on PATH"
-}
 set osdi [file join $folder dlna_half.osdi]
-file delete -force $osdi
-say "compiling model/dlna_half.va"
-if {[catch {exec openvaf [file join $root model dlna_half.va] -o $osdi 2>@1} message]} {
-    abort "openvaf: $message"
-}
-if {![file isfile $osdi]} {
-    abort "openvaf left no $osdi"
-}
+coilspan::bench::compile_model [file join $root model dlna_half.va] $osdi
 
 # Run the model in low gain, its lowgain pin at the corner's supply
 # The model's session takes the transistors' drives and readers, so both are read alike.

@@ -177,17 +177,8 @@ if {[info exists ::env(SIGNOFF_TEMP)] && $::env(SIGNOFF_TEMP) ne ""} {
 }
 
 # Compile the model
-if {[auto_execok openvaf] eq ""} {
-    abort "openvaf is not on PATH"
-}
 set osdi [file join $folder lna_model.osdi]
-say "compiling model/lna.va"
-if {[catch {exec openvaf [file join $root model lna.va] -o $osdi 2>@1} message]} {
-    abort "openvaf: $message"
-}
-if {![file isfile $osdi]} {
-    abort "openvaf left no $osdi"
-}
+coilspan::bench::compile_model [file join $root model lna.va] $osdi
 
 # Sweep the trim codes on the transistors
 set lines [list "coil-span model bench, trim sweep" {*}$circuit \
@@ -210,15 +201,7 @@ for {set code 0} {$code <= 15} {incr code} {
 }
 
 # Pick the code with the trim procedure
-if {[catch {coilspan::trim::nearest $averages $coilspan::trim::target_db} choice]} {
-    abort "trim: $choice"
-}
-lassign $choice code miss
-if {$miss ne ""} {
-    say "trim: $miss"
-    say "the model follows the nearest code, $code"
-}
-say [format "trimmed to code %d, band average %.3f dB" $code [dict get $averages $code]]
+set code [coilspan::bench::pick_code $averages $coilspan::trim::target_db]
 
 # Take S-parameters and noise of the transistors at the code
 set lines [list "coil-span model bench, transistor small signal" {*}$circuit \

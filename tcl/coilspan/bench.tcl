@@ -68,6 +68,47 @@ proc ::coilspan::bench::write_file {path lines} {
     file rename -force $part $path
 }
 
+# Refuse a run whose operating point fell back to a transient one
+# ngspice falls back silently when an operating point fails, so a run's figures would then not be
+# those of a settled circuit.
+proc ::coilspan::bench::require_settled {log} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[string match "*Transient op started*" $text]} {
+        abort "an operating point fell back to a transient one (log $log), so its figures are not those of a settled circuit"
+    }
+}
+
+# Compile a Verilog-A model with OpenVAF into a run folder
+proc ::coilspan::bench::compile_model {source osdi} {
+    if {[auto_execok openvaf] eq ""} {
+        abort "openvaf is not on PATH"
+    }
+    file delete -force $osdi
+    say "compiling $source"
+    if {[catch {exec openvaf $source -o $osdi 2>@1} message]} {
+        abort "openvaf: $message"
+    }
+    if {![file isfile $osdi]} {
+        abort "openvaf left no $osdi"
+    }
+}
+
+# Pick the trimmed code from band averages, or the nearest code when none lands within reach
+proc ::coilspan::bench::pick_code {averages target} {
+    if {[catch {coilspan::trim::nearest $averages $target} choice]} {
+        abort "trim: $choice"
+    }
+    lassign $choice code miss
+    if {$miss ne ""} {
+        say "trim: $miss"
+        say "the figures follow the nearest code, $code"
+    }
+    say [format "trimmed to code %d, band average %.3f dB" $code [dict get $averages $code]]
+    return $code
+}
+
 # Write the levels of a stepped tone, for a fit and the plots
 proc ::coilspan::bench::write_steps {path steps} {
     set lines [list "input_dbm output_dbm"]

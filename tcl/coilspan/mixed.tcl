@@ -6,6 +6,15 @@ namespace eval ::coilspan::mixed {
     # Signals of the four single-ended ports
     variable signals {inp inn outp outn}
 
+    # Every S vector of a four-port, as ngspice's .sp names them
+    variable vectors {}
+    foreach i {1 2 3 4} {
+        foreach j {1 2 3 4} {
+            lappend vectors S_${i}_$j
+        }
+    }
+    unset i j
+
     # Centres of the IEEE 802.15.4z HRP channels inside 3.1 to 10.6 GHz, by channel number
     # Channels 4, 7, 11 and 15 share the centres of 2, 5, 9 and 13, so each centre is named once.
     variable channels {
