@@ -545,8 +545,10 @@ Ld1 so typed -12.37 dBm, both far above the -22 dBm row.
 Cause: the trim and the fit follow such a slip, and the amplifier's
 compression is set by stage two's swing, which Ld1 hardly moves.
 
-Fix: the planted slip types both stage-two loads, 2.8 nH, as 28 nH. The
+Tried: the planted slip types both stage-two loads, 2.8 nH, as 28 nH. The
 transistors then clip near +0.9 dBm at the output and compress so early that
 only two steps lie within the fit's depth, so the fit stops and the bench
-prints no figure. The fault is held on the typical agreement row of the model
-bench, so that it reruns that bench at tt alone.
+prints no figure. The sign-off takes a row left without a figure as an
+error, not as a fail, so the fault check does not accept this catch. The
+fault stays planted and is listed as open in ``signoff/pending``, until a
+slip is found that moves a model row past its limit while the fit stands.
