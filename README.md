@@ -400,7 +400,7 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | trim2 and trim3 wired to each other's unit groups in the layout | `signoff/lna_core.toml` | LVS |
 | Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
 | half p's output coil, 0.4 nH, typed as 4 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row function_tt (12.33 dB at tt, in a run of the patched copy outside CI) |
-| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row p1db_agreement at tt, which gets no figure, since the transistors compress so early that the model bench's cubic fit finds two steps within its depth and stops |
+| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | not caught as the sign-off asks: row p1db_agreement at tt gets no figure, since the transistors compress so early that the model bench's cubic fit finds two steps within its depth and stops, and the sign-off takes that as an error, not a fail; the fault is open in `signoff/pending` |
 | half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna_core.toml` | LVS, which finds hg and lg unmatched |
 | half p's Q2 emitter sheet joined to its substrate strap in the layout | `signoff/dlna_core.toml` | LVS, which finds e2p shorted to gnd |
 
