@@ -395,7 +395,7 @@ that the README records under Use.
        of ``model`` judged at tt.
      - The CPU time that each command bench prints, and the whole
        ``.ci/run`` time in the README. Ran. The model bench takes
-       @cpu_model_range@ a corner against its budget of about 250 s, and
+       304 to 419 s a corner against its budget of about 250 s, and
        the whole run @ci_cpu_min@ CPU-minutes against 150.
    * - 33
      - The fit read another bench's results, over too narrow a span.

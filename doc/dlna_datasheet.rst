@@ -74,10 +74,10 @@ Supply                     1.14 to 1.26 V
 Temperature                -40 to 85 C
 iref1 and iref2 pins       at most 1.0 V in high gain
 Source and load            100 ohm differential
-Supply power, high gain    @power_mw@ mW at code 15 and @power_code8_mw@ mW at code 8,
+Supply power, high gain    21.13 mW at code 15 and 16.14 mW at code 8,
                            1.2 V, tt, with the reference currents
-Supply power, low gain     @low_power_mw@ mW at 1.2 V, tt, most of it the reference
-                           currents, and @low_vcc_ua@ uA at vcc
+Supply power, low gain     1.66 mW at 1.2 V, tt, most of it the reference
+                           currents, and 0.0094 uA at vcc
 =========================  ===================================================
 
 The power figures come from the power bench of the whole run named below.
@@ -89,7 +89,7 @@ The table gives every row of ``signoff/dlna.toml`` at each corner, the worst
 value where a corner has several (codes, frequencies, modes), and the margin
 of the worst value over all columns against its limit. The figures are from
 the whole ``signoff run signoff/dlna.toml`` of the ``.ci/run`` that the
-README records under Use, which ended @verdict@. The rows whose name says
+README records under Use, which ended SIGNOFF OPEN, the one open item being the model fault in ``signoff/pending``. The rows whose name says
 "model" come from the Verilog-A model, fitted at each corner from the same
 extracted core. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C),
 ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), with the kit's
@@ -101,8 +101,8 @@ table from the run's ``values.csv``.
 .. include:: dlna_corners.rst
 
 Mode conversion under mismatch, Scd21 in dB minus Sdd21 in dB, worst in the
-band at the trimmed code, was @mc_worst@ dB at worst over the 40 samples at
-tt, and @mc_median@ dB in the median sample. Without mismatch the halves are
+band at the trimmed code, was -31.42 dB at worst over the 40 samples at
+tt, and -42.26 dB in the median sample. Without mismatch the halves are
 drawn alike and mode conversion stays at rounding level.
 
 Typical curves
@@ -248,13 +248,29 @@ bench runs the low-gain stepped tone from +4 to +14 dBm, which also gives the
 transistors' low-gain P1dB row, with a low-gain four-port, .noise and, at tt,
 the transistors' two tones, and fits and measures the low-gain path.
 
-@model_table@
+==========================  ================  ================  ================  ================
+Model bench figure          tt                ss_hot            ss_cold           ff_cold
+==========================  ================  ================  ================  ================
+trimmed code                8                 12                5                 5
+band average, dB            16.50 / 16.59     16.45 / 16.51     16.54 / 16.60     16.65 / 16.74
+P1dB, dBm                   -11.81 / -11.91   -14.90 / -14.27   -14.73 / -14.41   none / -8.01
+IIP3, model, dBm            -2.42             -4.77             -4.92             1.45
+IIP3 minus P1dB, model      9.49 dB           9.50 dB           9.50 dB           9.47 dB
+IM3 slope, model            3.022             3.021             3.022             3.024
+NF at 3.1 GHz, dB           3.12 / 3.14       3.23 / 3.25       2.78 / 2.80       2.80 / 2.81
+NF at 6.85 GHz, dB          3.03 / 3.04       3.22 / 3.23       2.70 / 2.70       2.68 / 2.68
+NF at 10.6 GHz, dB          3.21 / 3.19       3.54 / 3.52       2.95 / 2.93       2.71 / 2.70
+Sdd11 worst, dB             -11.63 / -10.54   -12.04 / -12.13   -9.56 / -7.55     -11.23 / -9.87
+Sdd22 worst, dB             -14.79 / -13.24   -22.71 / -21.87   -13.80 / -11.87   -10.26 / -8.83
+bias state, ns              10.55             10.27             12.68             9.44
+CPU of the bench            307 s             304 s             378 s             419 s
+==========================  ================  ================  ================  ================
 
 Each pair is given as transistors / model. The transistors' P1dB is printed
 where the bench's steps bracket it. At ss_hot and ss_cold the 1 dB point
 falls between steps 10 dB apart, so it is read coarsely, and at ff_cold it
 lies beyond the last step. The model's P1dB comes from 1 dB steps on the
-model. The model's IIP3 lies 9.5 dB above its P1dB, as a cubic's does.
+model. The model's IIP3 lies 9.5 dB above its P1dB, as a cubic's does, and its IM3 rises 3 dB for each dB over a swept two-tone of 15 dB. The model's port impedances are series R-L-C fits over the band, so its Sdd11 and Sdd22 lie up to 2 dB above the transistors'.
 
 @model_low_table@
 
@@ -335,31 +351,68 @@ The figure of merit is Equation 9 of the two-stage CMOS paper of Mousavi,
 Ghasemi and Gholami (International Journal of Engineering, 2018),
 FOM = S21 (dB) x BW (GHz) / ((F - 1) x P_DC (mW)), computed as in the
 single-ended datasheet. For ``dlna`` in high gain at code 8, the trimmed code
-at tt, S21 is the in-band maximum of Sdd21 (@sdd21_max@ dB), F the lowest
-in-band noise factor (@nf_min@ dB), the band 7.5 GHz, and the power
-@power_code8_mw@ mW at 1.2 V with the reference currents, from the dlna and
-power benches at tt. The figure of merit is then @fom8@, and @fom15@ with the
+at tt, S21 is the in-band maximum of Sdd21 (16.70 dB), F the lowest
+in-band noise factor (3.03 dB), the band 7.5 GHz, and the power
+16.14 mW at 1.2 V with the reference currents, from the dlna and
+power benches at tt. The figure of merit is then 7.7, and 5.9 with the
 specification's power figure at code 15.
 
-==================  ======================  ======================  ======================  ======================
-Figure              dlna, extracted         lna, extracted          two-stage CMOS          Ismail and Abidi
-==================  ======================  ======================  ======================  ======================
-Process             SG13G2 SiGe BiCMOS      SG13G2 SiGe BiCMOS      180 nm CMOS             SiGe
-Input               100 ohm differential    50 ohm                  50 ohm                  50 ohm
-Band                3.1 to 10.6 GHz         3.1 to 10.6 GHz         3.1 to 10.6 GHz         3 to 10 GHz
-S21                 @s21_range@             15.3 to 17.1 dB         18.67 +/- 1.38 dB       21 dB peak
-Noise figure        at most @nf_max@ dB      at most 2.91 dB         3.1 to 3.7 dB           2.5 dB
-IIP3                @iip3_tt@ dBm at 7 GHz    -6.9 dBm at 7 GHz       -9.5 dBm at 7 GHz       +1 dBm at 5 GHz
-                    (model, tt)             (model, tt)
-Low-gain mode       @gain_step@ dB step,     none                    none                    none
-                    P1dB @low_p1db_tt@ dBm
-Power at 1.2 V      @power_code8_mw@ mW at code 8,   16.1 mW at code 8,      14.6 mW                 10 mA, supply not at hand
-                    @power_mw@ mW at code 15  20.2 mW at code 15
-FOM, Equation 9     @fom8@ at code 8,        10.1 at code 8,         9.2 (the paper          not computable
-                    @fom15@ at code 15       8.0 at code 15          prints 10.3)
-==================  ======================  ======================  ======================  ======================
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Figure
+     - dlna, extracted
+     - lna, extracted
+     - two-stage CMOS
+     - Ismail and Abidi
+   * - Process
+     - SG13G2 SiGe BiCMOS
+     - SG13G2 SiGe BiCMOS
+     - 180 nm CMOS
+     - SiGe
+   * - Input
+     - 100 ohm differential
+     - 50 ohm
+     - 50 ohm
+     - 50 ohm
+   * - Band
+     - 3.1 to 10.6 GHz
+     - 3.1 to 10.6 GHz
+     - 3.1 to 10.6 GHz
+     - 3 to 10 GHz
+   * - S21
+     - 15.7 to 17.2 dB, trimmed, all corners
+     - 15.3 to 17.1 dB
+     - 18.67 +/- 1.38 dB
+     - 21 dB peak
+   * - Noise figure
+     - at most 3.54 dB
+     - at most 2.91 dB
+     - 3.1 to 3.7 dB
+     - 2.5 dB
+   * - IIP3
+     - -2.4 dBm at 7 GHz (model, tt)
+     - -6.9 dBm at 7 GHz (model, tt)
+     - -9.5 dBm at 7 GHz
+     - +1 dBm at 5 GHz
+   * - Low-gain mode
+     - 19.61 dB step at worst, P1dB @low_p1db_tt@ dBm at tt
+     - none
+     - none
+     - none
+   * - Power at 1.2 V
+     - 16.14 mW at code 8, 21.13 mW at code 15
+     - 16.1 mW at code 8, 20.2 mW at code 15
+     - 14.6 mW
+     - 10 mA, supply not at hand
+   * - FOM, Equation 9
+     - 7.7 at code 8, 5.9 at code 15
+     - 10.1 at code 8, 8.0 at code 15
+     - 9.2 (the paper prints 10.3)
+     - not computable
 
 The two published designs are simulations or measurements in other
 processes, read from their papers, and nothing of them was simulated here.
 ``dlna`` spends about twice the single-ended power for the same gain, since
-each half carries a full signal path, and it gains 6 dB of linearity for it.
+each half carries a full signal path, and it gains about 4.5 dB of P1dB and IIP3 for it.
