@@ -157,10 +157,26 @@ on the extracted core. The model's figures beside them come from the model
 and model_low benches of the same run, read from their band sweeps over
 125 MHz either side. In ps:
 
-@gd_table@
+Each cell gives the transistors / the model.
 
-The model's delay follows the transistors' within @gd_model_worst_high@ ps in
-high gain and @gd_model_worst_low@ ps in low gain. Its two pole pairs are
+========  =============  =============  =============  =============  =============  =============  =============  =============
+Channel   High, tt       High, ss_hot   High, ss_cold  High, ff_cold  Low, tt        Low, ss_hot    Low, ss_cold   Low, ff_cold
+========  =============  =============  =============  =============  =============  =============  =============  =============
+1         88.9 / 94.9    96.2 / 100.1   90.0 / 93.0    81.1 / 89.4    26.1 / 26.1    26.6 / 26.4    26.5 / 26.2    25.8 / 25.7
+2         76.0 / 74.5    83.7 / 80.8    77.2 / 74.7    67.8 / 67.7    25.3 / 25.8    25.8 / 26.3    25.7 / 26.1    24.8 / 25.2
+3         67.6 / 64.0    75.1 / 71.0    69.1 / 65.4    59.6 / 56.8    24.6 / 25.8    25.2 / 26.5    25.1 / 26.3    24.0 / 25.1
+5         53.4 / 53.4    58.8 / 61.3    55.4 / 56.8    47.1 / 45.2    27.5 / 27.5    29.1 / 28.8    28.5 / 28.5    26.0 / 26.4
+6         51.9 / 53.3    57.0 / 60.8    54.0 / 56.7    45.9 / 45.0    30.5 / 28.1    31.9 / 29.5    31.3 / 29.3    29.1 / 26.9
+8         50.9 / 53.4    55.6 / 60.1    53.0 / 56.5    45.2 / 45.3    31.4 / 28.7    32.2 / 30.2    31.8 / 30.0    30.6 / 27.5
+9         50.2 / 53.5    54.7 / 58.9    52.3 / 56.1    44.7 / 45.9    30.5 / 29.2    31.3 / 30.9    30.9 / 30.6    30.0 / 28.1
+10        49.8 / 53.3    54.0 / 57.1    51.9 / 55.3    44.5 / 46.6    29.5 / 29.8    30.4 / 31.4    30.1 / 31.1    28.8 / 28.6
+12        49.7 / 52.7    53.6 / 54.7    51.7 / 53.9    44.4 / 47.2    29.0 / 30.2    30.0 / 31.7    29.7 / 31.5    28.0 / 29.1
+13        49.7 / 51.6    53.5 / 51.9    51.7 / 51.9    44.5 / 47.8    28.8 / 30.5    29.8 / 31.9    29.5 / 31.7    27.7 / 29.5
+14        50.0 / 50.0    53.5 / 48.8    51.8 / 49.6    44.8 / 48.1    28.7 / 30.7    29.8 / 31.9    29.5 / 31.7    27.6 / 29.8
+========  =============  =============  =============  =============  =============  =============  =============  =============
+
+The model's delay follows the transistors' within 8.3 ps in
+high gain and 3.1 ps in low gain. Its two pole pairs are
 fitted to Sdd21's magnitude and phase over the whole sweep, so they hold the
 delay less closely than the gain at the band's lower edge.
 
@@ -272,7 +288,14 @@ falls between steps 10 dB apart, so it is read coarsely, and at ff_cold it
 lies beyond the last step. The model's P1dB comes from 1 dB steps on the
 model. The model's IIP3 lies 9.5 dB above its P1dB, as a cubic's does, and its IM3 rises 3 dB for each dB over a swept two-tone of 15 dB. The model's port impedances are series R-L-C fits over the band, so its Sdd11 and Sdd22 lie up to 2 dB above the transistors'.
 
-@model_low_table@
+==========================  ================  ================  ================  ================
+model_low figure            tt                ss_hot            ss_cold           ff_cold
+==========================  ================  ================  ================  ================
+P1dB, dBm                   11.46 / 11.47     10.55 / 10.48     11.98 / 11.96     12.29 / 12.15
+IIP3, dBm                   28.59 / 28.98     not run / 28.71   not run / 28.65   not run / 28.75
+band average, dB            -3.23 / -3.31     -3.70 / -3.85     -3.28 / -3.44     -2.96 / -3.03
+CPU of the bench            905 s             638 s             671 s             657 s
+==========================  ================  ================  ================  ================
 
 At tt the model's low-gain cubic is solved from the transistors' two tones
 of the same session. The other corners run no two-tone and take the typical
@@ -397,7 +420,7 @@ specification's power figure at code 15.
      - -9.5 dBm at 7 GHz
      - +1 dBm at 5 GHz
    * - Low-gain mode
-     - 19.61 dB step at worst, P1dB @low_p1db_tt@ dBm at tt
+     - 19.61 dB step at worst, P1dB +11.46 dBm at tt
      - none
      - none
      - none

@@ -345,12 +345,12 @@ Every bench of `signoff/dlna.toml` uses `benches/dlna_fixture.spice`: the supply
 | stability | deck with a Tcl post | K and delta of Sdd and K of Scc at every code and in low gain, where each worst lies, and the stage currents at code 8 | 22 s |
 | power | deck | power at codes 15 and 8 in high gain, and power and vcc pin current in low gain, from transients | 49 s |
 | p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 910 s |
-| model_low | Tcl command | low gain at code 8: the stepped tone from +4 to +14 dBm with the drift of the bypass channel and the idle currents, and at tt two tones at 6.995 and 7.005 GHz, in one session; a four-port from 0.1 to 40 GHz and .noise; then the fit of the low-gain path, the model's own runs, and the model's P1dB, IIP3, band average and group delay against the transistors' | @cpu_model_low@ |
+| model_low | Tcl command | low gain at code 8: the stepped tone from +4 to +14 dBm with the drift of the bypass channel and the idle currents, and at tt two tones at 6.995 and 7.005 GHz, in one session; a four-port from 0.1 to 40 GHz and .noise; then the fit of the low-gain path, the model's own runs, and the model's P1dB, IIP3, band average and group delay against the transistors' | 638 to 905 s |
 | model | Tcl command | its own trim, a four-port from 0.1 to 40 GHz and .noise in both modes at the trimmed code, a stepped tone of three steps around the compression point and a tone-free mode transient; then the fit, the model's own runs, and the model's P1dB, IIP3, IIP3 minus P1dB, IM3 slope over a swept two-tone, band average, noise figure, match and group delay against the transistors' | 304 to 419 s |
 | mode | deck with a Tcl post | a tone-free transient with the supply ramped over 100 ns, then lowgain to vcc and back: each stage current, the bias nodes and mode lines, the settling time of each change and the output's largest excursion | 25 s |
 | bias | deck | each half's I1 at codes 0, 8 and 15 and I2 against the stated law, Vcb and the iref pins | 31 s |
 
-The CPU column holds the command benches' own `cpu_s` from the whole run under Use, with the machine shared by the other runs, the analysis time of the p1db transient from an earlier whole run, and for the short decks the user and system time that `time` read around `signoff sim` at tt, all on the extracted core. The longest bench is model_low, @cpu_model_low_range@ of CPU a corner.
+The CPU column holds the command benches' own `cpu_s` from the whole run under Use, with the machine shared by the other runs, the analysis time of the p1db transient from an earlier whole run, and for the short decks the user and system time that `time` read around `signoff sim` at tt, all on the extracted core. The longest bench is model_low, 638 to 905 s of CPU a corner.
 
 In low gain every HBT sits at zero current, where the kit's self-heating model can stall. So the benches give b1, b2 and the replica nodes nodesets of 0 V, which serve every operating point since ngspice has no nodeset command. The dlna bench destroys the high-gain vectors before the low-gain analyses, so a failed low-gain .sp leaves nothing to print, and it fails when an operating point fell back to a transient one or a stage carries more than 1 uA in low gain. The bench test `tests/dlna_bench.test` runs it on a stand-in core whose low-gain operating point cannot be found, and checks that it exits non-zero and prints no figure.
 
@@ -364,7 +364,7 @@ On a fresh machine, `make` draws the cores and runs every bench of `lna` at the 
 
 You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_high_CORNER.s4p` and `dlna_low_CORNER.s4p` at every corner with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 20 minutes, and `make modelmodetone` the same on the model fitted at tt, in about 6 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes both datasheets' plots and the two layout pictures, and `make corners` writes both datasheets' corner tables from the last whole runs of `signoff/lna.toml` and `signoff/dlna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took @ci_wall@ of wall time and @ci_cpu@ CPU-minutes (user plus system, read by `time`) on 8 cores. Both miss their budgets of 30 minutes and 150 CPU-minutes. The run before it, on the same circuit and GDS, stopped when the model fault's catch was refused, after 35 min 55 s and 155 CPU-minutes, before the two drawn cores had run. Its tcltest suites passed 209 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended @ci_verdicts@. The longest bench is model_low at tt, @ml_tt_cpu@ s of CPU with its two tones, then p1db, about 1000 s at tt. The model bench takes 304 to 419 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. A lever left untried for the wall time is running the two drawn cores' configurations beside `signoff/dlna.toml`, in the time that model_low at tt holds it up. The longest bench of `lna` is the model bench, about 100 to 110 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
+The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took @ci_wall@ of wall time and @ci_cpu@ CPU-minutes (user plus system, read by `time`) on 8 cores. Both miss their budgets of 30 minutes and 150 CPU-minutes. The run before it, on the same circuit and GDS, stopped when the model fault's catch was refused, after 35 min 55 s and 155 CPU-minutes, before the two drawn cores had run. Its tcltest suites passed 209 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended @ci_verdicts@. The longest bench is model_low at tt, 905 s of CPU with its two tones, then p1db, about 1000 s at tt. The model bench takes 304 to 419 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. A lever left untried for the wall time is running the two drawn cores' configurations beside `signoff/dlna.toml`, in the time that model_low at tt holds it up. The longest bench of `lna` is the model bench, about 100 to 110 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
