@@ -297,7 +297,7 @@ band average, dB            -3.23 / -3.31     -3.70 / -3.85     -3.28 / -3.44   
 CPU of the bench            905 s             638 s             671 s             657 s
 ==========================  ================  ================  ================  ================
 
-At tt the model's low-gain cubic is solved from the transistors' two tones
+Each pair is given as transistors / model. At tt the model's low-gain cubic is solved from the transistors' two tones
 of the same session. The other corners run no two-tone and take the typical
 IIP3 as a constant, so their model IIP3 is not an independent figure.
 
