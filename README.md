@@ -119,7 +119,7 @@ A memoryless cubic puts IIP3 9.64 dB above P1dB at any tone spacing, while b1 an
 
 They differ by 0.07 dB, well inside 1 dB, so the model's third-order term keeps no bias-node memory. This was the one attempt, and no second model form was needed.
 
-Every row of the specification is built and met for the single-ended `lna`, and for the differential `dlna`, whose planted model fault is the one item still open. `signoff/pending`, which CI prints, holds one 'tool:' item for both cores: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule benches of `signoff/lna_core.toml` and `signoff/dlna_core.toml` stand in for it. Nothing else is on the list.
+Every row of the specification is built and met for the single-ended `lna`, and for the differential `dlna`, whose planted model fault is the one item still open. `signoff/pending`, which CI prints, holds one 'tool:' item for both cores: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule benches of `signoff/lna_core.toml` and `signoff/dlna_core.toml` stand in for it. The other item is the differential model fault, whose catch the sign-off refuses, as the Planted faults section says.
 
 ## Corner crossings
 
