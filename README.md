@@ -243,30 +243,34 @@ a and co hold the bottom plates of Ca and Cout to substrate, which the estimates
 
 ### Results
 
-The table holds the figures of the last whole `signoff run signoff/dlna.toml`, in the `.ci/run` recorded under Use, on the extracted `dlna_core` (Magic, capacitance only) with its fourteen coils, the drawn leads, the emitter returns and the bypass lines. The worst figure over the four corners is given, or over 40 fixed-seed mismatch samples at tt where the row says so. The run ended SIGNOFF OPEN, and the only items that failed are the three model rows, which are in `signoff/pending`.
+The table holds the figures of the last whole `signoff run signoff/dlna.toml`, in the `.ci/run` recorded under Use, on the extracted `dlna_core` (Magic, capacitance only) with its fourteen coils, the drawn leads, the emitter returns and the bypass lines. The worst figure over the four corners is given, or over 40 fixed-seed mismatch samples at tt where the row says so. Every row was met. The run ended with its faults check failing on the model fault, which is open in `signoff/pending`.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
-| Sdd21 at code 8, typical (function_tt) | at least 13 dB | 16.47 dB | tt |
-| Sdd21, trimmed | at least 13 dB | 15.71 dB | ss_hot |
+| Sdd21 at code 8, typical (function_tt) | at least 13 dB | 16.46 dB | tt |
+| Sdd21, trimmed | at least 13 dB | 15.70 dB | ss_hot |
 | Sdd21 ripple, trimmed | at most 1.5 dB | 0.77 dB | ss_hot |
 | trim error | at most 1 dB | 0.12 dB | ff_cold |
-| trim error, mismatch | at most 1 dB | 0.14 dB | tt sample 9 |
-| Sdd21, trimmed, mismatch | at least 13 dB | 16.40 dB | tt sample 6 |
-| spread before trim (reported) | none | -1.20 to +0.98 dB | ss_hot, ff_cold |
-| spread before trim, mismatch (reported) | none | -0.23 to +0.51 dB | tt samples |
+| trim error, mismatch | at most 1 dB | 0.12 dB | tt sample 9 |
+| Sdd21, trimmed, mismatch | at least 13 dB | 16.36 dB | tt sample 2 |
+| spread before trim (reported) | none | -1.20 to +0.97 dB | ss_hot, ff_cold |
+| spread before trim, mismatch (reported) | none | -0.34 to +0.62 dB | tt samples |
 | Sdd11, trimmed | at most -7 dB | -9.56 dB | ss_cold |
 | Sdd22, trimmed | at most -7 dB | -10.26 dB | ff_cold |
 | noise figure, trimmed | at most 4.5 dB | 3.54 dB | ss_hot |
-| noise figure, stretch, typical | at most 3.5 dB | 3.20 dB | tt |
+| noise figure, stretch, typical | at most 3.5 dB | 3.21 dB | tt |
 | K, 0.1 to 40 GHz, every code and both modes | above 1 | 1.051 | ss_cold |
 | delta, 0.1 to 40 GHz, every code and both modes | below 1 | 0.959 | ff_cold |
 | power at code 15 | at most 24 mW | 21.13 mW | tt |
 | input P1dB at 7 GHz, transistors | at least -22 dBm | -12.00 dBm | tt |
-| input P1dB, IIP3 and band average, model | as lna | not run, no model yet | |
+| input P1dB at 7 GHz, model | at least -22 dBm | -14.41 dBm | ss_cold |
+| IIP3 at 7 GHz, 10 MHz spacing, model | at least -13 dBm | -4.92 dBm | ss_cold |
+| IIP3, model, stretch | at least -9 dBm | -4.92 dBm | ss_cold |
+| band-average Sdd21, model against the extracted transistors | within 1 dB | 0.094 dB | ff_cold |
+| input P1dB, model minus the transistors' stepped tone, typical (project's own) | within 1 dB | -0.10 dB | tt |
 | K of the common-mode two-port (project's own) | above 1 | 1.050 | ss_cold |
-| Sdd12 in the band (project's own) | at most -25 dB | -31.24 dB | ss_hot |
-| Scd21 minus Sdd21, mismatch (project's own) | at most -25 dB | -30.46 dB | tt sample 22 |
+| Sdd12 in the band (project's own) | at most -25 dB | -31.23 dB | ss_hot |
+| Scd21 minus Sdd21, mismatch (project's own) | at most -25 dB | -31.42 dB | tt sample 22 |
 | low-gain Sdd21 (project's own) | at least -6 dB | -4.06 dB | ss_hot |
 | low-gain ripple (project's own) | at most 1.5 dB | 0.38 dB | ss_hot |
 | gain step, trimmed high gain minus low gain (project's own) | at least 15 dB | 19.61 dB | ff_cold |
@@ -274,15 +278,20 @@ The table holds the figures of the last whole `signoff run signoff/dlna.toml`, i
 | low-gain Sdd22 (project's own) | at most -7 dB | -14.07 dB | ss_hot |
 | low-gain noise figure (project's own) | at most 8 dB | 4.66 dB | ss_hot |
 | low-gain input P1dB at 7 GHz, transistors (project's own) | at least -3 dBm | +10.55 dBm | ss_hot |
-| low-gain IIP3 at 7 GHz, transistors (project's own) | at least +5 dBm | +28.62 dBm | tt |
+| low-gain IIP3 at 7 GHz, transistors (project's own) | at least +5 dBm | +28.59 dBm | tt |
+| low-gain input P1dB, model (project's own) | at least -3 dBm | +10.48 dBm | ss_hot |
+| low-gain IIP3, model (project's own) | at least +5 dBm | +28.65 dBm | ss_cold |
+| low-gain band-average Sdd21, model against the transistors (project's own) | at most 1 dB | 0.164 dB | ss_cold |
+| low-gain P1dB, model minus transistors, typical (project's own) | within 1 dB | +0.01 dB | tt |
+| low-gain IIP3, model minus transistors, typical (project's own) | within 1 dB | +0.40 dB | tt |
 | low-gain power (project's own) | at most 3 mW | 1.66 mW | tt |
 | low-gain vcc pin current (project's own) | at most 10 uA | 0.0094 uA | tt |
 | mode change, both edges (project's own) | at most 200 ns | 90.2 ns | ss_cold |
-| code-8 band average minus the trim constant (project's own) | within 0.15 dB | -0.02 dB | tt |
+| code-8 band average minus the trim constant (project's own) | within 0.15 dB | -0.027 dB | tt |
 | trim reach down, code 8 to code 0 (project's own) | at least 1.5 dB | 2.03 dB | tt |
 | trim reach up, code 8 to code 15 (project's own) | at least 1.5 dB | 2.20 dB | tt |
 | Sdd11 at code 0 (project's own) | at most -9 dB | -9.64 dB | tt |
-| Sdd11 at code 15 (project's own) | at most -9 dB | -14.34 dB | tt |
+| Sdd11 at code 15 (project's own) | at most -9 dB | -14.33 dB | tt |
 | Q1 current against the stated law (project's own) | within 5 % | +1.42 % | ss_hot |
 | Q2 current against the stated law (project's own) | within 5 % | -3.56 % | ss_hot |
 | Vcb of Q1 (project's own) | at least 0 V | 0.24 V | ss_cold |
