@@ -396,7 +396,7 @@ that the README records under Use.
      - The CPU time that each command bench prints, and the whole
        ``.ci/run`` time in the README. Ran. The model bench takes
        304 to 419 s a corner against its budget of about 250 s, and
-       the whole run @ci_cpu_min@ CPU-minutes against 150.
+       the whole run 145 CPU-minutes against 150, with 35 min 42 s of wall time against 30 minutes.
    * - 33
      - The fit read another bench's results, over too narrow a span.
      - high

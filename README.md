@@ -243,7 +243,7 @@ a and co hold the bottom plates of Ca and Cout to substrate, which the estimates
 
 ### Results
 
-The table holds the figures of the last whole `signoff run signoff/dlna.toml`, in the `.ci/run` recorded under Use, on the extracted `dlna_core` (Magic, capacitance only) with its fourteen coils, the drawn leads, the emitter returns and the bypass lines. The worst figure over the four corners is given, or over 40 fixed-seed mismatch samples at tt where the row says so. Every row was met. The run ended with its faults check failing on the model fault, which is open in `signoff/pending`.
+The table holds the figures of the last whole `signoff run signoff/dlna.toml`, in the `.ci/run` recorded under Use, on the extracted `dlna_core` (Magic, capacitance only) with its fourteen coils, the drawn leads, the emitter returns and the bypass lines. The worst figure over the four corners is given, or over 40 fixed-seed mismatch samples at tt where the row says so. Every row was met. The run ended SIGNOFF OPEN, its one open item the model fault in `signoff/pending`.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
@@ -373,7 +373,7 @@ On a fresh machine, `make` draws the cores and runs every bench of `lna` at the 
 
 You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_high_CORNER.s4p` and `dlna_low_CORNER.s4p` at every corner with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 20 minutes, and `make modelmodetone` the same on the model fitted at tt, in about 6 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes both datasheets' plots and the two layout pictures, and `make corners` writes both datasheets' corner tables from the last whole runs of `signoff/lna.toml` and `signoff/dlna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took @ci_wall@ of wall time and @ci_cpu@ CPU-minutes (user plus system, read by `time`) on 8 cores. Both miss their budgets of 30 minutes and 150 CPU-minutes. The run before it, on the same circuit and GDS, stopped when the model fault's catch was refused, after 35 min 55 s and 155 CPU-minutes, before the two drawn cores had run. Its tcltest suites passed 209 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended @ci_verdicts@. The longest bench is model_low at tt, 905 s of CPU with its two tones, then p1db, about 1000 s at tt. The model bench takes 304 to 419 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. A lever left untried for the wall time is running the two drawn cores' configurations beside `signoff/dlna.toml`, in the time that model_low at tt holds it up. The longest bench of `lna` is the model bench, about 100 to 110 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
+The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 35 min 42 s of wall time and 145 CPU-minutes (user plus system, read by `time`) on 8 cores. The CPU is within its budget of 150 CPU-minutes, and the wall time misses its budget of 30 minutes. The run before it, on the same circuit and GDS, stopped when the model fault's catch was refused, after 35 min 55 s and 155 CPU-minutes, before the two drawn cores had run. Its tcltest suites passed 209 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended SIGNOFF PASS on `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/dlna_core.toml`, with both lef checks passing, and SIGNOFF OPEN on `signoff/dlna.toml`, where every row passed and the one open item is the model fault in `signoff/pending`. The longest bench is model_low at tt, 905 s of CPU with its two tones, then p1db, about 1000 s at tt. The model bench takes 304 to 419 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. A lever left untried for the wall time is running the two drawn cores' configurations beside `signoff/dlna.toml`, in the time that model_low at tt holds it up. The longest bench of `lna` is the model bench, about 100 to 110 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
