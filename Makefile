@@ -20,7 +20,15 @@ characterise: layout
 		$(SIGNOFF) sim signoff/lna.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-check: model test signoff
+# Run the tests beside the sign-off, which holds the cores far longer; the tests' log follows its own
+check: model layout
+	@mkdir -p build
+	@{ $(MAKE) --no-print-directory test > build/test.log 2>&1; echo $$? > build/test.status; } & \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait; \
+	echo "== make test"; \
+	cat build/test.log; \
+	[ $$status -eq 0 ] && [ "$$(cat build/test.status)" = 0 ]
 
 test: touchstone
 	tclsh tests/all.tcl
@@ -91,23 +99,21 @@ corners:
 	$(PYTHON) doc/corners.py signoff/dlna.toml build/signoff/dlna/spec/values.csv doc/dlna_corners.rst
 
 # Run the whole sign-off on every configuration
-# The two configurations of kind models run side by side, since each is held up by a few long
-# transients; the drawn cores follow one at a time, because their layout faults rebuild the GDS
-# and the kit's PCells share a file under /tmp.
+# signoff/dlna.toml runs beside the other three, since a few long transients hold it up. Those three
+# follow one another, and each drawn core's layout fault builds its GDS under the PCell lock below.
 signoff: layout
 	@mkdir -p build
-	@echo "== $(SIGNOFF) run signoff/dlna.toml, beside signoff/lna.toml (its log follows)"
+	@echo "== $(SIGNOFF) run signoff/dlna.toml, beside the other configurations (its log follows theirs)"
 	@{ $(SIGNOFF) run -j 6 signoff/dlna.toml > build/signoff_dlna.log 2>&1; echo $$? > build/signoff_dlna.status; } & \
-	echo "== $(SIGNOFF) run signoff/lna.toml"; \
-	$(SIGNOFF) run -j 3 signoff/lna.toml; status=$$?; \
+	status=0; \
+	for config in signoff/lna.toml signoff/lna_core.toml signoff/dlna_core.toml; do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run -j 3 $$config || status=1; \
+	done; \
 	wait; \
 	echo "== $(SIGNOFF) run signoff/dlna.toml"; \
 	cat build/signoff_dlna.log; \
 	[ $$status -eq 0 ] && [ "$$(cat build/signoff_dlna.status)" = 0 ]
-	@for config in signoff/lna_core.toml signoff/dlna_core.toml; do \
-		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
 
 # Draw the cores from the kit's cells
 # Each build holds a lock, because the kit's PCell library writes its code to a fixed file under /tmp,

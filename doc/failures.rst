@@ -545,10 +545,39 @@ Ld1 so typed -12.37 dBm, both far above the -22 dBm row.
 Cause: the trim and the fit follow such a slip, and the amplifier's
 compression is set by stage two's swing, which Ld1 hardly moves.
 
-Tried: the planted slip types both stage-two loads, 2.8 nH, as 28 nH. The
-transistors then clip near +0.9 dBm at the output and compress so early that
-only two steps lie within the fit's depth, so the fit stops and the bench
-prints no figure. The sign-off takes a row left without a figure as an
-error, not as a fail, so the fault check does not accept this catch. The
-fault stays planted and is listed as open in ``signoff/pending``, until a
-slip is found that moves a model row past its limit while the fit stands.
+Tried: both stage-two loads, 2.8 nH, typed as 28 nH. The transistors then
+clip near +0.9 dBm at the output and compress so early that only two steps
+lie within the fit's depth, so the fit stops and the bench prints no figure.
+The sign-off takes a row left without a figure as an error, not as a fail.
+That slip stays planted, aimed at the headroom row of Q2, whose collector it
+puts 30 mV below its base at tt.
+
+Cause, found by analysis: the model bench steps the transistors at -24, -14,
+-12 and -10 dBm, and the fit needs three steps within 2.5 dB of the first
+gain, so no fitted P1dB lies much below -16 dBm, and the model's IIP3 follows
+its P1dB. A slip can only show in a model row where the fitted cubic and the
+transistors part, which is the agreement of the two P1dB at tt.
+
+Tried next, each in one run of the model bench at tt on a patched copy:
+
+==========================================  ==========================================
+Slip                                        Result
+==========================================  ==========================================
+both Ld2 typed as 8.2 nH                    the low-gain fit stops on a notch
+both Re2 leads typed as 2.9 ohm             P1dB agreement -0.02 dB
+both Lf2 typed as 15 nH                     fit stops, one step within its depth
+half p's Lf2 typed as 15 nH                 fit stops, one step within its depth
+both Lf2 typed as 5.1 nH                    P1dB agreement -0.98 dB
+half p's Lf2 typed as 5.1 nH                P1dB agreement -0.24 dB
+both Lf1 typed as 15 nH                     P1dB agreement -0.53 dB
+both Le1 typed as 1.4 nH                    gain 7 dB, the low-gain fit stops
+both Lc2 leads typed as 15.8 nH             fit stops, one step within its depth
+both Lc2 leads typed as 1.58 nH             P1dB agreement -1.14 dB
+both Lf2 leads typed as 2.2 nH              P1dB agreement -1.07 dB
+==========================================  ==========================================
+
+Fix: the model fault types both stage-two feedback leads, 2.2 pH, as 2.2 nH,
+a unit slip. Stage two's gain at 7 GHz rises past the trim's reach and the
+outputs clip near +6 dBm with a sharper knee than a cubic has, so the fitted
+cubic puts P1dB 1.07 dB below the transistors' and row p1db_agreement fails
+at tt. Its margin is 0.07 dB.

@@ -409,13 +409,16 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | trim2 and trim3 wired to each other's unit groups in the layout | `signoff/lna_core.toml` | LVS |
 | Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
 | half p's output coil, 0.4 nH, typed as 4 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row function_tt (12.33 dB at tt, in a run of the patched copy outside CI) |
-| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | not caught as the sign-off asks: row p1db_agreement at tt gets no figure, since the transistors compress so early that the model bench's cubic fit finds two steps within its depth and stops, and the sign-off takes that as an error, not a fail; the fault is open in `signoff/pending` |
+| both stage-two feedback leads, 2.2 pH, typed as 2.2 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row p1db_agreement (-1.07 dB at tt, in a run of the patched copy outside CI) |
+| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row headroom_q2 (-0.030 V at tt, in a run of the patched copy outside CI) |
 | half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna_core.toml` | LVS, which finds hg and lg unmatched |
 | half p's Q2 emitter sheet joined to its substrate strap in the layout | `signoff/dlna_core.toml` | LVS, which finds e2p shorted to gnd |
 
 Every `dlna` row runs on the extracted core, which a slip in the core's schematic does not reach, so the mode-control slip in `spice/dlna_core.spice` is now caught by LVS against the drawn core, and the fault that `signoff/dlna.toml` simulates sits in the top netlist above the core.
 
 With Ld2 ten times too large, the trim still finds a code at every corner, but Q2's collector swings further for the same output, so the amplifier compresses about 6 dB earlier. On the transistors at tt, the model bench's own stepped tone gave -21.80 dBm in a run of the fault's copy outside CI, which the p1db row, judged on the transistors at tt only, would pass.
+
+The differential model fault is aimed at the model's agreement with the transistors, since no slip can move the model's P1dB near its -22 dBm row while the fit stands. The model bench steps the transistors at -24, -14, -12 and -10 dBm, and the fit needs three steps within 2.5 dB of the first gain, so the lowest P1dB that it can fit lies near -16 dBm. With the feedback leads typed in nH, stage two's gain at 7 GHz rises, the trim runs out at code 0 with a band average of 17.38 dB, and the outputs clip near +6 dBm. The gain then falls by 0.33, 0.77 and 1.97 dB over the three upper steps, a sharper knee than a cubic has, so the cubic fitted to them puts P1dB at -12.69 dBm where the transistors' steps cross 1 dB down at -11.62 dBm. The margin past the row is small, 0.07 dB, and the figures are those of one run of the patched copy at tt outside CI, on the extracted core.
 
 ## Files
 
