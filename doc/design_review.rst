@@ -394,9 +394,11 @@ that the README records under Use.
        p1db_low and twotone_low are gone. The model fault is held on a row
        of ``model`` judged at tt.
      - The CPU time that each command bench prints, and the whole
-       ``.ci/run`` time in the README. Ran. The model bench takes
-       304 to 419 s a corner against its budget of about 250 s, and
-       the whole run 145 CPU-minutes against 150, with 35 min 42 s of wall time against 30 minutes.
+       ``.ci/run`` time in the README. Ran. The model bench took
+       270 to 358 s a corner against its budget of about 250 s, and
+       the whole run 120 CPU-minutes against 150, with 23 min 48 s of
+       wall time against 30 minutes. The model fault, both stage-two
+       feedback leads typed in nH, fails row p1db_agreement at tt.
    * - 33
      - The fit read another bench's results, over too narrow a span.
      - high

@@ -89,7 +89,7 @@ The table gives every row of ``signoff/dlna.toml`` at each corner, the worst
 value where a corner has several (codes, frequencies, modes), and the margin
 of the worst value over all columns against its limit. The figures are from
 the whole ``signoff run signoff/dlna.toml`` of the ``.ci/run`` that the
-README records under Use, which ended SIGNOFF OPEN, the one open item being the model fault in ``signoff/pending``. The rows whose name says
+README records under Use, which ended SIGNOFF PASS. The rows whose name says
 "model" come from the Verilog-A model, fitted at each corner from the same
 extracted core. The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C),
 ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), with the kit's
@@ -279,7 +279,7 @@ NF at 10.6 GHz, dB          3.21 / 3.19       3.54 / 3.52       2.95 / 2.93     
 Sdd11 worst, dB             -11.63 / -10.54   -12.04 / -12.13   -9.56 / -7.55     -11.23 / -9.87
 Sdd22 worst, dB             -14.79 / -13.24   -22.71 / -21.87   -13.80 / -11.87   -10.26 / -8.83
 bias state, ns              10.55             10.27             12.68             9.44
-CPU of the bench            307 s             304 s             378 s             419 s
+CPU of the bench            278 s             270 s             338 s             358 s
 ==========================  ================  ================  ================  ================
 
 Each pair is given as transistors / model. The transistors' P1dB is printed
@@ -292,9 +292,9 @@ model. The model's IIP3 lies 9.5 dB above its P1dB, as a cubic's does, and its I
 model_low figure            tt                ss_hot            ss_cold           ff_cold
 ==========================  ================  ================  ================  ================
 P1dB, dBm                   11.46 / 11.47     10.55 / 10.48     11.98 / 11.96     12.29 / 12.15
-IIP3, dBm                   28.59 / 28.98     not run / 28.71   not run / 28.65   not run / 28.75
+IIP3, dBm                   28.59 / 28.98     not run / 28.66   not run / 28.65   not run / 28.75
 band average, dB            -3.23 / -3.31     -3.70 / -3.85     -3.28 / -3.44     -2.96 / -3.03
-CPU of the bench            905 s             638 s             671 s             657 s
+CPU of the bench            696 s             532 s             553 s             555 s
 ==========================  ================  ================  ================  ================
 
 Each pair is given as transistors / model. At tt the model's low-gain cubic is solved from the transistors' two tones

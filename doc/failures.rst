@@ -581,3 +581,18 @@ a unit slip. Stage two's gain at 7 GHz rises past the trim's reach and the
 outputs clip near +6 dBm with a sharper knee than a cubic has, so the fitted
 cubic puts P1dB 1.07 dB below the transistors' and row p1db_agreement fails
 at tt. Its margin is 0.07 dB.
+
+CI overran its wall time
+------------------------
+
+The whole ``.ci/run`` took 35 min 42 s against its budget of 30 minutes,
+while its CPU time, 145 CPU-minutes, was within 150.
+
+Cause: ``make check`` ran the tests before the sign-off and the two drawn
+cores' configurations after the two of kind models, so each waited on the
+longest transients of ``signoff/dlna.toml``, p1db and model_low at tt, with
+most cores idle.
+
+Fix: ``make check`` runs the tests beside the sign-off, and the sign-off runs
+``signoff/dlna.toml`` beside the other three configurations, one after
+another. The next whole run took 23 min 48 s and 120 CPU-minutes.

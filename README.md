@@ -119,7 +119,7 @@ A memoryless cubic puts IIP3 9.64 dB above P1dB at any tone spacing, while b1 an
 
 They differ by 0.07 dB, well inside 1 dB, so the model's third-order term keeps no bias-node memory. This was the one attempt, and no second model form was needed.
 
-Every row of the specification is built and met for the single-ended `lna`, and for the differential `dlna`, whose planted model fault is the one item still open. `signoff/pending`, which CI prints, holds one 'tool:' item for both cores: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule benches of `signoff/lna_core.toml` and `signoff/dlna_core.toml` stand in for it. The other item is the differential model fault, whose catch the sign-off refuses, as the Planted faults section says.
+Every row of the specification is built and met for the single-ended `lna`, and for the differential `dlna`, and every planted fault is caught. `signoff/pending`, which CI prints, holds one 'tool:' item for both cores: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule benches of `signoff/lna_core.toml` and `signoff/dlna_core.toml` stand in for it.
 
 ## Corner crossings
 
@@ -243,7 +243,7 @@ a and co hold the bottom plates of Ca and Cout to substrate, which the estimates
 
 ### Results
 
-The table holds the figures of the last whole `signoff run signoff/dlna.toml`, in the `.ci/run` recorded under Use, on the extracted `dlna_core` (Magic, capacitance only) with its fourteen coils, the drawn leads, the emitter returns and the bypass lines. The worst figure over the four corners is given, or over 40 fixed-seed mismatch samples at tt where the row says so. Every row was met. The run ended SIGNOFF OPEN, its one open item the model fault in `signoff/pending`.
+The table holds the figures of the last whole `signoff run signoff/dlna.toml`, in the `.ci/run` recorded under Use, on the extracted `dlna_core` (Magic, capacitance only) with its fourteen coils, the drawn leads, the emitter returns and the bypass lines. The worst figure over the four corners is given, or over 40 fixed-seed mismatch samples at tt where the row says so. Every row was met, and the run ended SIGNOFF PASS.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
@@ -353,13 +353,13 @@ Every bench of `signoff/dlna.toml` uses `benches/dlna_fixture.spice`: the supply
 | dlna | Tcl command | one session: high gain at codes 8, 0 to 15 and 8 with .sp and .noise, the trim, the figures at the trimmed code, and code 8's band average and noise figure; then low gain in the same draw, with the idle currents from a transient. Without mismatch a second session writes the four-ports of both modes from 0.1 to 40 GHz and the group delay of Sdd21 at each HRP channel centre | 30 s |
 | stability | deck with a Tcl post | K and delta of Sdd and K of Scc at every code and in low gain, where each worst lies, and the stage currents at code 8 | 22 s |
 | power | deck | power at codes 15 and 8 in high gain, and power and vcc pin current in low gain, from transients | 49 s |
-| p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 910 s |
-| model_low | Tcl command | low gain at code 8: the stepped tone from +4 to +14 dBm with the drift of the bypass channel and the idle currents, and at tt two tones at 6.995 and 7.005 GHz, in one session; a four-port from 0.1 to 40 GHz and .noise; then the fit of the low-gain path, the model's own runs, and the model's P1dB, IIP3, band average and group delay against the transistors' | 638 to 905 s |
-| model | Tcl command | its own trim, a four-port from 0.1 to 40 GHz and .noise in both modes at the trimmed code, a stepped tone of three steps around the compression point and a tone-free mode transient; then the fit, the model's own runs, and the model's P1dB, IIP3, IIP3 minus P1dB, IM3 slope over a swept two-tone, band average, noise figure, match and group delay against the transistors' | 304 to 419 s |
+| p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 800 s |
+| model_low | Tcl command | low gain at code 8: the stepped tone from +4 to +14 dBm with the drift of the bypass channel and the idle currents, and at tt two tones at 6.995 and 7.005 GHz, in one session; a four-port from 0.1 to 40 GHz and .noise; then the fit of the low-gain path, the model's own runs, and the model's P1dB, IIP3, band average and group delay against the transistors' | 532 to 696 s |
+| model | Tcl command | its own trim, a four-port from 0.1 to 40 GHz and .noise in both modes at the trimmed code, a stepped tone of three steps around the compression point and a tone-free mode transient; then the fit, the model's own runs, and the model's P1dB, IIP3, IIP3 minus P1dB, IM3 slope over a swept two-tone, band average, noise figure, match and group delay against the transistors' | 270 to 358 s |
 | mode | deck with a Tcl post | a tone-free transient with the supply ramped over 100 ns, then lowgain to vcc and back: each stage current, the bias nodes and mode lines, the settling time of each change and the output's largest excursion | 25 s |
 | bias | deck | each half's I1 at codes 0, 8 and 15 and I2 against the stated law, Vcb and the iref pins | 31 s |
 
-The CPU column holds the command benches' own `cpu_s` from the whole run under Use, with the machine shared by the other runs, the analysis time of the p1db transient from an earlier whole run, and for the short decks the user and system time that `time` read around `signoff sim` at tt, all on the extracted core. The longest bench is model_low, 638 to 905 s of CPU a corner.
+The CPU column holds the command benches' own `cpu_s` from the whole run under Use, with the machine shared by the other runs, the analysis time of the p1db transient from the same run, and for the short decks the user and system time that `time` read around `signoff sim` at tt, all on the extracted core. The longest command bench is model_low, 532 to 696 s of CPU a corner.
 
 In low gain every HBT sits at zero current, where the kit's self-heating model can stall. So the benches give b1, b2 and the replica nodes nodesets of 0 V, which serve every operating point since ngspice has no nodeset command. The dlna bench destroys the high-gain vectors before the low-gain analyses, so a failed low-gain .sp leaves nothing to print, and it fails when an operating point fell back to a transient one or a stage carries more than 1 uA in low gain. The bench test `tests/dlna_bench.test` runs it on a stand-in core whose low-gain operating point cannot be found, and checks that it exits non-zero and prints no figure.
 
@@ -369,11 +369,11 @@ The dlna bench also writes `dlna_high_CORNER.s4p` and `dlna_low_CORNER.s4p`, whi
 
 You need the sign-off tool `signoff`, which the project does not provide, with ngspice, OpenVAF, KLayout with its Python, Tcl 8.6 with tcltest, Python 3 with numpy, and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, `make` draws the cores and runs every bench of `lna` at the typical corner. `make layout` draws the cores alone into `build/gds/lna_core.gds` and `build/gds/dlna_core.gds`, and `make model` compiles `model/lna.va` and `model/dlna_half.va` into `build/model/`. `make check` compiles the model, writes the Touchstone files, runs the tcltest and pytest suites, and then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils, and the model's rows), `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows) `signoff/dlna.toml` (kind models, every row of the differential version on the extracted `dlna_core` with its coils, leads and returns) and `signoff/dlna_core.toml` (kind analog, DRC, LVS, extraction, the stability of the extracted core with its coils, and the core's own rows). The two configurations of kind models run side by side, and the drawn cores after them one at a time, since their layout faults rebuild the GDS. CI runs `.ci/run`, which installs numpy, scikit-rf and pytest and then calls `make check`.
+On a fresh machine, `make` draws the cores and runs every bench of `lna` at the typical corner. `make layout` draws the cores alone into `build/gds/lna_core.gds` and `build/gds/dlna_core.gds`, and `make model` compiles `model/lna.va` and `model/dlna_half.va` into `build/model/`. `make check` compiles the model and draws the cores. It then writes the Touchstone files and runs the tcltest and pytest suites, while beside them it runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (kind models, every row of the specification on the extracted core with its coils, and the model's rows), `signoff/lna_core.toml` (kind analog, DRC, LVS, extraction and the core's own rows) `signoff/dlna.toml` (kind models, every row of the differential version on the extracted `dlna_core` with its coils, leads and returns) and `signoff/dlna_core.toml` (kind analog, DRC, LVS, extraction, the stability of the extracted core with its coils, and the core's own rows). `signoff/dlna.toml` runs beside the other three, which run one after another, and each layout build holds a lock, since the kit's PCells share a file under /tmp. The tests' log and then that of `signoff/dlna.toml` are printed when the rest has finished. CI runs `.ci/run`, which installs numpy, scikit-rf and pytest and then calls `make check`.
 
 You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_high_CORNER.s4p` and `dlna_low_CORNER.s4p` at every corner with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 20 minutes, and `make modelmodetone` the same on the model fitted at tt, in about 6 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes both datasheets' plots and the two layout pictures, and `make corners` writes both datasheets' corner tables from the last whole runs of `signoff/lna.toml` and `signoff/dlna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 35 min 42 s of wall time and 145 CPU-minutes (user plus system, read by `time`) on 8 cores. The CPU is within its budget of 150 CPU-minutes, and the wall time misses its budget of 30 minutes. The run before it, on the same circuit and GDS, stopped when the model fault's catch was refused, after 35 min 55 s and 155 CPU-minutes, before the two drawn cores had run. Its tcltest suites passed 209 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended SIGNOFF PASS on `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/dlna_core.toml`, with both lef checks passing, and SIGNOFF OPEN on `signoff/dlna.toml`, where every row passed and the one open item is the model fault in `signoff/pending`. The longest bench is model_low at tt, 905 s of CPU with its two tones, then p1db, about 1000 s at tt. The model bench takes 304 to 419 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. A lever left untried for the wall time is running the two drawn cores' configurations beside `signoff/dlna.toml`, in the time that model_low at tt holds it up. The longest bench of `lna` is the model bench, about 100 to 110 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
+The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 23 min 48 s of wall time and 120 CPU-minutes (user plus system, read by `time`) on 8 cores, within its budgets of 30 minutes and 150 CPU-minutes. `make check` runs the tests beside the sign-off, and `signoff/dlna.toml` beside the other three configurations, which run one after another. In that run the spec check of `signoff/dlna.toml` took 1198 s and its three faults 222 s, while `signoff/lna.toml` took 270 s for its spec and 358 s for its faults, and each drawn core about a minute. Its tcltest suites passed 209 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended SIGNOFF PASS on all four configurations, `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/dlna_core.toml` and `signoff/dlna.toml`, with both lef checks passing and every planted fault caught. The longest bench is p1db at tt, 800 s of analysis, then model_low at tt, 696 s of CPU with its two tones. The model bench took 270 to 358 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. The longest bench of `lna` is the model bench, about 100 to 110 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included. The run before it, with the tests ahead of the sign-off and the drawn cores after the two model configurations, took 35 min 42 s and 145 CPU-minutes, and its benches took longer a corner, for example 304 to 419 s for the model bench.
 
 ## Benches
 
@@ -408,9 +408,9 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | the substrate tie beside the trim switches left out of the layout | `signoff/lna_core.toml` | row latchup_tie_distance |
 | trim2 and trim3 wired to each other's unit groups in the layout | `signoff/lna_core.toml` | LVS |
 | Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
-| half p's output coil, 0.4 nH, typed as 4 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row function_tt (12.33 dB at tt, in a run of the patched copy outside CI) |
-| both stage-two feedback leads, 2.2 pH, typed as 2.2 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row p1db_agreement (-1.07 dB at tt, in a run of the patched copy outside CI) |
-| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row headroom_q2 (-0.030 V at tt, in a run of the patched copy outside CI) |
+| half p's output coil, 0.4 nH, typed as 4 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row function_tt (12.33 dB at tt, in the fault check of the whole run under Use) |
+| both stage-two feedback leads, 2.2 pH, typed as 2.2 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row p1db_agreement (-1.07 dB at tt, in the fault check of the whole run under Use) |
+| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row headroom_q2 (-0.151 V at ss_cold, with all 12 values of the four corners and three codes from -0.151 to -0.026 V, in the fault check of the whole run under Use) |
 | half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna_core.toml` | LVS, which finds hg and lg unmatched |
 | half p's Q2 emitter sheet joined to its substrate strap in the layout | `signoff/dlna_core.toml` | LVS, which finds e2p shorted to gnd |
 
@@ -418,7 +418,7 @@ Every `dlna` row runs on the extracted core, which a slip in the core's schemati
 
 With Ld2 ten times too large, the trim still finds a code at every corner, but Q2's collector swings further for the same output, so the amplifier compresses about 6 dB earlier. On the transistors at tt, the model bench's own stepped tone gave -21.80 dBm in a run of the fault's copy outside CI, which the p1db row, judged on the transistors at tt only, would pass.
 
-The differential model fault is aimed at the model's agreement with the transistors, since no slip can move the model's P1dB near its -22 dBm row while the fit stands. The model bench steps the transistors at -24, -14, -12 and -10 dBm, and the fit needs three steps within 2.5 dB of the first gain, so the lowest P1dB that it can fit lies near -16 dBm. With the feedback leads typed in nH, stage two's gain at 7 GHz rises, the trim runs out at code 0 with a band average of 17.38 dB, and the outputs clip near +6 dBm. The gain then falls by 0.33, 0.77 and 1.97 dB over the three upper steps, a sharper knee than a cubic has, so the cubic fitted to them puts P1dB at -12.69 dBm where the transistors' steps cross 1 dB down at -11.62 dBm. The margin past the row is small, 0.07 dB, and the figures are those of one run of the patched copy at tt outside CI, on the extracted core.
+The differential model fault is aimed at the model's agreement with the transistors, since no slip can move the model's P1dB near its -22 dBm row while the fit stands. The model bench steps the transistors at -24, -14, -12 and -10 dBm, and the fit needs three steps within 2.5 dB of the first gain, so the lowest P1dB that it can fit lies near -16 dBm. With the feedback leads typed in nH, stage two's gain at 7 GHz rises, the trim runs out at code 0 with a band average of 17.38 dB, and the outputs clip near +6 dBm. The gain then falls by 0.33, 0.77 and 1.97 dB over the three upper steps, a sharper knee than a cubic has, so the cubic fitted to them puts P1dB at -12.69 dBm where the transistors' steps cross 1 dB down at -11.62 dBm. The margin past the row is small, 0.07 dB. These figures come from a run of the model bench on the patched copy at tt, on the extracted core, and the fault check of the whole run under Use gave the same -1.07 dB.
 
 ## Files
 
