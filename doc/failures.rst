@@ -588,11 +588,15 @@ CI overran its wall time
 The whole ``.ci/run`` took 35 min 42 s against its budget of 30 minutes,
 while its CPU time, 145 CPU-minutes, was within 150.
 
-Cause: ``make check`` ran the tests before the sign-off and the two drawn
-cores' configurations after the two of kind models, so each waited on the
-longest transients of ``signoff/dlna.toml``, p1db and model_low at tt, with
-most cores idle.
+Cause: ``make check`` ran the tests, about 2.5 minutes, before the sign-off,
+and the two drawn cores' configurations after the two of kind models, so
+each waited on the longest transients of ``signoff/dlna.toml``, p1db and
+model_low at tt.
 
 Fix: ``make check`` runs the tests beside the sign-off, and the sign-off runs
 ``signoff/dlna.toml`` beside the other three configurations, one after
-another. The next whole run took 23 min 48 s and 120 CPU-minutes.
+another. The next whole run took 23 min 48 s and 120 CPU-minutes. Its
+benches also took less CPU a corner than before (the model bench 270 to
+358 s against 304 to 419 s, with the same figures), so not all of the 12
+minutes saved comes from the new order. In that run each drawn core took
+about a minute.
