@@ -20,7 +20,7 @@ characterise: layout
 		$(SIGNOFF) sim signoff/lna.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# Run the tests beside the sign-off, which holds the cores far longer; the tests' log follows its own
+# Run the tests beside the sign-off, which takes far longer, and print their log after the sign-off's
 check: model layout
 	@mkdir -p build
 	@{ $(MAKE) --no-print-directory test > build/test.log 2>&1; echo $$? > build/test.status; } & \

@@ -563,15 +563,15 @@ Tried next, each in one run of the model bench at tt on a patched copy:
 ==========================================  ==========================================
 Slip                                        Result
 ==========================================  ==========================================
-both Ld2 typed as 8.2 nH                    the low-gain fit stops on a notch
+both Ld2 typed as 8.2 nH                    low-gain fit misses the band by 4.8 dB
 both Re2 leads typed as 2.9 ohm             P1dB agreement -0.02 dB
-both Lf2 typed as 15 nH                     fit stops, one step within its depth
-half p's Lf2 typed as 15 nH                 fit stops, one step within its depth
+both Lf2 typed as 15 nH                     fit stops, 1 of 4 steps within depth
+half p's Lf2 typed as 15 nH                 fit stops, 1 of 4 steps within depth
 both Lf2 typed as 5.1 nH                    P1dB agreement -0.98 dB
 half p's Lf2 typed as 5.1 nH                P1dB agreement -0.24 dB
 both Lf1 typed as 15 nH                     P1dB agreement -0.53 dB
 both Le1 typed as 1.4 nH                    gain 7 dB, the low-gain fit stops
-both Lc2 leads typed as 15.8 nH             fit stops, one step within its depth
+both Lc2 leads typed as 15.8 nH             fit stops, 2 of 4 steps within depth
 both Lc2 leads typed as 1.58 nH             P1dB agreement -1.14 dB
 both Lf2 leads typed as 2.2 nH              P1dB agreement -1.07 dB
 ==========================================  ==========================================
@@ -590,8 +590,8 @@ while its CPU time, 145 CPU-minutes, was within 150.
 
 Cause: ``make check`` ran the tests, about 2.5 minutes, before the sign-off,
 and the two drawn cores' configurations after the two of kind models, so
-each waited on the longest transients of ``signoff/dlna.toml``, p1db and
-model_low at tt.
+their time added to that of ``signoff/dlna.toml``, which its p1db and
+model_low transients at tt hold up.
 
 Fix: ``make check`` runs the tests beside the sign-off, and the sign-off runs
 ``signoff/dlna.toml`` beside the other three configurations, one after

@@ -408,9 +408,9 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | the substrate tie beside the trim switches left out of the layout | `signoff/lna_core.toml` | row latchup_tie_distance |
 | trim2 and trim3 wired to each other's unit groups in the layout | `signoff/lna_core.toml` | LVS |
 | Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
-| half p's output coil, 0.4 nH, typed as 4 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row function_tt (12.33 dB at tt, in the fault check of the whole run under Use) |
-| both stage-two feedback leads, 2.2 pH, typed as 2.2 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row p1db_agreement (-1.07 dB at tt, in the fault check of the whole run under Use) |
-| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row headroom_q2 (-0.151 V at ss_cold, with all 12 values of the four corners and three codes from -0.151 to -0.026 V, in the fault check of the whole run under Use) |
+| half p's output coil, 0.4 nH, typed as 4 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row function_tt (12.33 dB at tt, extracted core, in the fault check of the whole run under Use) |
+| both stage-two feedback leads, 2.2 pH, typed as 2.2 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row p1db_agreement (-1.07 dB at tt, model against extracted core, in the fault check of the whole run under Use) |
+| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row headroom_q2 (-0.151 V at ss_cold, with all 12 values of the four corners and three codes from -0.151 to -0.026 V, extracted core, in the fault check of the whole run under Use) |
 | half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna_core.toml` | LVS, which finds hg and lg unmatched |
 | half p's Q2 emitter sheet joined to its substrate strap in the layout | `signoff/dlna_core.toml` | LVS, which finds e2p shorted to gnd |
 
