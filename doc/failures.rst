@@ -574,6 +574,11 @@ both Le1 typed as 1.4 nH                    gain 7 dB, the low-gain fit stops
 both Lc2 leads typed as 15.8 nH             fit stops, 2 of 4 steps within depth
 both Lc2 leads typed as 1.58 nH             P1dB agreement -1.14 dB
 both Lf2 leads typed as 2.2 nH              P1dB agreement -1.07 dB
+half p's Lf1 typed as 15 nH                 P1dB agreement -0.37 dB
+both Lc1 leads typed as 18 nH               gain rises with level, no cubic
+half p's Lf2 lead typed as 2.2 nH           P1dB agreement -0.61 dB
+both Lf1 leads typed as 3.3 nH              low-gain fit misses the band by 2.1 dB
+both output leads typed as 1.6 nH           P1dB agreement +0.27 dB
 ==========================================  ==========================================
 
 Fix: the model fault types both stage-two feedback leads, 2.2 pH, as 2.2 nH,
