@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt ss_hot ss_cold ff_cold
-BENCHES = gain lna stability power p1db bias model
+BENCHES = gain lna hold stability power p1db bias model
 
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -15,7 +15,7 @@ Bref1 d1 0 I=1.0m*(temper+273.15)/300.15
 Viref1 o1 iref1 0
 XMr2 d2 d2 rail rail sg13_lv_pmos w=400u l=2u ng=40
 XMo2 o2 d2 rail rail sg13_lv_pmos w=400u l=2u ng=40
-Bref2 d2 0 I=0.36m
+Bref2 d2 0 I=0.36m*(temper+273.15)/300.15
 Viref2 o2 iref2 0
 
 * trim drivers through 1 kohm, code 8
