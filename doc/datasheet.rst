@@ -6,8 +6,9 @@ for an impulse-radio UWB ranging receiver. Two common-emitter npn13G2 stages
 are staggered, stage one peaking near 3 GHz and stage two near 8 GHz, so that
 their sum is flat. Each stage has shunt resistor-inductor feedback, and a
 replica mirror biases each base. Stage one's replica is a 4-bit array, which
-gives a production gain trim. You set the code once with the Tcl trim
-procedure, which picks the code whose band-average S21 is nearest 16.26 dB.
+gives a production gain trim. You set the code once, at production test at
+27 C and 1.2 V, with the Tcl trim procedure, which picks the code whose
+band-average S21 is nearest 16.26 dB.
 The six coils are lumped models outside the drawn core ``lna_core``.
 
 ::
@@ -135,9 +136,17 @@ nearest code and reject the part.
     set averages [dict create 7 16.02 8 16.19 9 16.37]
     set code [coilspan::trim::pick $averages $coilspan::trim::target_db]
 
-The trim spread before trim runs from -0.91 dB at ss_hot to +0.83 dB at
-ff_cold, and the trim brings every corner within 0.05 dB of the constant
-(0.12 dB under mismatch).
+Pick the code once, at production test at 27 C and 1.2 V, and keep it over
+-40 to 85 C and 1.14 to 1.26 V. The hold bench picks the code at 27 C and
+1.2 V on each corner's process, passives and HBT and holds it at the corner.
+In the whole run of the corner table, the held band average lay at most
+0.60 dB from the constant (ff_cold), and in runs outside CI at most 0.52 dB
+at six crossings of the ranges and 0.64 dB over 30 mismatch samples at tt,
+-40 C and 1.26 V, as the README records.
+
+The spread before trim runs from -0.91 dB at ss_hot to +0.83 dB at ff_cold.
+A code picked again at each corner brings every corner within 0.05 dB of the
+constant (0.12 dB under mismatch).
 
 Model
 -----

@@ -362,6 +362,12 @@ with estimated wire loads. The README gives the extracted ones.
        of its two plates.
      - DRC and LVS of the drawn core in ``signoff/dlna_core.toml``, and its
        stability row at every code in both modes. Ran.
+   * - 37
+     - A code picked at 27 C and 1.2 V, then held, lay 1.10 dB from the
+       trim constant at ss_cold, since unballasted Q2 took a flat iref2.
+     - high
+     - iref2 is PTAT.
+     - Row trim_held at every corner. Ran.
 
 Differential model
 ------------------

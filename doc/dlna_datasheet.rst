@@ -7,8 +7,9 @@ ranging receiver fed by a balun or a differential antenna. Each half is the
 single-ended two-stage circuit, resized, with its own coils and an output
 coil, and sees 50 ohm of the 100 ohm differential source. One trim mirror
 biases both Q1 bases and one stage-two mirror both Q2 bases, so one 4-bit
-code trims both halves. You set the code once with the Tcl trim procedure,
-which picks the code whose band-average Sdd21 is nearest 16.53 dB.
+code trims both halves. You set the code once, at production test at 27 C
+and 1.2 V, with the Tcl trim procedure, which picks the code whose
+band-average Sdd21 is nearest 16.53 dB.
 
 A switched low-gain mode serves strong nearby transmitters. In low gain both
 replica nodes are clamped to ground, so Q1 and Q2 carry no current, output
@@ -49,7 +50,7 @@ rfoutp, rfoutn  output           100 ohm differential, AC-coupled inside
 vcc             supply           1.14 to 1.26 V, 20 pF of decoupling in the core
 gnd             ground           0 V, the substrate
 iref1           current sink     1.0 mA at 27 C, proportional to absolute temperature
-iref2           current sink     0.36 mA, flat over temperature
+iref2           current sink     0.36 mA at 27 C, proportional to absolute temperature
 trim3..trim0    static inputs    0 or vcc, code 15 is the highest current and gain
 lowgain         static input     0 for high gain, vcc for low gain
 ==============  ===============  ======================================================
@@ -162,20 +163,20 @@ Each cell gives the transistors / the model.
 ========  =============  =============  =============  =============  =============  =============  =============  =============
 Channel   High, tt       High, ss_hot   High, ss_cold  High, ff_cold  Low, tt        Low, ss_hot    Low, ss_cold   Low, ff_cold
 ========  =============  =============  =============  =============  =============  =============  =============  =============
-1         88.9 / 94.9    96.2 / 100.1   90.0 / 93.0    81.1 / 89.4    26.1 / 26.1    26.6 / 26.4    26.5 / 26.2    25.8 / 25.7
-2         76.0 / 74.5    83.7 / 80.8    77.2 / 74.7    67.8 / 67.7    25.3 / 25.8    25.8 / 26.3    25.7 / 26.1    24.8 / 25.2
-3         67.6 / 64.0    75.1 / 71.0    69.1 / 65.4    59.6 / 56.8    24.6 / 25.8    25.2 / 26.5    25.1 / 26.3    24.0 / 25.1
-5         53.4 / 53.4    58.8 / 61.3    55.4 / 56.8    47.1 / 45.2    27.5 / 27.5    29.1 / 28.8    28.5 / 28.5    26.0 / 26.4
-6         51.9 / 53.3    57.0 / 60.8    54.0 / 56.7    45.9 / 45.0    30.5 / 28.1    31.9 / 29.5    31.3 / 29.3    29.1 / 26.9
-8         50.9 / 53.4    55.6 / 60.1    53.0 / 56.5    45.2 / 45.3    31.4 / 28.7    32.2 / 30.2    31.8 / 30.0    30.6 / 27.5
-9         50.2 / 53.5    54.7 / 58.9    52.3 / 56.1    44.7 / 45.9    30.5 / 29.2    31.3 / 30.9    30.9 / 30.6    30.0 / 28.1
-10        49.8 / 53.3    54.0 / 57.1    51.9 / 55.3    44.5 / 46.6    29.5 / 29.8    30.4 / 31.4    30.1 / 31.1    28.8 / 28.6
-12        49.7 / 52.7    53.6 / 54.7    51.7 / 53.9    44.4 / 47.2    29.0 / 30.2    30.0 / 31.7    29.7 / 31.5    28.0 / 29.1
-13        49.7 / 51.6    53.5 / 51.9    51.7 / 51.9    44.5 / 47.8    28.8 / 30.5    29.8 / 31.9    29.5 / 31.7    27.7 / 29.5
-14        50.0 / 50.0    53.5 / 48.8    51.8 / 49.6    44.8 / 48.1    28.7 / 30.7    29.8 / 31.9    29.5 / 31.7    27.6 / 29.8
+1         88.9 / 94.9    94.6 / 97.9    92.9 / 96.7    84.0 / 93.3    26.1 / 26.1    26.6 / 26.4    26.5 / 26.2    25.8 / 25.7
+2         76.0 / 74.5    81.8 / 78.9    80.2 / 77.7    70.6 / 70.8    25.3 / 25.8    25.8 / 26.3    25.7 / 26.1    24.8 / 25.2
+3         67.6 / 64.0    73.3 / 69.3    71.8 / 68.0    62.2 / 59.3    24.6 / 25.8    25.2 / 26.5    25.1 / 26.3    24.0 / 25.1
+5         53.4 / 53.4    57.8 / 60.1    56.9 / 58.6    48.7 / 47.0    27.5 / 27.5    29.1 / 28.8    28.5 / 28.5    26.0 / 26.4
+6         51.9 / 53.3    56.1 / 59.7    55.3 / 58.4    47.5 / 46.8    30.5 / 28.1    31.9 / 29.5    31.3 / 29.3    29.1 / 26.9
+8         50.9 / 53.4    54.9 / 59.2    54.2 / 58.0    46.6 / 47.0    31.4 / 28.7    32.2 / 30.2    31.8 / 30.0    30.6 / 27.5
+9         50.2 / 53.5    54.0 / 58.2    53.3 / 57.3    46.0 / 47.5    30.5 / 29.2    31.3 / 30.9    30.9 / 30.6    30.0 / 28.1
+10        49.8 / 53.3    53.5 / 56.6    52.8 / 56.1    45.7 / 48.1    29.5 / 29.8    30.4 / 31.4    30.1 / 31.1    28.8 / 28.6
+12        49.7 / 52.7    53.2 / 54.5    52.5 / 54.4    45.6 / 48.7    29.0 / 30.2    30.0 / 31.7    29.7 / 31.5    28.0 / 29.1
+13        49.7 / 51.6    53.1 / 52.0    52.4 / 52.1    45.7 / 49.0    28.8 / 30.5    29.8 / 31.9    29.5 / 31.7    27.7 / 29.5
+14        50.0 / 50.0    53.2 / 49.0    52.5 / 49.4    46.0 / 49.0    28.7 / 30.7    29.8 / 31.9    29.5 / 31.7    27.6 / 29.8
 ========  =============  =============  =============  =============  =============  =============  =============  =============
 
-The model's delay follows the transistors' within 8.3 ps in
+The model's delay follows the transistors' within 9.3 ps in
 high gain and 3.1 ps in low gain. Its two pole pairs are
 fitted to Sdd21's magnitude and phase over the whole sweep, so they hold the
 delay less closely than the gain at the band's lower edge.
@@ -226,6 +227,17 @@ value on the extracted core), and it returns the nearest code. When no code
 lands within 1 dB it raises an error naming the nearest code. Trim in high
 gain. The low-gain path does not depend on the code.
 
+Pick the code once, at production test at 27 C and 1.2 V, and keep it. Both
+references are PTAT, so that each Q2, which has no emitter ballast, keeps its
+gm over temperature, and the held code keeps the band average within 1 dB of
+the constant over -40 to 85 C and 1.14 to 1.26 V. The hold bench picks the
+code at 27 C and 1.2 V on each corner's process, passives and HBT and holds
+it at the corner. In the whole run of the corner table, the held band average
+lay at most 0.25 dB from the constant (ss_cold), and in runs outside CI at most
+0.45 dB at six crossings of the ranges and 0.46 dB over 30 mismatch samples
+at each crossing, as the README records. The trim error in the corner table,
+at most 0.13 dB, is that of a code picked again at each corner.
+
 Model
 -----
 
@@ -267,34 +279,34 @@ the transistors' two tones, and fits and measures the low-gain path.
 ==========================  ================  ================  ================  ================
 Model bench figure          tt                ss_hot            ss_cold           ff_cold
 ==========================  ================  ================  ================  ================
-trimmed code                8                 12                5                 5
-band average, dB            16.50 / 16.59     16.45 / 16.51     16.54 / 16.60     16.65 / 16.74
-P1dB, dBm                   -11.81 / -11.91   -14.90 / -14.27   -14.73 / -14.41   none / -8.01
-IIP3, model, dBm            -2.42             -4.77             -4.92             1.45
-IIP3 minus P1dB, model      9.49 dB           9.50 dB           9.50 dB           9.47 dB
-IM3 slope, model            3.022             3.021             3.022             3.024
-NF at 3.1 GHz, dB           3.12 / 3.14       3.23 / 3.25       2.78 / 2.80       2.80 / 2.81
-NF at 6.85 GHz, dB          3.03 / 3.04       3.22 / 3.23       2.70 / 2.70       2.68 / 2.68
-NF at 10.6 GHz, dB          3.21 / 3.19       3.54 / 3.52       2.95 / 2.93       2.71 / 2.70
-Sdd11 worst, dB             -11.63 / -10.54   -12.04 / -12.13   -9.56 / -7.55     -11.23 / -9.87
-Sdd22 worst, dB             -14.79 / -13.24   -22.71 / -21.87   -13.80 / -11.87   -10.26 / -8.83
-bias state, ns              10.55             10.27             12.68             9.44
-CPU of the bench            278 s             270 s             338 s             358 s
+trimmed code                8                 10                8                 7
+band average, dB            16.50 / 16.59     16.59 / 16.65     16.50 / 16.56     16.40 / 16.51
+P1dB, dBm                   -11.81 / -11.91   -16.08 / -14.78   -13.74 / -13.97   none / -5.75
+IIP3, model, dBm            -2.42             -5.26             -4.48             3.75
+IIP3 minus P1dB, model      9.49 dB           9.52 dB           9.49 dB           9.50 dB
+IM3 slope, model            3.022             3.021             3.021             3.023
+NF at 3.1 GHz, dB           3.12 / 3.14       3.38 / 3.39       2.60 / 2.61       2.68 / 2.69
+NF at 6.85 GHz, dB          3.03 / 3.04       3.35 / 3.35       2.54 / 2.54       2.57 / 2.57
+NF at 10.6 GHz, dB          3.21 / 3.19       3.67 / 3.65       2.78 / 2.76       2.61 / 2.60
+Sdd11 worst, dB             -11.63 / -10.54   -11.23 / -10.50   -10.77 / -9.23    -12.56 / -11.83
+Sdd22 worst, dB             -14.79 / -13.24   -18.75 / -17.97   -16.91 / -15.38   -12.25 / -10.53
+bias state, ns              10.55             10.68             11.58             8.45
+CPU of the bench            372 s             355 s             452 s             504 s
 ==========================  ================  ================  ================  ================
 
 Each pair is given as transistors / model. The transistors' P1dB is printed
-where the bench's steps bracket it. At ss_hot and ss_cold the 1 dB point
-falls between steps 10 dB apart, so it is read coarsely, and at ff_cold it
-lies beyond the last step. The model's P1dB comes from 1 dB steps on the
+where the bench's steps bracket it. At ss_hot the 1 dB point falls between
+steps 10 dB apart, so it is read coarsely, and at ff_cold it lies beyond the
+last step. The model's P1dB comes from 1 dB steps on the
 model. The model's IIP3 lies 9.5 dB above its P1dB, as a cubic's does, and its IM3 rises 3 dB for each dB over a swept two-tone of 15 dB. The model's port impedances are series R-L-C fits over the band, so its Sdd11 and Sdd22 lie up to 2 dB above the transistors'.
 
 ==========================  ================  ================  ================  ================
 model_low figure            tt                ss_hot            ss_cold           ff_cold
 ==========================  ================  ================  ================  ================
-P1dB, dBm                   11.46 / 11.47     10.55 / 10.48     11.98 / 11.96     12.29 / 12.15
-IIP3, dBm                   28.59 / 28.98     not run / 28.66   not run / 28.65   not run / 28.75
+P1dB, dBm                   11.46 / 11.47     10.54 / 10.47     11.98 / 11.96     12.29 / 12.15
+IIP3, dBm                   28.59 / 28.98     not run / 28.78   not run / 28.87   not run / 28.83
 band average, dB            -3.23 / -3.31     -3.70 / -3.85     -3.28 / -3.44     -2.96 / -3.03
-CPU of the bench            696 s             532 s             553 s             555 s
+CPU of the bench            1152 s            858 s             873 s             864 s
 ==========================  ================  ================  ================  ================
 
 Each pair is given as transistors / model. At tt the model's low-gain cubic is solved from the transistors' two tones
@@ -405,12 +417,12 @@ specification's power figure at code 15.
      - 3.1 to 10.6 GHz
      - 3 to 10 GHz
    * - S21
-     - 15.7 to 17.2 dB, trimmed, all corners
+     - 15.9 to 17.3 dB, trimmed, all corners
      - 15.3 to 17.1 dB
      - 18.67 +/- 1.38 dB
      - 21 dB peak
    * - Noise figure
-     - at most 3.54 dB
+     - at most 3.67 dB
      - at most 2.91 dB
      - 3.1 to 3.7 dB
      - 2.5 dB
@@ -420,7 +432,7 @@ specification's power figure at code 15.
      - -9.5 dBm at 7 GHz
      - +1 dBm at 5 GHz
    * - Low-gain mode
-     - 19.61 dB step at worst, P1dB +11.46 dBm at tt
+     - 19.36 dB step at worst, P1dB +11.46 dBm at tt
      - none
      - none
      - none

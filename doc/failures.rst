@@ -605,3 +605,44 @@ benches also took less CPU a corner than before (the model bench 270 to
 358 s against 304 to 419 s, with the same figures), so not all of the 12
 minutes saved comes from the new order. In that run each drawn core took
 about a minute.
+
+A trim code set at 27 C drifted out of its window
+-------------------------------------------------
+
+With the code picked at 27 C and 1.2 V on each corner's process and then held
+at the corner, as a production trim is, the band-average Sdd21 of ``dlna``
+lay 1.10 dB from its constant at ss_cold, against the 1 dB of the trim row,
+and 0.97 and 0.93 dB away at ff_cold and ss_hot. At tt it lay 1.09 dB away at
+-40 C and 1.26 V and 1.02 dB away at 85 C and 1.14 V, and over 30 mismatch
+samples at -40 C and 1.26 V up to 1.28 dB. Every bench had picked the code
+again at each corner, so none showed it. These figures come from the hold
+bench on the extracted core, the corners in the sign-off's list and the
+others in a scratch copy whose corner list held them.
+
+Cause: each Q2 is unballasted and took a flat iref2, so its gm, and with it
+the gain at a held code, fell as 1/T. Code 8 moved 2.1 dB from -40 to 85 C at
+tt. The PTAT iref1 holds stage one alone. The ballasted Q2 of ``lna`` keeps
+its held code within 0.60 dB.
+
+Fix: iref2 of ``dlna`` is PTAT, 0.36 mA at 27 C, as iref1 is, and the row
+trim_held of the hold bench guards the held code at every corner. This first
+attempt held. The held band average now lies within 0.46 dB of the constant
+at the corners, at six crossings of the ranges and over 30 mismatch samples
+at each crossing. Every figure at tt is unchanged, since iref2 is 0.36 mA
+there. An emitter ballast was not tried: halving the drift needs gm2 times
+the ballast near 1, which doubles Q2's current for the same gain and costs
+about 8.6 mW at code 15, where 2.9 mW is left.
+
+An operating point of the hold bench failed
+-------------------------------------------
+
+One mismatch sample of ``lna`` at tt, 85 C and 1.14 V stopped the hold bench
+at one code. Its operating point failed through gmin and source stepping and
+then as a transient one (timestep too small).
+
+Cause: ngspice solves each analysis's operating point afresh, and that
+sample's point at that code lay just beyond the steppings' reach.
+
+Fix: the bench gives every node 1 Tohm to ground (``option rshunt=1e12``),
+which let that sample converge at every code and moved the band averages by
+under 1e-4 dB.

@@ -86,6 +86,7 @@ The project's own rows of `signoff/lna.toml`, from the same two runs:
 | Row | Limit | Extracted | Where | Schematic |
 |---|---|---|---|---|
 | code-8 band average minus the trim constant | within 0.15 dB | +0.001 dB | tt | +0.16 dB |
+| band average with the code picked at 27 C and 1.2 V, held at the corner, distance from the trim constant | at most 1 dB | 0.60 dB | ff_cold | not run |
 | trim reach down, code 8 to code 0 | at least 1.5 dB | 1.60 dB | tt | 1.52 dB |
 | trim reach up, code 8 to code 15 | at least 1.5 dB | 1.67 dB | tt | 1.55 dB |
 | S11 at code 0 | at most -9 dB | -10.41 dB | tt | -11.41 dB |
@@ -123,14 +124,18 @@ Every row of the specification is built and met for the single-ended `lna`, and 
 
 ## Corner crossings
 
-Each bench was also run once outside CI, in a scratch copy of the project whose corner list held four crossings of the specification's ranges: ff at 85 C and 1.14 V with bcs passives and HBT, ff transistors with wcs passives at 27 C, ss transistors with bcs passives at 27 C, and ss at -40 C and 1.26 V. None of these runs had mismatch. The lna, bias, stability and power benches were run there on the extracted core, and p1db and power on the schematic with estimated wire loads before the core was drawn. Every row held at every crossing, apart from the trim constant's row, which the lna bench prints at tt only and so has no figure there.
+Each bench was also run once outside CI, in a scratch copy of the project whose corner list held four crossings of the specification's ranges: ff at 85 C and 1.14 V with bcs passives and HBT, ff transistors with wcs passives at 27 C, ss transistors with bcs passives at 27 C, and ss at -40 C and 1.26 V. None of these runs had mismatch. The lna, bias, stability and power benches were run there on the extracted core, and p1db and power on the schematic with estimated wire loads before the core was drawn. The hold bench was run there later on the extracted core, and also at tt at -40 C and 1.26 V and at 85 C and 1.14 V. Every row held at every crossing, apart from the trim constant's row, which the lna bench prints at tt only and so has no figure there.
 
-| Crossing | Spread before trim | Trimmed code | Lowest K | P1dB, schematic | Power |
-|---|---|---|---|---|---|
-| ff, 85 C, 1.14 V, bcs | -0.13 dB | 9 | 1.31 | -16.02 dBm | 21.17 mW |
-| ff, wcs passives, 27 C | +0.93 dB | 4 | 1.50 | -16.77 dBm | 20.27 mW |
-| ss, bcs passives, 27 C | -0.99 dB | 12 | 1.31 | -16.72 dBm | 19.99 mW |
-| ss, -40 C, 1.26 V | +0.08 dB | 8 | 1.48 | -17.09 dBm | 18.64 mW |
+| Crossing | Spread before trim | Trimmed code | Held code and its distance | Lowest K | P1dB, schematic | Power |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 1.14 V, bcs | -0.13 dB | 9 | 7, 0.33 dB | 1.31 | -16.02 dBm | 21.17 mW |
+| ff, wcs passives, 27 C | +0.93 dB | 4 | 4, 0.10 dB | 1.50 | -16.77 dBm | 20.27 mW |
+| ss, bcs passives, 27 C | -0.99 dB | 12 | 12, 0.08 dB | 1.31 | -16.72 dBm | 19.99 mW |
+| ss, -40 C, 1.26 V | +0.08 dB | 8 | 10, 0.52 dB | 1.48 | -17.09 dBm | 18.64 mW |
+| tt, -40 C, 1.26 V | | | 8, 0.50 dB | | | |
+| tt, 85 C, 1.14 V | | | 8, 0.45 dB | | | |
+
+The held code is the one that the trim procedure picked at 27 C and 1.2 V on the crossing's process, passives and HBT, and the distance is that of its band average at the crossing from the constant. With 30 mismatch samples at each of the two tt crossings, the largest distance was 0.64 dB at -40 C and 1.26 V and 0.57 dB at 85 C and 1.14 V.
 
 The power column is the supply times the three pin currents, from the extracted core. The widest spread, -0.99 dB with ss transistors and bcs passives, was trimmed to 0.08 dB at code 12. The p1db bench was also run on the extracted core at ss_cold and ff_cold, where Q2's collector sits nearest its base. It gave -16.85 and -16.61 dBm, against -17.07 and -16.91 dBm on the schematic with estimated wire loads.
 
@@ -182,7 +187,7 @@ The output coil Lop (0.4 nH, the same Q of 10 as every coil) tunes out the capac
 | vcc | supply | 1.14 to 1.26 V | 20 pF of decoupling in the core |
 | gnd | ground | 0 V | substrate |
 | iref1 | current sink | 1.0 mA at 27 C, PTAT, for both Q1s | at most 1.0 V in high gain, near 0 V in low gain |
-| iref2 | current sink | 0.36 mA, flat over temperature, for both Q2s | as iref1 |
+| iref2 | current sink | 0.36 mA at 27 C, PTAT, for both Q2s | as iref1 |
 | trim3..trim0 | static inputs | 0 or vcc | code 15 is the highest current and gain |
 | lowgain | static input | 0 or vcc | 0 is high gain |
 
@@ -248,56 +253,57 @@ The table holds the figures of the last whole `signoff run signoff/dlna.toml`, i
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
 | Sdd21 at code 8, typical (function_tt) | at least 13 dB | 16.46 dB | tt |
-| Sdd21, trimmed | at least 13 dB | 15.70 dB | ss_hot |
-| Sdd21 ripple, trimmed | at most 1.5 dB | 0.77 dB | ss_hot |
-| trim error | at most 1 dB | 0.12 dB | ff_cold |
+| Sdd21, trimmed | at least 13 dB | 15.91 dB | ss_hot |
+| Sdd21 ripple, trimmed | at most 1.5 dB | 0.69 dB | ss_hot |
+| trim error | at most 1 dB | 0.13 dB | ff_cold |
 | trim error, mismatch | at most 1 dB | 0.12 dB | tt sample 9 |
 | Sdd21, trimmed, mismatch | at least 13 dB | 16.36 dB | tt sample 2 |
-| spread before trim (reported) | none | -1.20 to +0.97 dB | ss_hot, ff_cold |
+| spread before trim (reported) | none | -0.51 to +0.15 dB | ss_hot, ff_cold |
 | spread before trim, mismatch (reported) | none | -0.34 to +0.62 dB | tt samples |
-| Sdd11, trimmed | at most -7 dB | -9.56 dB | ss_cold |
-| Sdd22, trimmed | at most -7 dB | -10.26 dB | ff_cold |
-| noise figure, trimmed | at most 4.5 dB | 3.54 dB | ss_hot |
+| Sdd11, trimmed | at most -7 dB | -10.77 dB | ss_cold |
+| Sdd22, trimmed | at most -7 dB | -12.25 dB | ff_cold |
+| noise figure, trimmed | at most 4.5 dB | 3.67 dB | ss_hot |
 | noise figure, stretch, typical | at most 3.5 dB | 3.21 dB | tt |
 | K, 0.1 to 40 GHz, every code and both modes | above 1 | 1.051 | ss_cold |
 | delta, 0.1 to 40 GHz, every code and both modes | below 1 | 0.959 | ff_cold |
 | power at code 15 | at most 24 mW | 21.13 mW | tt |
 | input P1dB at 7 GHz, transistors | at least -22 dBm | -12.00 dBm | tt |
-| input P1dB at 7 GHz, model | at least -22 dBm | -14.41 dBm | ss_cold |
-| IIP3 at 7 GHz, 10 MHz spacing, model | at least -13 dBm | -4.92 dBm | ss_cold |
-| IIP3, model, stretch | at least -9 dBm | -4.92 dBm | ss_cold |
-| band-average Sdd21, model against the extracted transistors | within 1 dB | 0.094 dB | ff_cold |
+| input P1dB at 7 GHz, model | at least -22 dBm | -14.78 dBm | ss_hot |
+| IIP3 at 7 GHz, 10 MHz spacing, model | at least -13 dBm | -5.26 dBm | ss_hot |
+| IIP3, model, stretch | at least -9 dBm | -5.26 dBm | ss_hot |
+| band-average Sdd21, model against the extracted transistors | within 1 dB | 0.110 dB | ff_cold |
 | input P1dB, model minus the transistors' stepped tone, typical (project's own) | within 1 dB | -0.10 dB | tt |
 | K of the common-mode two-port (project's own) | above 1 | 1.050 | ss_cold |
-| Sdd12 in the band (project's own) | at most -25 dB | -31.23 dB | ss_hot |
+| Sdd12 in the band (project's own) | at most -25 dB | -31.25 dB | ff_cold |
 | Scd21 minus Sdd21, mismatch (project's own) | at most -25 dB | -31.42 dB | tt sample 22 |
 | low-gain Sdd21 (project's own) | at least -6 dB | -4.06 dB | ss_hot |
 | low-gain ripple (project's own) | at most 1.5 dB | 0.38 dB | ss_hot |
-| gain step, trimmed high gain minus low gain (project's own) | at least 15 dB | 19.61 dB | ff_cold |
+| gain step, trimmed high gain minus low gain (project's own) | at least 15 dB | 19.36 dB | ff_cold |
 | low-gain Sdd11 (project's own) | at most -7 dB | -8.14 dB | ss_hot |
 | low-gain Sdd22 (project's own) | at most -7 dB | -14.07 dB | ss_hot |
 | low-gain noise figure (project's own) | at most 8 dB | 4.66 dB | ss_hot |
-| low-gain input P1dB at 7 GHz, transistors (project's own) | at least -3 dBm | +10.55 dBm | ss_hot |
+| low-gain input P1dB at 7 GHz, transistors (project's own) | at least -3 dBm | +10.54 dBm | ss_hot |
 | low-gain IIP3 at 7 GHz, transistors (project's own) | at least +5 dBm | +28.59 dBm | tt |
-| low-gain input P1dB, model (project's own) | at least -3 dBm | +10.48 dBm | ss_hot |
-| low-gain IIP3, model (project's own) | at least +5 dBm | +28.65 dBm | ss_cold |
+| low-gain input P1dB, model (project's own) | at least -3 dBm | +10.47 dBm | ss_hot |
+| low-gain IIP3, model (project's own) | at least +5 dBm | +28.78 dBm | ss_hot |
 | low-gain band-average Sdd21, model against the transistors (project's own) | at most 1 dB | 0.164 dB | ss_cold |
 | low-gain P1dB, model minus transistors, typical (project's own) | within 1 dB | +0.01 dB | tt |
 | low-gain IIP3, model minus transistors, typical (project's own) | within 1 dB | +0.40 dB | tt |
 | low-gain power (project's own) | at most 3 mW | 1.66 mW | tt |
 | low-gain vcc pin current (project's own) | at most 10 uA | 0.0094 uA | tt |
-| mode change, both edges (project's own) | at most 200 ns | 90.2 ns | ss_cold |
+| mode change, both edges (project's own) | at most 200 ns | 90.3 ns | ss_cold |
+| band average with the code picked at 27 C and 1.2 V, held at the corner, distance from the trim constant (project's own) | at most 1 dB | 0.25 dB | ss_cold |
 | code-8 band average minus the trim constant (project's own) | within 0.15 dB | -0.027 dB | tt |
 | trim reach down, code 8 to code 0 (project's own) | at least 1.5 dB | 2.03 dB | tt |
 | trim reach up, code 8 to code 15 (project's own) | at least 1.5 dB | 2.20 dB | tt |
 | Sdd11 at code 0 (project's own) | at most -9 dB | -9.64 dB | tt |
 | Sdd11 at code 15 (project's own) | at most -9 dB | -14.33 dB | tt |
 | Q1 current against the stated law (project's own) | within 5 % | +1.42 % | ss_hot |
-| Q2 current against the stated law (project's own) | within 5 % | -3.56 % | ss_hot |
+| Q2 current against the stated law (project's own) | within 5 % | -3.74 % | ss_hot |
 | Vcb of Q1 (project's own) | at least 0 V | 0.24 V | ss_cold |
-| Vcb of Q2 (project's own) | at least 0 V | 0.22 V | ss_cold |
+| Vcb of Q2 (project's own) | at least 0 V | 0.24 V | ss_cold |
 | iref1 pin (project's own) | at most 1.0 V | 0.87 V | ss_cold |
-| iref2 pin (project's own) | at most 1.0 V | 0.88 V | ss_cold |
+| iref2 pin (project's own) | at most 1.0 V | 0.87 V | ss_cold |
 
 The trim constant of `dlna` is 16.53 dB, the code-8 band average of the dlna bench at tt on the extracted core, apart from lna's 16.26 dB. It was read before the emitter returns took the cells' own vias, which moved the band average by 0.02 dB. The stated bias law comes from the bias bench at tt on the extracted core.
 
@@ -316,18 +322,22 @@ The bypass's cost in high gain was read from one dlna bench run at tt in a scrat
 
 ### Runs outside CI
 
-Each short bench (gain, dlna, stability, power, mode and bias) ran once on the extracted core, without mismatch, at four crossings of the specification's ranges, in a scratch copy whose corner list held them: ff at 85 C and 1.14 V with bcs passives and HBT, ff transistors with wcs passives at 27 C and 1.2 V, ss transistors with bcs passives at 27 C and 1.2 V, and ss at -40 C and 1.26 V. Every row that is held at every corner held at every crossing.
+Each short bench (gain, dlna, hold, stability, power, mode and bias) ran once on the extracted core, without mismatch, at four crossings of the specification's ranges, in a scratch copy whose corner list held them: ff at 85 C and 1.14 V with bcs passives and HBT, ff transistors with wcs passives at 27 C and 1.2 V, ss transistors with bcs passives at 27 C and 1.2 V, and ss at -40 C and 1.26 V. The hold bench ran there with 30 mismatch samples too, and at tt at -40 C and 1.26 V and at 85 C and 1.14 V. Every row that is held at every corner held at every crossing.
 
-| Crossing | Spread before trim | Trimmed code | Sdd21 trimmed, minimum | Sdd11 | Low-gain Sdd11 | Lowest K | Power at code 15 |
-|---|---|---|---|---|---|---|---|
-| ff, 85 C, 1.14 V, bcs | -1.09 dB | 12 | 16.35 dB | -14.89 dB | -10.41 dB | 1.066 | 22.46 mW |
-| ff, wcs passives, 27 C | +1.29 dB | 3 | 16.34 dB | -10.81 dB | -10.59 dB | 1.051 | 21.32 mW |
-| ss, bcs passives, 27 C | -1.47 dB | 13 | 16.44 dB | -12.47 dB | -8.72 dB | 1.060 | 20.82 mW |
-| ss, -40 C, 1.26 V | +1.01 dB | 4 | 16.09 dB | -9.37 dB | -8.84 dB | 1.046 | 19.21 mW |
+| Crossing | Spread before trim | Trimmed code | Held code and its distance | Sdd21 trimmed, minimum | Sdd11 | Low-gain Sdd11 | Lowest K | Power at code 15 |
+|---|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.14 V, bcs | -0.42 dB | 9 | 8, 0.42 dB | 16.12 dB | -13.20 dB | -10.41 dB | 1.066 | 24.06 mW |
+| ff, wcs passives, 27 C | +1.29 dB | 3 | 3, 0.04 dB | 16.34 dB | -10.81 dB | -10.59 dB | 1.051 | 21.32 mW |
+| ss, bcs passives, 27 C | -1.47 dB | 13 | 13, 0.02 dB | 16.43 dB | -12.47 dB | -8.72 dB | 1.060 | 20.82 mW |
+| ss, -40 C, 1.26 V | +0.17 dB | 7 | 9, 0.45 dB | 15.95 dB | -10.56 dB | -8.83 dB | 1.046 | 17.19 mW |
+| tt, -40 C, 1.26 V | | | 8, 0.25 dB | | | | | |
+| tt, 85 C, 1.14 V | | | 8, 0.33 dB | | | | | |
 
-The mode change took 90.4 ns at most and Q2's current stayed within 2.4 % of its law. The rows that the sign-off holds at tt alone print there too. Among them, Sdd11 at code 0 reached -8.61 dB at ss, -40 C and 1.26 V, against its budget of -9 dB at tt, while the specification's Sdd11 row held there at -9.37 dB. The p1db, p1db_low and twotone_low benches were not run at the crossings on the extracted core, since each takes about 15 minutes.
+The held code is the one that the trim procedure picked at 27 C and 1.2 V on the crossing's process, passives and HBT, and the distance is that of its band average at the crossing from the constant. Over the 30 mismatch samples the largest distance was 0.45 dB at ff, 85 C and 1.14 V, 0.15 dB and 0.17 dB at the two crossings at 27 C, 0.46 dB at ss, -40 C and 1.26 V, and 0.41 and 0.42 dB at the two tt crossings. The mode change took 90.5 ns at most and Q2's current stayed within 2.4 % of its law.
 
-The dlna bench also ran once with 40 mismatch samples at ss_hot on the extracted core. Its worst mode conversion was -31.78 dB, its worst trim error 0.18 dB and its lowest trimmed Sdd21 15.61 dB.
+The power row is specified at tt, 1.2 V and 27 C. At ff, 85 C and 1.14 V, code 15 draws 24.06 mW, since iref2 and with it Q2's current rise with absolute temperature, though a code picked at 27 C stays near 8 there. The rows that the sign-off holds at tt alone print there too, and Sdd11 at code 0 stayed at -9.05 dB or lower at every crossing. The p1db and model_low benches were not run at the crossings on the extracted core, since each takes 10 to 15 minutes.
+
+The dlna bench also ran once with 40 mismatch samples at ss_hot on the extracted core. Its worst mode conversion was -32.84 dB, its worst trim error 0.15 dB and its lowest trimmed Sdd21 15.69 dB.
 
 `make modetone` repeats the mode change at tt with a -40 dBm 7 GHz tone at the inputs and reads the output tone, relative to its final high-gain level, in windows after each edge. `make modelmodetone` does the same on the model that the model bench fits at tt. Each was run once on the drawn core, outside CI, and the datasheet gives both tables side by side. The transistors' run gave these levels.
 
@@ -349,17 +359,18 @@ Every bench of `signoff/dlna.toml` uses `benches/dlna_fixture.spice`: the supply
 
 | Bench | Form | What it prints | CPU at tt |
 |---|---|---|---|
-| gain | deck with a Tcl post | Sdd21 minimum and band average at code 8, high gain | 6 s |
-| dlna | Tcl command | one session: high gain at codes 8, 0 to 15 and 8 with .sp and .noise, the trim, the figures at the trimmed code, and code 8's band average and noise figure; then low gain in the same draw, with the idle currents from a transient. Without mismatch a second session writes the four-ports of both modes from 0.1 to 40 GHz and the group delay of Sdd21 at each HRP channel centre | 30 s |
+| gain | deck with a Tcl post | Sdd21 minimum and band average at code 8, high gain | 5 s |
+| dlna | Tcl command | one session: high gain at codes 8, 0 to 15 and 8 with .sp and .noise, the trim, the figures at the trimmed code, and code 8's band average and noise figure; then low gain in the same draw, with the idle currents from a transient. Without mismatch a second session writes the four-ports of both modes from 0.1 to 40 GHz and the group delay of Sdd21 at each HRP channel centre | 42 s |
+| hold | Tcl command | one session over codes 8, 0 to 15 and 8 with .sp at the band points, first at 27 C and 1.2 V and then at the corner's temperature and supply; the trim picks the code from the first set, and the bench prints that code's band average at the corner and its distance from the constant | 12 s |
 | stability | deck with a Tcl post | K and delta of Sdd and K of Scc at every code and in low gain, where each worst lies, and the stage currents at code 8 | 22 s |
-| power | deck | power at codes 15 and 8 in high gain, and power and vcc pin current in low gain, from transients | 49 s |
-| p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 800 s |
-| model_low | Tcl command | low gain at code 8: the stepped tone from +4 to +14 dBm with the drift of the bypass channel and the idle currents, and at tt two tones at 6.995 and 7.005 GHz, in one session; a four-port from 0.1 to 40 GHz and .noise; then the fit of the low-gain path, the model's own runs, and the model's P1dB, IIP3, band average and group delay against the transistors' | 532 to 696 s |
-| model | Tcl command | its own trim, a four-port from 0.1 to 40 GHz and .noise in both modes at the trimmed code, a stepped tone of three steps around the compression point and a tone-free mode transient; then the fit, the model's own runs, and the model's P1dB, IIP3, IIP3 minus P1dB, IM3 slope over a swept two-tone, band average, noise figure, match and group delay against the transistors' | 270 to 358 s |
-| mode | deck with a Tcl post | a tone-free transient with the supply ramped over 100 ns, then lowgain to vcc and back: each stage current, the bias nodes and mode lines, the settling time of each change and the output's largest excursion | 25 s |
-| bias | deck | each half's I1 at codes 0, 8 and 15 and I2 against the stated law, Vcb and the iref pins | 31 s |
+| power | deck | power at codes 15 and 8 in high gain, and power and vcc pin current in low gain, from transients | 48 s |
+| p1db | deck with a Tcl post | differential stepped tone at 7 GHz, code 8, high gain, with the bias drift of each step | 1200 s |
+| model_low | Tcl command | low gain at code 8: the stepped tone from +4 to +14 dBm with the drift of the bypass channel and the idle currents, and at tt two tones at 6.995 and 7.005 GHz, in one session; a four-port from 0.1 to 40 GHz and .noise; then the fit of the low-gain path, the model's own runs, and the model's P1dB, IIP3, band average and group delay against the transistors' | 858 to 1152 s |
+| model | Tcl command | its own trim, a four-port from 0.1 to 40 GHz and .noise in both modes at the trimmed code, a stepped tone of three steps around the compression point and a tone-free mode transient; then the fit, the model's own runs, and the model's P1dB, IIP3, IIP3 minus P1dB, IM3 slope over a swept two-tone, band average, noise figure, match and group delay against the transistors' | 355 to 504 s |
+| mode | deck with a Tcl post | a tone-free transient with the supply ramped over 100 ns, then lowgain to vcc and back: each stage current, the bias nodes and mode lines, the settling time of each change and the output's largest excursion | 26 s |
+| bias | deck | each half's I1 at codes 0, 8 and 15 and I2 against the stated law, Vcb and the iref pins | 32 s |
 
-The CPU column holds the command benches' own `cpu_s` from the whole run under Use, with the machine shared by the other runs, the analysis time of the p1db transient from the same run, and for the short decks the user and system time that `time` read around `signoff sim` at tt, all on the extracted core. The longest command bench is model_low, 532 to 696 s of CPU a corner.
+The CPU column holds the command benches' own `cpu_s` at tt, or their range over the corners, from the whole run under Use, with the machine shared by the other runs, the analysis time of the p1db transient from the same run, and for the short decks the user and system time that `time` read around `signoff sim` at tt with the machine otherwise idle, all on the extracted core. The longest command bench is model_low, 858 to 1152 s of CPU a corner in that run.
 
 In low gain every HBT sits at zero current, where the kit's self-heating model can stall. So the benches give b1, b2 and the replica nodes nodesets of 0 V, which serve every operating point since ngspice has no nodeset command. The dlna bench destroys the high-gain vectors before the low-gain analyses, so a failed low-gain .sp leaves nothing to print, and it fails when an operating point fell back to a transient one or a stage carries more than 1 uA in low gain. The bench test `tests/dlna_bench.test` runs it on a stand-in core whose low-gain operating point cannot be found, and checks that it exits non-zero and prints no figure.
 
@@ -373,7 +384,7 @@ On a fresh machine, `make` draws the cores and runs every bench of `lna` at the 
 
 You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_high_CORNER.s4p` and `dlna_low_CORNER.s4p` at every corner with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 20 minutes, and `make modelmodetone` the same on the model fitted at tt, in about 6 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes both datasheets' plots and the two layout pictures, and `make corners` writes both datasheets' corner tables from the last whole runs of `signoff/lna.toml` and `signoff/dlna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 23 min 48 s of wall time and 120 CPU-minutes (user plus system, read by `time`) on 8 cores, within its budgets of 30 minutes and 150 CPU-minutes. `make check` runs the tests beside the sign-off, and `signoff/dlna.toml` beside the other three configurations, which run one after another. In that run the spec check of `signoff/dlna.toml` took 1198 s and its three faults 222 s, while `signoff/lna.toml` took 270 s for its spec and 358 s for its faults, and each drawn core about a minute. Its tcltest suites passed 209 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended SIGNOFF PASS on all four configurations, `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/dlna_core.toml` and `signoff/dlna.toml`, with both lef checks passing and every planted fault caught. The longest bench is p1db at tt, 800 s of analysis, then model_low at tt, 696 s of CPU with its two tones. The model bench took 270 to 358 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. The longest bench of `lna` is the model bench, about 100 to 110 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included. The run before it, with the tests ahead of the sign-off and the drawn cores after the two model configurations, took 35 min 42 s and 145 CPU-minutes, and its benches took longer a corner, for example 304 to 419 s for the model bench.
+The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 37 min 58 s of wall time and 182 CPU-minutes (user plus system, read by `time`) on 8 cores, over its budgets of 30 minutes and 150 CPU-minutes. The run before it, at the commit before the hold benches and the PTAT iref2, took 23 min 48 s and 120 CPU-minutes. The hold benches add about 76 s of CPU to `signoff/dlna.toml` and 13 s to `signoff/lna.toml`, and the change leaves every circuit at tt as it was, yet benches that it does not touch took longer under the run's load, model_low at tt 1152 s of CPU against 696 s and the p1db transient at tt 1200 s of analysis against 800 s. The short decks, timed alone at tt after the run, took the CPU that they took before. Run at ff_cold beside a copy of the commit before this change, under the same load, the model bench took 538 s of CPU against that copy's 515 s. The cause of the longer run was not found, and CI was not run a second time. `make check` runs the tests beside the sign-off, and `signoff/dlna.toml` beside the other three configurations, which run one after another. In that run the spec check of `signoff/dlna.toml` took 1838 s and its three faults 418 s, while `signoff/lna.toml` took 375 s for its spec and 516 s for its faults, and each drawn core about a minute. Its tcltest suites passed 217 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended SIGNOFF PASS on all four configurations, `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/dlna_core.toml` and `signoff/dlna.toml`, with both lef checks passing and every planted fault caught. The longest bench is p1db at tt, 1200 s of analysis, then model_low at tt, 1152 s of CPU with its two tones. The model bench took 355 to 504 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. The longest bench of `lna` is the model bench, 115 to 121 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
@@ -387,6 +398,7 @@ Every bench of `signoff/lna.toml` feeds rfin from a 50 ohm port, loads rfout wit
 | power | deck | supply power at code 15 from a transient, the supply times the three pin currents |
 | p1db | deck with a Tcl post script | input P1dB at 7 GHz at code 8, and the drift of v(b1) and v(b2) in every step |
 | bias | deck | I1 at codes 0, 8 and 15, I2, Vcb of Q1 and Q2 and the iref pin voltages, from short transients |
+| hold | Tcl command | one ngspice session over codes 8, 0 to 15 and 8 again with .sp at the band points, first at 27 C and 1.2 V and then at the corner's temperature and supply; the trim picks the code from the first set, and the bench prints that code's band average at the corner and its distance from the constant |
 | model | Tcl command | trims the extracted core, fits the model from .sp, .noise and a stepped 7 GHz tone at that code, then compiles and measures the model: its band average against the transistors', P1dB, IIP3 from two tones, IIP3 minus P1dB, the noise figure of both at 3.1, 6.85 and 10.6 GHz, and its CPU time |
 
 `signoff/lna_core.toml` runs the stability deck on the extracted core, which it instantiates as `lna` with its coils and leads in the same fixture, and two commands that no corner changes.
@@ -397,6 +409,8 @@ Every bench of `signoff/lna.toml` feeds rfin from a 50 ohm port, loads rfout wit
 | wiring | Tcl command | the extracted wiring capacitance of each RF net against its estimate |
 
 The lna bench sets each code with `alter` on the trim drivers and never resets, so one mismatch sample is trimmed and measured in one draw. It runs code 8 first and last and fails if the two differ. The noise figure is 1 plus the added noise, referred to the source, over 4 k 290 K 50 ohm, at every corner. The port sources are noiseless, so neither the source's nor the load's own noise enters. The trim procedure (`tcl/coilspan/trim.tcl`) picks the code whose band average, the mean of S21 in dB at 3.1, 6.85 and 10.6 GHz, is nearest its constant of 16.26 dB, the typical mid-code value from the lna bench at tt on the extracted core. When no code lands within 1 dB it raises an error naming the nearest code, and the bench logs it and prints the figures at that code.
+
+You pick the code once, at production test at 27 C and 1.2 V, and it then stays set over -40 to 85 C and 1.14 to 1.26 V. The lna bench picks the code again at each corner, so its trim rows show what the trim can reach. The hold bench (`benches/hold.tcl`, shared with `dlna`) shows what a production trim gives. On each corner's process, passives and HBT it picks the code at 27 C and 1.2 V, holds it at the corner's temperature and supply, and row trim_held holds that band average within 1 dB of the constant. Both conditions run in one ngspice session, since two sessions are not promised one mismatch draw, and the bench checks from the fixture's PTAT reference that the temperature moved between them.
 
 ## Planted faults
 
@@ -410,7 +424,7 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | Ld2's 3.25 nH typed as 32.5 nH in `spice/lna.spice` | `signoff/lna.toml` | row p1db_model (-22.26 dBm at tt, -22.39 dBm at ff_cold) |
 | half p's output coil, 0.4 nH, typed as 4 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row function_tt (12.33 dB at tt, extracted core, in the fault check of the whole run under Use) |
 | both stage-two feedback leads, 2.2 pH, typed as 2.2 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row p1db_agreement (-1.07 dB at tt, model against extracted core, in the fault check of the whole run under Use) |
-| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row headroom_q2 (-0.151 V at ss_cold, with all 12 values of the four corners and three codes from -0.151 to -0.026 V, extracted core, in the fault check of the whole run under Use) |
+| both stage-two loads, 2.8 nH, typed as 28 nH in `spice/dlna.spice` | `signoff/dlna.toml` | row headroom_q2 (-0.116 V at ss_hot, -0.054 V at ss_cold and -0.030 V at tt, while ff_cold keeps +0.070 V, extracted core, in the fault check of the whole run under Use) |
 | half p's bypass taking its gates from the wrong side of the mode inverter in `spice/dlna_core.spice` | `signoff/dlna_core.toml` | LVS, which finds hg and lg unmatched |
 | half p's Q2 emitter sheet joined to its substrate strap in the layout | `signoff/dlna_core.toml` | LVS, which finds e2p shorted to gnd |
 
@@ -426,7 +440,7 @@ The differential model fault is aimed at the model's agreement with the transist
 |---|---|
 | `spice/` | one block a file: `stage1`, `stage2`, `trim_mirror`, `mirror`, `lna_core`, `coil`, `lna`, and the differential `dlna_stage1`, `dlna_stage2`, `dlna_trim_mirror`, `dlna_mirror`, `dlna_bypass`, `dlna_mode`, `dlna_core`, `dlna`, and the model's two halves `dlna_model` |
 | `layout/` | the two cores' layout scripts, their shared drawing helpers `draw.py`, the layout pictures' script and the project's own rule script |
-| `benches/` | the decks, the lna, model and wiring commands and the p1db post script, and the differential fixture, decks, dlna, model and model_low commands, post scripts and the model's mode-change deck |
+| `benches/` | the decks, the lna, hold, model and wiring commands and the p1db post script, and the differential fixture, decks, dlna, model and model_low commands, post scripts and the model's mode-change deck |
 | `model/` | the Verilog-A models `lna.va` and `dlna_half.va`, the single-ended fit `fit.py`, the differential fit `dlna_fit.py` with the referral to a half, and the low-gain limiter and cubic fit `low_fit.py` |
 | `tcl/coilspan/` | the ngspice runner and reader, the extracted netlist's reader, band average, ripple, noise figure, tone amplitude, compression point, settling time, the two-tone intercept, the trim pick with both trim constants, the four-port reader, the mixed-mode conversion with Rollett K, the group delay at the HRP channel centres, and the command benches' shared lines and table writers |
 | `tests/` | tcltest suites, the scikit-rf cross-check and Touchstone read-back, the fit's and the rule script's tests, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
