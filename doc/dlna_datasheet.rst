@@ -227,8 +227,8 @@ value on the extracted core), and it returns the nearest code. When no code
 lands within 1 dB it raises an error naming the nearest code. Trim in high
 gain. The low-gain path does not depend on the code.
 
-Pick the code once, at production test at 27 C and 1.2 V, and keep it. Both
-references are PTAT, so that each Q2, which has no emitter ballast, keeps its
+Pick the code once, at production test at 27 C and 1.2 V, and keep it. iref2
+is PTAT, as iref1 is, so that each Q2, which has no emitter ballast, keeps its
 gm over temperature, and the held code keeps the band average within 1 dB of
 the constant over -40 to 85 C and 1.14 to 1.26 V. The hold bench picks the
 code at 27 C and 1.2 V on each corner's process, passives and HBT and holds
