@@ -59,6 +59,11 @@ Source and load        50 ohm
 Supply power           20.2 mW at 1.2 V and code 15, tt, with the reference currents
 =====================  ==========================================
 
+Return gnd to the ground of the RF source and load through no inductance
+that the input or output loop shares. Every figure on this page was
+simulated with gnd at that ground. A ground inductance shared by the input
+and output loops makes the amplifier conditionally unstable.
+
 Results at every corner
 -----------------------
 
@@ -72,6 +77,11 @@ from the same extracted core. The corners are tt (1.2 V, 27 C), ss_hot
 the kit's worst-case or best-case passives and HBT at the slow and fast
 corners. The sample column holds the worst of ten fixed-seed mismatch samples
 at tt. ``make corners`` writes this table from the run's ``values.csv``.
+
+The two rows of band-average S21 after trim give the distance with the code
+picked at that corner or sample, since the lna bench picks it again there.
+The row of the code picked at 27 C and 1.2 V and held at the corner gives
+what a production trim leaves.
 
 .. include:: corners.rst
 
@@ -145,8 +155,8 @@ at six crossings of the ranges and 0.64 dB over 30 mismatch samples at tt,
 -40 C and 1.26 V, as the README records.
 
 The spread before trim runs from -0.91 dB at ss_hot to +0.83 dB at ff_cold.
-A code picked again at each corner brings every corner within 0.05 dB of the
-constant (0.12 dB under mismatch).
+With the code picked at that corner, every corner lies within 0.05 dB of the
+constant, and 0.12 dB under mismatch.
 
 Model
 -----
@@ -188,9 +198,14 @@ Each noise figure is given as transistors / model. The transistors' P1dB here is
 2 dB steps. The p1db bench's 1 dB steps give -16.48 dBm at tt. The model's
 IIP3 minus P1dB stays a little under the 9.64 dB of a pure cubic, mostly
 since its two tones at 14 dB under P1dB still compress the fundamentals
-slightly. The
-model's S11 lies within 1.2 dB of the transistors' worst in the band, and its
-S22 within 2.1 dB, since one series R-L-C holds each port only roughly.
+slightly. The model's S11 lies within 1.2 dB of the transistors' worst in
+the band, and its S22 within 2.1 dB, since one series R-L-C holds each port
+only roughly.
+
+The model's IIP3 was held to a transistor two-tone at tt only, by
+``make twotone``, where the two agree within 0.07 dB. At ff_cold the
+transistors' IIP3 lies below the model's, so the model's IIP3 at the other
+corners is not the transistors'.
 
 S21 of the model and of the extracted transistors at tt, from the model
 bench. The model follows S21 within 0.14 dB in the band and departs below
@@ -217,7 +232,8 @@ run folder (``build/signoff/lna.sim.model/spec/model/tt`` after
     .endc
 
 The model has no supply, bias or trim pins. It stands for the amplifier at
-its trimmed code at one corner, and for nothing else.
+its trimmed code at one corner, in gain, match, noise and P1dB, and for
+nothing else.
 
 Layout
 ------
@@ -297,8 +313,8 @@ S21                 15.3 to 17.1 dB,        18.67 +/- 1.38 dB       21 dB peak
 S11                 at most -10.79 dB       below -10.8 dB          not at hand
 Noise figure        at most 2.91 dB,        3.1 to 3.7 dB           2.5 dB
                     2.45 to 2.64 dB at tt
-IIP3                -6.9 dBm at 7 GHz       -9.5 dBm at 7 GHz       +1 dBm at 5 GHz
-                    (model, tt)
+IIP3                -6.97 dBm at 7 GHz      -9.5 dBm at 7 GHz       +1 dBm at 5 GHz
+                    (transistors, tt)
 Supply and power    1.2 V, 20.2 mW at       1.2 V, 14.6 mW          10 mA, supply not at hand
                     code 15, 16.1 mW at
                     code 8

@@ -171,8 +171,8 @@ that extracted core.
      - Model bench at every corner, which prints IIP3 minus P1dB (9.48 to
        9.55 dB), and ``make twotone`` at tt, run once outside CI: the
        extracted transistors gave an IIP3 of -6.97 dBm and the model
-       -6.90 dBm, 0.07 dB apart, so the model's cubic keeps no bias-node
-       memory.
+       -6.90 dBm, 0.07 dB apart at tt. The model's IIP3 was held to the
+       transistors' at tt only.
    * - 18
      - The wide-line rule table left out Metal1's 0.6 um tier, so a 12 um
        ground strap 0.3 um from a long line would pass.
@@ -449,3 +449,10 @@ that the README records under Use.
      - ``tests/test_dlna_fit.py``, with known differential answers that
        would show a factor of the square root of 2 or of 2, and unequal
        halves in both orders. Ran.
+   * - 38
+     - The differential datasheet gave the model's high-gain IIP3 as the
+       amplifier's, though the fitted cubic lies several dB above the
+       transistors'.
+     - medium
+     - Both datasheets keep the model to gain, match, noise and P1dB.
+     - Not run. Documents only.

@@ -83,6 +83,11 @@ Supply power, low gain     1.66 mW at 1.2 V, tt, most of it the reference
 
 The power figures come from the power bench of the whole run named below.
 
+Return gnd to the ground of the RF source and load through no inductance
+that the input or output loop shares. Every figure on this page was
+simulated with gnd at that ground. A ground inductance shared by the input
+and output loops makes the common mode of ``dlna`` unstable.
+
 Results at every corner
 -----------------------
 
@@ -98,6 +103,11 @@ worst-case or best-case passives and HBT at the slow and fast corners. The
 sample column holds the worst of the fixed-seed mismatch samples at tt, 40
 for mode conversion and 10 for the trim rows. ``make corners`` writes the
 table from the run's ``values.csv``.
+
+The two rows of band-average Sdd21 after trim give the distance with the code
+picked at that corner or sample, since the dlna bench picks it again there.
+The row of the code picked at 27 C and 1.2 V and held at the corner gives
+what a production trim leaves.
 
 .. include:: dlna_corners.rst
 
@@ -136,7 +146,8 @@ Gain against input power at 7 GHz, and the two-tone intercept at 7 GHz with
 extracted transistors' stepped tone (steps of 300 periods, which settle the
 bias nodes) and the model's. The low-gain plot also holds the transistors'
 two tones. The high-gain transistor two-tone is not run by any bench of
-``dlna``.
+``dlna``, so the high-gain intercept in the plot is the model's fitted cubic
+alone, and it lies well above the transistors'.
 
 .. image:: dlna_compression_tt.png
 
@@ -236,7 +247,7 @@ it at the corner. In the whole run of the corner table, the held band average
 lay at most 0.25 dB from the constant (ss_cold), and in runs outside CI at most
 0.45 dB at six crossings of the ranges and 0.46 dB over 30 mismatch samples
 at each crossing, as the README records. The trim error in the corner table,
-at most 0.13 dB, is that of a code picked again at each corner.
+at most 0.13 dB, holds only with the code picked at that corner.
 
 Model
 -----
@@ -300,6 +311,12 @@ steps 10 dB apart, so it is read coarsely, and at ff_cold it lies beyond the
 last step. The model's P1dB comes from 1 dB steps on the
 model. The model's IIP3 lies 9.5 dB above its P1dB, as a cubic's does, and its IM3 rises 3 dB for each dB over a swept two-tone of 15 dB. The model's port impedances are series R-L-C fits over the band, so its Sdd11 and Sdd22 lie up to 2 dB above the transistors'.
 
+The model's high-gain IIP3 is that of the cubic fitted to the stepped tone,
+and it lies well above the transistors'. A two-tone on the extracted
+transistors gives an IIP3 several dB below the model's at every corner where
+it was run, and no bench of ``dlna`` runs it. Do not plan intermodulation
+headroom from the model's IIP3.
+
 ==========================  ================  ================  ================  ================
 model_low figure            tt                ss_hot            ss_cold           ff_cold
 ==========================  ================  ================  ================  ================
@@ -334,7 +351,8 @@ To use the model, compile it with ``make model`` (it writes
     .endc
 
 The model has no supply, bias or trim pins. It stands for the amplifier at
-its trimmed code at one corner, in either mode.
+its trimmed code at one corner, in either mode, in gain, match, noise and
+P1dB, where its figures agree with the transistors'.
 
 Touchstone files
 ----------------
@@ -427,8 +445,9 @@ specification's power figure at code 15.
      - 3.1 to 3.7 dB
      - 2.5 dB
    * - IIP3
-     - -2.4 dBm at 7 GHz (model, tt)
-     - -6.9 dBm at 7 GHz (model, tt)
+     - -2.4 dBm at 7 GHz, the model's fitted cubic at tt, which lies well
+       above the transistors'
+     - -6.97 dBm at 7 GHz (transistors, tt)
      - -9.5 dBm at 7 GHz
      - +1 dBm at 5 GHz
    * - Low-gain mode
@@ -450,4 +469,4 @@ specification's power figure at code 15.
 The two published designs are simulations or measurements in other
 processes, read from their papers, and nothing of them was simulated here.
 ``dlna`` spends about twice the single-ended power for the same gain, since
-each half carries a full signal path, and it gains about 4.5 dB of P1dB and IIP3 for it.
+each half carries a full signal path, and it gains about 4.5 dB of P1dB for it.

@@ -61,8 +61,8 @@ The table holds the figures of the last whole `signoff run signoff/lna.toml`, on
 | S21 at code 8, typical (function_tt) | at least 13 dB | 16.15 dB | tt | 16.38 dB |
 | S21, trimmed | at least 13 dB | 15.29 dB | ss_hot | 15.48 dB |
 | S21 ripple, trimmed | at most 1.5 dB | 0.88 dB | ss_hot | 0.69 dB |
-| trim error | at most 1 dB | 0.05 dB | ff_cold | 0.08 dB |
-| trim error, mismatch | at most 1 dB | 0.12 dB | tt sample 5 | 0.11 dB |
+| trim error, code picked at that corner | at most 1 dB | 0.05 dB | ff_cold | 0.08 dB |
+| trim error, mismatch, code picked for that sample | at most 1 dB | 0.12 dB | tt sample 5 | 0.11 dB |
 | S21, trimmed, mismatch | at least 13 dB | 16.00 dB | tt sample 3 | 15.98 dB |
 | spread before trim (reported) | none | -0.91 to +0.83 dB | ss_hot, ff_cold | -0.67 to +0.91 dB |
 | spread before trim, mismatch (reported) | none | -0.12 to +0.12 dB | tt samples | +0.09 to +0.30 dB |
@@ -78,6 +78,8 @@ The table holds the figures of the last whole `signoff run signoff/lna.toml`, on
 | IIP3 at 7 GHz, 10 MHz spacing, model | at least -13 dBm | -7.34 dBm | ss_cold | not run |
 | IIP3, model, stretch | at least -9 dBm | -7.34 dBm | ss_cold | not run |
 | band-average S21, model against the extracted transistors | within 1 dB | 0.011 dB | ss_hot | not run |
+
+The two trim-error rows pick the code again at each corner and sample. With a code picked once at 27 C and 1.2 V and held, the band average lies up to 0.60 dB from the constant, as the held row below gives.
 
 Both spreads before trim are taken against the trim constant of 16.26 dB, which comes from the extracted run at tt, so the schematic's spreads sit about 0.16 dB higher.
 
@@ -118,7 +120,7 @@ A memoryless cubic puts IIP3 9.64 dB above P1dB at any tone spacing, while b1 an
 | `make twotone`, transistors | -6.97 dBm | extracted core |
 | the same run, model | -6.90 dBm | model fitted in that run |
 
-They differ by 0.07 dB, well inside 1 dB, so the model's third-order term keeps no bias-node memory. This was the one attempt, and no second model form was needed.
+They differ by 0.07 dB, well inside 1 dB, so at tt the bias nodes' memory at a 10 MHz beat does not show in the transistors' IIP3. The model's IIP3 was held to a transistor two-tone at tt only. At ff_cold the transistors' IIP3 lies below the model's, so the model's IIP3 rows at the other corners are the model's and not the transistors'.
 
 Every row of the specification is built and met for the single-ended `lna`, and for the differential `dlna`, and every planted fault is caught. `signoff/pending`, which CI prints, holds one 'tool:' item for both cores: the kit's KLayout DRC deck does not flag two wide lines that face each other closer than the wide-line space, and the rule benches of `signoff/lna_core.toml` and `signoff/dlna_core.toml` stand in for it.
 
@@ -255,8 +257,8 @@ The table holds the figures of the last whole `signoff run signoff/dlna.toml`, i
 | Sdd21 at code 8, typical (function_tt) | at least 13 dB | 16.46 dB | tt |
 | Sdd21, trimmed | at least 13 dB | 15.91 dB | ss_hot |
 | Sdd21 ripple, trimmed | at most 1.5 dB | 0.69 dB | ss_hot |
-| trim error | at most 1 dB | 0.13 dB | ff_cold |
-| trim error, mismatch | at most 1 dB | 0.12 dB | tt sample 9 |
+| trim error, code picked at that corner | at most 1 dB | 0.13 dB | ff_cold |
+| trim error, mismatch, code picked for that sample | at most 1 dB | 0.12 dB | tt sample 9 |
 | Sdd21, trimmed, mismatch | at least 13 dB | 16.36 dB | tt sample 2 |
 | spread before trim (reported) | none | -0.51 to +0.15 dB | ss_hot, ff_cold |
 | spread before trim, mismatch (reported) | none | -0.34 to +0.62 dB | tt samples |
@@ -304,6 +306,10 @@ The table holds the figures of the last whole `signoff run signoff/dlna.toml`, i
 | Vcb of Q2 (project's own) | at least 0 V | 0.24 V | ss_cold |
 | iref1 pin (project's own) | at most 1.0 V | 0.87 V | ss_cold |
 | iref2 pin (project's own) | at most 1.0 V | 0.87 V | ss_cold |
+
+The two trim-error rows pick the code again at each corner and sample. With a code picked once at 27 C and 1.2 V and held, the band average lies up to 0.25 dB from the constant, as the held row gives.
+
+The model's high-gain IIP3 is that of the cubic fitted to the stepped tone, and it lies well above the transistors'. A two-tone on the extracted transistors gives an IIP3 several dB below the model's at every corner where it was run, and no bench of `dlna` runs it. So the IIP3 rows above judge the model, as the specification asks, and `dlna`'s gain over `lna` is about 4.5 dB of P1dB. The model stands for the amplifier in gain, match, noise and P1dB.
 
 The trim constant of `dlna` is 16.53 dB, the code-8 band average of the dlna bench at tt on the extracted core, apart from lna's 16.26 dB. It was read before the emitter returns took the cells' own vias, which moved the band average by 0.02 dB. The stated bias law comes from the bias bench at tt on the extracted core.
 
