@@ -390,7 +390,7 @@ On a fresh machine, `make` draws the cores and runs every bench of `lna` at the 
 
 You can run one bench at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, or `signoff/dlna.toml` for the differential version. `make touchstone` writes `build/touchstone/lna_CORNER.s2p` at the trimmed code of each corner, from 0.1 to 40 GHz, with the figures that the lna bench printed beside it, and `build/touchstone/dlna_high_CORNER.s4p` and `dlna_low_CORNER.s4p` at every corner with the dlna bench's figures. `make modetone` repeats the differential mode change with a tone, in about 20 minutes, and `make modelmodetone` the same on the model fitted at tt, in about 6 minutes. `make twotone` adds the transistor two-tone to the model bench at tt. `make plots` remakes both datasheets' plots and the two layout pictures, and `make corners` writes both datasheets' corner tables from the last whole runs of `signoff/lna.toml` and `signoff/dlna.toml`. Neither is part of CI, and both need matplotlib.
 
-The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 37 min 58 s of wall time and 182 CPU-minutes (user plus system, read by `time`) on 8 cores, over its budgets of 30 minutes and 150 CPU-minutes. The run before it, at the commit before the hold benches and the PTAT iref2, took 23 min 48 s and 120 CPU-minutes. The hold benches add about 76 s of CPU to `signoff/dlna.toml` and 13 s to `signoff/lna.toml`, and the change leaves every circuit at tt as it was, yet benches that it does not touch took longer under the run's load, model_low at tt 1152 s of CPU against 696 s and the p1db transient at tt 1200 s of analysis against 800 s. The short decks, timed alone at tt after the run, took the CPU that they took before. Run at ff_cold beside a copy of the commit before this change, under the same load, the model bench took 538 s of CPU against that copy's 515 s. The cause of the longer run was not found, and CI was not run a second time. `make check` runs the tests beside the sign-off, and `signoff/dlna.toml` beside the other three configurations, which run one after another. In that run the spec check of `signoff/dlna.toml` took 1838 s and its three faults 418 s, while `signoff/lna.toml` took 375 s for its spec and 516 s for its faults, and each drawn core about a minute. Its tcltest suites passed 217 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended SIGNOFF PASS on all four configurations, `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/dlna_core.toml` and `signoff/dlna.toml`, with both lef checks passing and every planted fault caught. The longest bench is p1db at tt, 1200 s of analysis, then model_low at tt, 1152 s of CPU with its two tones. The model bench took 355 to 504 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. The longest bench of `lna` is the model bench, 115 to 121 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
+The last whole `.ci/run`, in a fresh clone with shared/ beside it and an empty HOME, took 37 min 58 s of wall time and 182 CPU-minutes (user plus system, read by `time`) on 8 cores, over its budgets of 30 minutes and 150 CPU-minutes. The run before it, at the commit before the hold benches and the PTAT iref2, took 23 min 48 s and 120 CPU-minutes. The hold benches add about 76 s of CPU to `signoff/dlna.toml` and 13 s to `signoff/lna.toml`, and the change leaves every circuit at tt as it was, yet benches that it does not touch took longer under the run's load, model_low at tt 1152 s of CPU against 696 s and the p1db transient at tt 1200 s of analysis against 800 s. The short decks, timed alone at tt after the run, took the CPU that they took before. Run at ff_cold beside a copy of the commit before this change, under the same load, the model bench took 538 s of CPU against that copy's 515 s. The cause of the longer run was not found. A later whole `.ci/run`, in the same way at a commit that changed documents only, wrote the same corner tables and ended SIGNOFF PASS on all four configurations, and took 41 min 8 s and 206 CPU-minutes. Its command benches took more CPU than those of the run above with the circuits unchanged, the model bench of `dlna` 423 to 601 s a corner against 355 to 504 s, model_low 966 to 1263 s against 858 to 1152 s, and the model bench of `lna` 136 to 150 s against 115 to 121 s. The figures on this page come from the run above. `make check` runs the tests beside the sign-off, and `signoff/dlna.toml` beside the other three configurations, which run one after another. In that run the spec check of `signoff/dlna.toml` took 1838 s and its three faults 418 s, while `signoff/lna.toml` took 375 s for its spec and 516 s for its faults, and each drawn core about a minute. Its tcltest suites passed 217 tests with one skipped (wiring-2.3, which needs a user other than root), pytest passed 353 with one listed miss (a limiter of order 4 whose own fifth-order products hide the cubic in `tests/test_low_fit.py`), and the sign-off ended SIGNOFF PASS on all four configurations, `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/dlna_core.toml` and `signoff/dlna.toml`, with both lef checks passing and every planted fault caught. The longest bench is p1db at tt, 1200 s of analysis, then model_low at tt, 1152 s of CPU with its two tones. The model bench took 355 to 504 s a corner, against its budget of about 250 s, most of it the transistors' stepped tone of three 300-period steps. The low-gain stepped tone runs at 16 points a period, which saves little, since ngspice's error control takes 38 to 46 points a period once the idle Q1 conducts. The 1 dB steps were cut from +8 to +15 dBm to +10 to +14 dBm, which cut model_low by 29 % at ff_cold with its P1dB unchanged. The longest bench of `lna` is the model bench, 115 to 121 s of CPU a corner, and its fault reruns it at every corner. Every command bench prints its own CPU time as `cpu_s`, ngspice, OpenVAF and the fit included.
 
 ## Benches
 
